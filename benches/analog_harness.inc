@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* analog_harness.inc    Supplies, reference and bias around the monitor
+* ----------------------------------------------------------------------------
+
+.include ../spice/fustrim_analog.sp
+
+* the deck drives avdd_src, vcore_src and the nine core-side inputs c_*
+Ravdd      avdd_src  avdd      10
+Rvcore     vcore_src vcore     1
+
+Vref_src   vref_src  0         0.6
+Rref       vref_src  vref      1k
+
+* ibias is 0.6 V over an rppd RB of 300 kohm; the sink loses compliance
+* below about 0.1 V like a real one, so an absent avdd leaves the pin at 0
+XRB        vref_src  rb_sense  0  rppd w=2u l=2321u
+Vrb        rb_sense  0         0
+Bibias     ibias     0         I = i(Vrb) * max(0, 1 - exp(-v(ibias) / 0.03))
+
+* kit buffers on vcore stand for the logic's output drivers
+Xb_t0      trim0     c_t0      vcore 0  sg13g2_buf_1
+Xb_t1      trim1     c_t1      vcore 0  sg13g2_buf_1
+Xb_t2      trim2     c_t2      vcore 0  sg13g2_buf_1
+Xb_t3      trim3     c_t3      vcore 0  sg13g2_buf_1
+Xb_t4      trim4     c_t4      vcore 0  sg13g2_buf_1
+Xb_div     sel_div   c_div     vcore 0  sg13g2_buf_1
+Xb_ref     sel_ref   c_ref     vcore 0  sg13g2_buf_1
+Xb_hyst    hyst_en   c_hyst    vcore 0  sg13g2_buf_1
+Xb_search  search    c_search  vcore 0  sg13g2_buf_1
+
+Xdut       avdd 0 vcore vref ibias
++          trim0 trim1 trim2 trim3 trim4 sel_div sel_ref hyst_en search low
++          fustrim_analog

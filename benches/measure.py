@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py    Figures from whole-circuit testbench waveforms
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ============================================================================
+# Waveforms
+# ============================================================================
+
+def load(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+
+    names = [_vector_name(field) for field in lines[0].split()]
+    if names[0] != "time" and names[0] != "v-sweep":
+        raise MeasureError(f"{path}: first column is {names[0]}, not the scale")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    waves = {name: table[:, column] for column, name in enumerate(names)}
+    waves["scale"] = waves[names[0]]
+    return waves
+
+
+def _vector_name(field):
+    field = field.strip().lower()
+    if field.startswith("v(") and field.endswith(")"):
+        return field[2:-1]
+    return field
+
+
+def signal(waves, name):
+    if name not in waves:
+        raise MeasureError(f"no vector {name} in the waveform file")
+    return waves[name]
+
+
+def crossings(scale, values, rising):
+    """Scale points where values cross zero in one direction, interpolated."""
+    before, after = values[:-1], values[1:]
+    if rising:
+        index = np.nonzero((before <= 0) & (after > 0))[0]
+    else:
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    fraction = before[index] / (before[index] - after[index])
+    return scale[index] + fraction * (scale[index + 1] - scale[index])
+
+
+def edges(waves, name, rising):
+    """Edges of a core-domain signal, judged at half the rail."""
+    return crossings(waves["scale"], signal(waves, name) - 0.5 * signal(waves, "vcore"), rising)
+
+
+def first_after(times, start, what):
+    later = times[times > start]
+    if later.size == 0:
+        raise MeasureError(f"{what} never happened after {start * 1e6:.3f} us")
+    return later[0]
+
+
+def level_at(waves, name, time):
+    return float(np.interp(time, waves["scale"], signal(waves, name)))
+
+
+# ============================================================================
+# Sequences
+# ============================================================================
+
+def calibration(waves):
+    """Power-on reset release, ready, and the clock cycles between them."""
+    release = first_after(edges(waves, "por_n", rising=True), -np.inf, "por_n release")
+    ready = first_after(edges(waves, "ready", rising=True), release, "ready")
+    clock = edges(waves, "clk", rising=True)
+    cycles = int(np.count_nonzero((clock > release) & (clock <= ready)))
+    return release, ready, cycles
+
+
+def code_at(waves, time):
+    """The trim code that the logic drives, read from its five outputs."""
+    half = 0.5 * level_at(waves, "vcore", time)
+    bits = [level_at(waves, f"c_t{index}", time) > half for index in range(5)]
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def falling_trip(waves, after):
+    """The rail where low first rises once reset has been released."""
+    released = first_after(edges(waves, "rst_n", rising=True), after, "reset release")
+    trip = first_after(edges(waves, "low", rising=True), released, "a falling trip")
+    return trip, level_at(waves, "vcore", trip)
+
+
+def rising_trip(waves, after):
+    trip = first_after(edges(waves, "low", rising=False), after, "a rising trip")
+    return trip, level_at(waves, "vcore", trip)
+
+
+def ramp_rate(waves, time, span=1e-6):
+    """Rail slope around a trip, in mV/us."""
+    rise = level_at(waves, "vcore", time + span / 2) - level_at(waves, "vcore", time - span / 2)
+    return rise / span * 1e-3
+
+
+# ============================================================================
+# Benches
+# ============================================================================
+
+def monitor(waves, options, figures):
+    release, ready, figures["cal_cycles"] = calibration(waves)
+    figures["code"] = code_at(waves, ready + 0.5e-6)
+    figures["cal_fail"] = int(level_at(waves, "cal_fail", ready + 0.5e-6) > 0.5 * level_at(waves, "vcore", ready))
+    trip, figures["threshold_fall_v"] = falling_trip(waves, ready)
+    figures["trip_ramp_mv_per_us"] = ramp_rate(waves, trip)
+
+
+def hysteresis(waves, options, figures):
+    release, ready, figures["cal_cycles"] = calibration(waves)
+    fall, figures["threshold_fall_v"] = falling_trip(waves, ready)
+    rise, figures["threshold_rise_v"] = rising_trip(waves, fall)
+    figures["hysteresis_v"] = figures["threshold_rise_v"] - figures["threshold_fall_v"]
+
+
+def disturb(waves, options, figures):
+    release, ready, figures["cal_cycles"] = calibration(waves)
+    start, stop = options.ripple
+    if level_at(waves, "rst_n", start) < 0.5 * level_at(waves, "vcore", start):
+        raise MeasureError("reset was not released when the ripple started")
+    resets = edges(waves, "rst_n", rising=False)
+    figures["false_trips"] = int(np.count_nonzero((resets > start) & (resets <= stop)))
+    if level_at(waves, "rst_n", options.step) < 0.5 * level_at(waves, "vcore", options.step):
+        raise MeasureError("reset was not released when the step came")
+    figures["reset_delay_us"] = (first_after(resets, options.step, "reset after the step") - options.step) * 1e6
+
+
+def powerup(waves, options, figures):
+    release, ready, figures["cal_cycles"] = calibration(waves)
+    releases = edges(waves, "rst_n", rising=True)
+    figures["early_releases"] = int(np.count_nonzero(releases < ready))
+    trip, figures["threshold_fall_v"] = falling_trip(waves, ready)
+
+
+def untrimmed(waves, options, figures):
+    """DC sweep of the rail from high to low: the rail where low rises."""
+    scale = waves["scale"]
+    if scale[0] < scale[-1]:
+        raise MeasureError("the sweep must run from a high rail down")
+    trips = edges(waves, "low", rising=True)
+    if trips.size != 1:
+        raise MeasureError(f"low rose {trips.size} times in the sweep, once expected")
+    figures["threshold_v"] = float(trips[0])
+
+
+BENCHES = {
+    "monitor": monitor,
+    "hysteresis": hysteresis,
+    "disturb": disturb,
+    "powerup": powerup,
+    "untrimmed": untrimmed,
+}
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print a bench's figures from its waveforms.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/BENCH.dat)")
+    parser.add_argument("--ripple", nargs=2, type=float, metavar=("START", "STOP"))
+    parser.add_argument("--step", type=float)
+    options = parser.parse_args(argv)
+    if options.bench == "disturb" and (options.ripple is None or options.step is None):
+        parser.error("disturb needs --ripple and --step")
+
+    path = options.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{options.bench}.dat")
+    figures = {}
+    status = 0
+    try:
+        BENCHES[options.bench](load(path), options, figures)
+    except MeasureError as error:
+        print(f"measure {options.bench}: {error}", file=sys.stderr)
+        status = 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

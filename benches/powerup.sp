@@ -1,0 +1,27 @@
+* powerup.sp    Rail and power-on reset first, avdd 20 us later
+
+.include whole_circuit.inc
+
+* ============================================================================
+* Stimulus
+* ============================================================================
+
+* the logic leaves reset at 4 us with avdd absent and must wait in qualify;
+* avdd then rises in 5 us from 22 us, and the rail falls at 1 mV/us
+* through the threshold once the monitor is armed
+Vavdd      avdd_src  0  PWL(0 0  22u 0  27u {vdd})
+Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  46u {vcore}  50u 1.095  80u 1.065  83u 0.95)
+Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore})
+
+.control
+set num_threads=1
+save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
+tran 5n 84u 0 20n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata powerup.dat v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
+rusage cputime
+.endc
+
+.end

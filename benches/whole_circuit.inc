@@ -1,0 +1,46 @@
+* ----------------------------------------------------------------------------
+* whole_circuit.inc    Testbench harness around monitor and logic
+* ----------------------------------------------------------------------------
+
+.include analog_harness.inc
+
+* whole-circuit runs use the default tolerance, three times faster than
+* 1e-4 with the same threshold and code on the typical monitor run
+.option reltol=1e-3
+
+* ============================================================================
+* Clock and power-on reset, real edges from the core domain
+* ============================================================================
+
+Vclk       clk_src   0         PULSE(0 {vcore} 0 5n 5n 120n 250n)
+Rclk       clk_src   clk       200
+Cclk       clk       0         20f
+
+Rpor       por_src   por_n     200
+Xpor_buf   por_b     por_n     vcore 0  sg13g2_buf_1
+
+* the logic reads low through a core input
+Xlow_buf   low_b     low       vcore 0  sg13g2_buf_1
+
+* one threshold: an unknown band between two would turn every clock edge
+* into two posedges (0 to x, then x to 1) inside the logic
+.model to_logic adc_bridge in_low={0.5*vcore} in_high={0.5*vcore}
+Aadc       [clk por_b low_b] [d_clk d_por d_low] to_logic
+
+* ============================================================================
+* Control logic
+* ============================================================================
+
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fustrim_ctrl.vvp"]
+Actrl      [d_clk d_por d_low]
++          [d_rst d_ready d_fail d_t4 d_t3 d_t2 d_t1 d_t0 d_div d_ref d_hyst d_search]
++          control
+
+.model to_core dac_bridge out_low=0 out_high={vcore} t_rise=2n t_fall=2n
+Adac       [d_rst d_ready d_fail d_t4 d_t3 d_t2 d_t1 d_t0 d_div d_ref d_hyst d_search]
++          [rst_n ready cal_fail c_t4 c_t3 c_t2 c_t1 c_t0 c_div c_ref c_hyst c_search]
++          to_core
+
+Crst       rst_n     0         5f
+Cready     ready     0         5f
+Cfail      cal_fail  0         5f

@@ -1,0 +1,84 @@
+* ----------------------------------------------------------------------------
+* fustrim_analog.sp    Analog top of the brown-out monitor
+* ----------------------------------------------------------------------------
+
+.include divider.sp
+.include sense_mux.sp
+.include rs.sp
+.include bias_tree.sp
+.include trim_dac.sp
+.include comparator.sp
+.include down_shifter.sp
+.include level_shifter.sp
+
+.subckt fustrim_analog avdd avss vcore vref ibias
++ trim0 trim1 trim2 trim3 trim4 sel_div sel_ref hyst_en search low
+
+* ============================================================================
+* Sense path
+* ============================================================================
+
+Xdivider   vcore avss tap                                 divider
+Xmux       avss tap vref sense sel_div_h sel_ref_h        sense_mux
+Xrs        vref refin avss                                rs
+
+* ============================================================================
+* Bias and trim
+* ============================================================================
+
+Xbias      avdd avss ibias dac_vbn                      bias_tree
+Xdac       avdd avss vref refin dac_vbn
++          t0_h t0_b_h t1_h t1_b_h t2_h t2_b_h t3_h t3_b_h t4_h t4_b_h
++          hyst_h hyst_b_h search_h search_b_h            trim_dac
+
+* ============================================================================
+* Decision
+* ============================================================================
+
+Xcomp      avdd avss ibias sense refin hyst_en_b_h ok_h hyst_h hyst_b_h  comparator
+Xdown      vcore avss ok_h low                            down_shifter
+
+* ============================================================================
+* Control bits up from the core
+* ============================================================================
+
+Xls_t0     vcore avdd avss trim0   t0_h      t0_b_h       level_shifter
+Xls_t1     vcore avdd avss trim1   t1_h      t1_b_h       level_shifter
+Xls_t2     vcore avdd avss trim2   t2_h      t2_b_h       level_shifter
+Xls_t3     vcore avdd avss trim3   t3_h      t3_b_h       level_shifter
+Xls_t4     vcore avdd avss trim4   t4_h      t4_b_h       level_shifter
+Xls_div    vcore avdd avss sel_div sel_div_h sel_div_b_h  level_shifter
+Xls_ref    vcore avdd avss sel_ref sel_ref_h sel_ref_b_h  level_shifter
+Xls_hyst   vcore avdd avss hyst_en hyst_en_h hyst_en_b_h  level_shifter
+Xls_search vcore avdd avss search  search_h  search_b_h   level_shifter
+
+* ============================================================================
+* Estimated wire loads between blocks
+* ============================================================================
+
+* sense and refin run side by side from the mux and RS to the comparator
+XCW_sense  sense   avss cparasitic c=15f
+XCW_refin  refin   avss cparasitic c=25f
+XCW_tap    tap     avss cparasitic c=10f
+XCW_vref   vref    avss cparasitic c=40f
+XCW_ok     ok_h    avss cparasitic c=10f
+XCW_low    low     avss cparasitic c=10f
+XCW_ibias  ibias   avss cparasitic c=30f
+
+* trim and hysteresis lines cross the DAC array
+XCW_t0     t0_h    avss cparasitic c=10f
+XCW_t0b    t0_b_h  avss cparasitic c=10f
+XCW_t1     t1_h    avss cparasitic c=12f
+XCW_t1b    t1_b_h  avss cparasitic c=12f
+XCW_t2     t2_h    avss cparasitic c=15f
+XCW_t2b    t2_b_h  avss cparasitic c=15f
+XCW_t3     t3_h    avss cparasitic c=20f
+XCW_t3b    t3_b_h  avss cparasitic c=20f
+XCW_t4     t4_h    avss cparasitic c=30f
+XCW_t4b    t4_b_h  avss cparasitic c=30f
+XCW_hy     hyst_h  avss cparasitic c=15f
+XCW_hyb    hyst_b_h avss cparasitic c=15f
+XCW_sr     search_h avss cparasitic c=10f
+XCW_srb    search_b_h avss cparasitic c=10f
+
+.ends fustrim_analog

@@ -1,0 +1,340 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    Known-answer tests of the bench measurements
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+RAIL = 1.2
+STEP = 2e-9
+
+
+# ============================================================================
+# Synthetic waveforms
+# ============================================================================
+
+def timeline(stop):
+    return np.arange(0.0, stop, STEP)
+
+
+def pulse_train(time, period=250e-9, delay=0.0):
+    """A 4 MHz clock whose rising edges cross half the rail at delay + k * period."""
+    phase = np.mod(time - delay, period)
+    return np.where(phase < 0.5 * period, RAIL, 0.0)
+
+
+def level(time, changes, start=0.0):
+    """A logic level that toggles at each listed time."""
+    values = np.full_like(time, start * RAIL)
+    state = start
+    for when in changes:
+        state = 1 - state
+        values[time >= when] = state * RAIL
+    return values
+
+
+def write(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    header = " ".join(["time"] + [f"v({name})" for name in names[1:]])
+    np.savetxt(path, table, header=header, comments="", fmt="%.9e")
+    return path
+
+
+def run(capsys, bench, path, *extra):
+    status = measure.main([bench, str(path), *extra])
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, output.err
+
+
+def armed_rail(time, trip_fall, trip_rise=None):
+    """Rail at 1.2 V, then 1 mV/us down from 1.095 V, optionally back up."""
+    rail = np.interp(time, [0, 24e-6, 30e-6, 60e-6], [RAIL, RAIL, 1.095, 1.065])
+    if trip_rise is not None:
+        rail = np.interp(time, [0, 24e-6, 30e-6, 45e-6, 80e-6], [RAIL, RAIL, 1.095, 1.070, 1.105])
+    return rail
+
+
+def monitor_waves(time, rail, trip_times, release=6.0e-6, ready=19.1025e-6):
+    low = level(time, trip_times)
+    reset = level(time, [ready + 2.0e-6] + list(trip_times[:1]))
+    return {
+        "time": time,
+        "vcore": rail,
+        "low": low,
+        "clk": pulse_train(time, delay=2.5e-9),
+        "por_n": level(time, [release]),
+        "ready": level(time, [ready]),
+        "rst_n": reset,
+        "cal_fail": np.zeros_like(time),
+        "c_t4": np.full_like(time, RAIL),
+        "c_t3": np.zeros_like(time),
+        "c_t2": np.full_like(time, RAIL),
+        "c_t1": np.zeros_like(time),
+        "c_t0": np.full_like(time, RAIL),
+    }
+
+
+def time_at(time, rail, value):
+    """When a falling rail first reaches value."""
+    return float(time[np.argmax(rail <= value)])
+
+
+# ============================================================================
+# Calibration and falling threshold
+# ============================================================================
+
+def test_monitor_counts_cycles_and_reads_rail_at_trip(tmp_path, capsys):
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.0805)
+    trip = time_at(time, rail, 1.0805)
+    path = write(tmp_path / "monitor.dat", monitor_waves(time, rail, [trip]))
+
+    status, figures, _ = run(capsys, "monitor", path)
+
+    assert status == 0
+    assert figures["cal_cycles"] == 53
+    assert figures["threshold_fall_v"] == pytest.approx(1.0805, abs=0.1e-3)
+    assert figures["trip_ramp_mv_per_us"] == pytest.approx(-1.0, abs=0.05)
+    assert figures["code"] == 21
+    assert figures["cal_fail"] == 0
+
+
+def test_monitor_ignores_low_before_reset_release(tmp_path, capsys):
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.075)
+    trip = time_at(time, rail, 1.075)
+    waves = monitor_waves(time, rail, [trip])
+    waves["low"] = level(time, [10e-6, 12e-6, trip])
+    path = write(tmp_path / "monitor.dat", waves)
+
+    status, figures, _ = run(capsys, "monitor", path)
+
+    assert status == 0
+    assert figures["threshold_fall_v"] == pytest.approx(1.075, abs=0.1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(1.085, 1.070), (1.070, 1.085)])
+def test_monitor_takes_the_first_trip_in_either_order(tmp_path, capsys, first, second):
+    time = timeline(80e-6)
+    rail = np.interp(time, [0, 24e-6, 30e-6, 45e-6, 50e-6, 80e-6],
+                     [RAIL, RAIL, 1.100, 1.060, 1.100, 1.060])
+    if first > second:
+        trips = [time_at(time, rail, first), 46e-6, time[np.argmax((time > 50e-6) & (rail <= second))]]
+    else:
+        trips = [time_at(time, rail, first), 47e-6, time[np.argmax((time > 50e-6) & (rail <= second))]]
+    path = write(tmp_path / "monitor.dat", monitor_waves(time, rail, trips))
+
+    status, figures, _ = run(capsys, "monitor", path)
+
+    assert status == 0
+    assert figures["threshold_fall_v"] == pytest.approx(first, abs=0.2e-3)
+
+
+def test_monitor_without_ready_prints_no_threshold(tmp_path, capsys):
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.08)
+    waves = monitor_waves(time, rail, [time_at(time, rail, 1.08)])
+    waves["ready"] = np.zeros_like(time)
+    path = write(tmp_path / "monitor.dat", waves)
+
+    status, figures, error = run(capsys, "monitor", path)
+
+    assert status == 1
+    assert "threshold_fall_v" not in figures
+    assert "ready never happened" in error
+
+
+def test_monitor_without_trip_fails(tmp_path, capsys):
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.08)
+    path = write(tmp_path / "monitor.dat", monitor_waves(time, rail, []))
+
+    status, figures, error = run(capsys, "monitor", path)
+
+    assert status == 1
+    assert figures["cal_cycles"] == 53
+    assert "threshold_fall_v" not in figures
+
+
+# ============================================================================
+# Hysteresis
+# ============================================================================
+
+def test_hysteresis_is_rise_minus_fall(tmp_path, capsys):
+    time = timeline(80e-6)
+    rail = armed_rail(time, 1.080, trip_rise=1.100)
+    fall = time_at(time, rail, 1.080)
+    rise = time[np.argmax((time > 45e-6) & (rail >= 1.100))]
+    path = write(tmp_path / "hysteresis.dat", monitor_waves(time, rail, [fall, rise]))
+
+    status, figures, _ = run(capsys, "hysteresis", path)
+
+    assert status == 0
+    assert figures["threshold_fall_v"] == pytest.approx(1.080, abs=0.1e-3)
+    assert figures["threshold_rise_v"] == pytest.approx(1.100, abs=0.1e-3)
+    assert figures["hysteresis_v"] == pytest.approx(0.020, abs=0.2e-3)
+
+
+# ============================================================================
+# Ripple and step response
+# ============================================================================
+
+def disturb_waves(time, resets):
+    waves = monitor_waves(time, np.full_like(time, RAIL), [])
+    waves["rst_n"] = level(time, [21.1e-6] + resets)
+    return waves
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_disturb_counts_resets_in_the_ripple_window(tmp_path, capsys, count):
+    time = timeline(60e-6)
+    glitches = [31e-6, 31.3e-6, 33e-6, 33.4e-6][:2 * count]
+    path = write(tmp_path / "disturb.dat", disturb_waves(time, glitches + [50.75e-6]))
+
+    status, figures, _ = run(capsys, "disturb", path, "--ripple", "30e-6", "35e-6", "--step", "50e-6")
+
+    assert status == 0
+    assert figures["false_trips"] == count
+    assert figures["reset_delay_us"] == pytest.approx(0.75, abs=0.01)
+
+
+def test_disturb_without_reset_after_step_fails(tmp_path, capsys):
+    time = timeline(60e-6)
+    path = write(tmp_path / "disturb.dat", disturb_waves(time, []))
+
+    status, figures, _ = run(capsys, "disturb", path, "--ripple", "30e-6", "35e-6", "--step", "50e-6")
+
+    assert status == 1
+    assert "reset_delay_us" not in figures
+
+
+def test_disturb_needs_its_times():
+    with pytest.raises(SystemExit):
+        measure.main(["disturb", "nothing.dat"])
+
+
+# ============================================================================
+# Power-up
+# ============================================================================
+
+@pytest.mark.parametrize("early", [False, True])
+def test_powerup_counts_releases_before_ready(tmp_path, capsys, early):
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.08)
+    waves = monitor_waves(time, rail, [time_at(time, rail, 1.08)])
+    if early:
+        waves["rst_n"] = level(time, [8e-6, 9e-6, 21.1e-6, time_at(time, rail, 1.08)])
+    path = write(tmp_path / "powerup.dat", waves)
+
+    status, figures, _ = run(capsys, "powerup", path)
+
+    assert status == 0
+    assert figures["early_releases"] == (1 if early else 0)
+    assert figures["threshold_fall_v"] == pytest.approx(1.08, abs=0.1e-3)
+
+
+# ============================================================================
+# Untrimmed sweep
+# ============================================================================
+
+def sweep(direction):
+    rail = np.linspace(1.2, 0.95, 2501)
+    if direction == "up":
+        rail = rail[::-1]
+    return {"v-sweep": rail, "vcore": rail, "low": np.where(rail < 1.0712, rail, 0.0)}
+
+
+def test_untrimmed_reads_the_trip_of_a_falling_sweep(tmp_path, capsys):
+    columns = sweep("down")
+    path = tmp_path / "untrimmed.dat"
+    table = np.column_stack(list(columns.values()))
+    np.savetxt(path, table, header="v-sweep v(vcore) v(low)", comments="", fmt="%.9e")
+
+    status, figures, _ = run(capsys, "untrimmed", path)
+
+    assert status == 0
+    assert figures["threshold_v"] == pytest.approx(1.0712, abs=0.2e-3)
+
+
+def test_untrimmed_refuses_a_rising_sweep(tmp_path, capsys):
+    columns = sweep("up")
+    path = tmp_path / "untrimmed.dat"
+    np.savetxt(path, np.column_stack(list(columns.values())), header="v-sweep v(vcore) v(low)",
+               comments="", fmt="%.9e")
+
+    status, figures, _ = run(capsys, "untrimmed", path)
+
+    assert status == 1
+    assert figures == {}
+
+
+# ============================================================================
+# Missing and garbled input
+# ============================================================================
+
+def test_missing_file_fails(tmp_path, capsys):
+    status, figures, error = run(capsys, "monitor", tmp_path / "absent.dat")
+    assert status == 1
+    assert figures == {}
+    assert "cannot read" in error
+
+
+def test_garbled_value_fails(tmp_path, capsys):
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.08)
+    path = write(tmp_path / "monitor.dat", monitor_waves(time, rail, [time_at(time, rail, 1.08)]))
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+    status, figures, error = run(capsys, "monitor", path)
+
+    assert status == 1
+    assert figures == {}
+    assert ":501:" in error
+
+
+def test_short_row_fails(tmp_path, capsys):
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.08)
+    path = write(tmp_path / "monitor.dat", monitor_waves(time, rail, [time_at(time, rail, 1.08)]))
+    lines = path.read_text().splitlines()
+    lines[200] = " ".join(lines[200].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+
+    status, figures, error = run(capsys, "monitor", path)
+
+    assert status == 1
+    assert "fields" in error
+
+
+def test_missing_vector_fails(tmp_path, capsys):
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.08)
+    waves = monitor_waves(time, rail, [time_at(time, rail, 1.08)])
+    del waves["ready"]
+    path = write(tmp_path / "monitor.dat", waves)
+
+    status, figures, error = run(capsys, "monitor", path)
+
+    assert status == 1
+    assert "no vector ready" in error
+
+
+def test_empty_file_fails(tmp_path, capsys):
+    path = tmp_path / "monitor.dat"
+    path.write_text("")
+    status, figures, error = run(capsys, "monitor", path)
+    assert status == 1
+    assert figures == {}
