@@ -1,0 +1,133 @@
+==========================
+fustrim design review
+==========================
+
+1. Plan review
+==============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each finding below was worked as a concrete case,
+and the plan was changed before the first circuit was drawn. The table gives
+each finding with its severity, the fix and the bench or row that covers it.
+Rows named in the last column are rows of ``signoff/fustrim.toml`` or of the
+locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - vcore and por_n up before avdd. With ok_h at 0 every bit is cleared,
+       the search ends at code 0 and the falling threshold lands near
+       1.022 V with reset released. A late ibias gives an arbitrary code.
+     - Critical
+     - Qualify phase with the divider connected at code 16 (low must read 0
+       for four samples taken after sel_div closes). A search ending at code
+       0 or 31 is repeated, and the third such search raises cal_fail.
+     - Bench powerup, rows startup and startup_threshold (avdd 20 us after
+       vcore). Logic bench cases are open (pending ``logic_bench``).
+   * - R2
+     - Quantisation one-sided low, and a slow comparator after a full
+       decision the other way lags a 2 mV/us ramp by 2.3 to 3.0 mV. The low
+       side reaches -11.7 mV.
+     - Major
+     - Half-unit sink during the search, comparator that resolves 0.2 mV
+       within 1.2 us of an opposite decision, thresholds read on low at
+       1 mV/us within 15 mV of the trip.
+     - Rows threshold, function and comparator_decision (bench comparator,
+       every corner).
+   * - R3
+     - A half-unit source raises refin during the search, so the error band
+       moves to -5.4 to -1.8 mV.
+     - Major
+     - The half unit is a sink on refin, on only during the search, and
+       moves to vref otherwise.
+     - Row dac_half_unit (bench trim_dac, refin must move down by 0.7 to
+       1.2 mV). The mean of the threshold row's samples.
+   * - R4
+     - Six units of 2.0 mV give 21.6 mV at the rail before ramp lag, and
+       reading at rst_n adds the release delay.
+     - Major
+     - Step of 1.85 mV (RS of 7.4 kohm), both trips read on low with the
+       slow ramp.
+     - Row hysteresis (bench hysteresis, every corner), row dac_step.
+   * - R5
+     - Trim current through the 1 kohm source of vref is not calibrated out
+       because sense sits on vref during the search and on the tap when
+       armed.
+     - Major
+     - Every source unit is steered between refin and vref, the half unit
+       too, and a balancing sink on vref returns the current.
+     - Row dac_vref_current (bench trim_dac, codes 0, 16 and 31 with
+       hysteresis on and off, and the search state). Whole-circuit benches
+       drive vref through 1 kohm.
+   * - R6
+     - A por_n pulse mid-search sets sel_div and clears sel_ref at the same
+       instant. With avdd first, latches wake at random and both switches
+       can connect vref to the grounded tap.
+     - Minor
+     - Reset opens both switches, sel_div closes one edge after sel_ref
+       opens and the reverse, and the level shifter wakes with out_h low.
+     - Row shifter_powerup (bench level_shifter). The logic bench check
+       and the avdd-first power-up bench are open (pending ``logic_bench``
+       and ``avdd_first_powerup``).
+   * - R7
+     - Two synchroniser flops leave the comparator about 1.3 us of the 2 us
+       bit, and the por_n synchroniser was not counted.
+     - Minor
+     - Comparator resolves 0.2 mV within 1.2 us, and the cycle count
+       includes both synchronisers.
+     - Rows comparator_decision and calibration_time.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification found three more cases.
+Cases S1 and S2 were each run once on the first-cut schematics with
+``signoff sim`` at the typical corner, from scratch copies of the untrimmed
+and powerup decks. The table gives the outcome of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - vcore collapses to 0.2 V without a new por_n pulse. The flip-flops
+       wake at random, for example armed with code 3, and the monitor trips
+       about 43 mV low with ready high and cal_fail low.
+     - Major
+     - An avdd-powered detector must reset the logic whenever vcore falls
+       below a level safely above flip-flop retention, so that the logic
+       calibrates again. Not built yet.
+     - Held. The untrimmed sweep with code 3 pinned trips at 1.0437 V at
+       typ. Open (pending ``core_collapse``).
+   * - S2
+     - avdd rises slowly after vcore and por_n. Qualify passes on a
+       half-powered comparator and the search keeps a wrong code.
+     - Major
+     - An avdd detector must hold ok_h low until the comparator and the DAC
+       have enough supply (about 2.5 V). Not built yet.
+     - Held. The powerup bench with avdd rising over 200 us calibrates
+       during the ramp and trips at 1.0744 V at typ, against 1.0813 V with a
+       5 us ramp. A slower ramp moves it further. Open (pending
+       ``avdd_qualify``).
+   * - S3
+     - The falling threshold row passes on schematics, but the requirement
+       is for the extracted comparator and trim DAC. About 20 fF more on
+       the first-stage node uses up the bit time.
+     - Major
+     - The comparator and trim DAC are drawn and extracted, with DRC and LVS
+       in configurations of kind analog, and the monitor runs on the
+       extracted netlists.
+     - Open (pending ``layout_comparator``, ``layout_trim_dac`` and
+       ``monitor_extracted``).

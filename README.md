@@ -1,0 +1,117 @@
+# fustrim
+
+fustrim is a self-calibrating brown-out monitor for the 1.2 V core rail of an
+optical-link transceiver, on IHP SG13G2. It holds its reset output asserted
+while the rail is under 1.080 V, and that falling threshold is trimmed at
+start-up to within 12 mV at every corner and under mismatch. The analog part
+runs from the 3.3 V rail on sg13_hv devices. The control logic runs from the
+core rail on sg13g2_stdcell.
+
+## 1. Design
+
+An rppd divider of ratio 5/9 scales the rail to about 0.6 V at the sense input
+of a PMOS-input two-stage comparator. The other comparator input, refin, is
+the 0.6 V reference through a 7.4 kohm rppd resistor. A 5-bit current DAC of
+degenerated unit mirrors steers (code - 16) units of 0.25 uA net into refin,
+so one step is 1.85 mV at the comparator and 3.33 mV at the rail. The unit
+current is a fixed fraction of the bias current, which is the reference over
+an rppd resistor, so the step is a resistor ratio that holds over process and
+temperature. Every source unit is steered between refin and the vref pin, and
+a balancing sink on vref returns the current, so the pin's net current is
+zero in every state. Six more units are steered into refin while the rail is
+low, which raises the rising threshold by 20 mV.
+
+At start-up the logic holds reset, connects the divider to check that the
+analog part answers, then connects the sense input to the reference with
+hysteresis off and runs a successive-approximation search for the code at
+which the comparator flips. A half-unit sink on refin during the search
+centres the quantisation error. The logic then reconnects the divider,
+enables hysteresis and arms the monitor.
+
+```
+ vcore ──┬──────────────────────────────────────────────────┐ (logic supply)
+      divider (4R over 5R) ── tap                           │
+                               │                            │
+ vref ──┬────────────── sense_mux ── sense ──(+)            │
+        │              (sel_div_h, sel_ref_h) comparator ── ok_h ──> down_shifter ── low ──┐
+        ├── RS ── refin ────────────────────(−)     │                                      v
+        │           │                               └── hyst_h                     fustrim_ctrl ── rst_n, ready,
+ ibias ─┼─ bias_tree┼── tail, second stage              │                            ^   code[4:0], cal_fail
+        │           │                                   v                            │   clk, por_n
+        └───────── trim_dac: 37 steered source units, 16 sinks on refin, balance on vref
+                                ▲
+              level_shifter x9 ─┴── trim[4:0], sel_div, sel_ref, hyst_en, search
+```
+
+## 2. Ports
+
+The IP's pins are listed below. Core-domain pins swing between 0 and vcore.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| avdd | supply | 3.0 to 3.6 V | Analog supply |
+| avss | supply | 0 V | Ground and substrate |
+| vcore | supply, input | 0 to 1.32 V | Monitored rail, supply of the logic and of the down shifter |
+| vref | input | 0.6 V | Reference, valid before por_n is released. Net pin current is zero |
+| ibias | input | avdd | 2 uA sunk by the system (0.6 V over a 300 kohm rppd resistor) |
+| clk | input | core | 4 MHz clock |
+| por_n | input | core | Power-on reset, active low, asynchronous |
+| rst_n | output | core | Brown-out reset, active low |
+| ready | output | core | Calibration done and monitor armed |
+| cal_fail | output | core | Three searches in a row ended at code 0 or 31 |
+| code[4:0] | output | core | Trim code |
+
+## 3. Results
+
+The figures below come from `signoff sim signoff/fustrim.toml BENCH --corner C`
+runs of the first-cut schematics on this machine, one run a figure, with no
+mismatch except where samples are named. Every figure is from the schematic
+(estimated wire loads, no layout). The whole `signoff run` of CI holds the same
+rows over corners and 20 mismatch samples and prints its own table in
+`build/signoff/fustrim/spec/table.md`.
+
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| Falling threshold, function (V) | 1.068 to 1.092 | 1.0813 | 1.0802 | 1.0796 |
+| Hysteresis (mV) | 12 to 28 | 21.1 | see CI | 21.3 |
+| Calibration time (cycles) | at most 64 | 53 | 55 | 53 |
+| Reset delay, 1.2 V to 1.0 V step (us) | at most 2 | 0.151 | 0.158 | 0.149 |
+| False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 | 0 | 0 |
+| Early releases, avdd 20 us after vcore | 0 | 0 | see CI | 0 |
+| Falling threshold after that power-up (V) | 1.068 to 1.092 | 1.0813 | see CI | 1.0796 |
+| avdd supply current, code 16 (uA) | at most 24 | 18.7 | | |
+| Threshold before trim, mean and 3 sigma of 20 samples (V) | reported | 1.089 ± 0.014 | | |
+
+## 4. Building and testing
+
+The project needs the `signoff` sign-off tool installed on the machine, with
+ngspice (d_cosim and Icarus support), Icarus Verilog, Yosys and the IHP SG13G2
+kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+The main job, the monitor bench at the typical corner, is run with:
+
+```
+make monitor
+```
+
+The tests, pytest for the measurement code and then the whole sign-off, are
+run with:
+
+```
+make test
+```
+
+`.ci/run` installs what it needs, builds the logic from source, runs
+`make test` and prints `signoff/pending`.
+
+## 5. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | One hand-written subcircuit a block, and the analog top `fustrim_analog.sp` |
+| rtl/ | Control logic and its d_cosim wrapper |
+| benches/ | ngspice testbenches, their harnesses and `measure.py` |
+| signoff/ | Sign-off configuration, locked limits and the open items |
+| tests/ | Tests of the measurement code |
+| doc/ | Design review table and design notes |
