@@ -9,7 +9,8 @@ Ravdd      avdd_src  avdd      10
 Rvcore     vcore_src vcore     1
 
 Vref_src   vref_src  0         0.6
-Rref       vref_src  vref      1k
+Rref       vref_src  vref_pin  1k
+Vref_pin   vref_pin  vref      0
 
 * ibias is 0.6 V over an rppd RB of 300 kohm; the sink loses compliance
 * below about 0.1 V like a real one, so an absent avdd leaves the pin at 0
@@ -29,5 +30,5 @@ Xb_hyst    hyst_en   c_hyst    vcore 0  sg13g2_buf_1
 Xb_search  search    c_search  vcore 0  sg13g2_buf_1
 
 Xdut       avdd 0 vcore vref ibias
-+          trim0 trim1 trim2 trim3 trim4 sel_div sel_ref hyst_en search low
++          trim0 trim1 trim2 trim3 trim4 sel_div sel_ref hyst_en search low core_ok
 +          fustrim_analog

@@ -58,7 +58,8 @@ Vhyst_en  hyst_en_b_h 0 0
 
 Xdut      avdd_comp 0 vbp sense refin hyst_en_b_h ok_h hyst_h hyst_b_h comparator
 
-Xdown     vcore 0 ok_h low down_shifter
+* supply gate held enabled
+Xdown     vcore 0 ok_h avdd low down_shifter
 Xbuf      low_buf low vcore 0 sg13g2_buf_1
 
 * six DAC steering switch gates on each hysteresis line

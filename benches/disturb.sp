@@ -1,6 +1,7 @@
 * disturb.sp    Ripple on an armed rail, then a 1.2 V to 1.0 V step
 
 .include whole_circuit.inc
+.include control.inc
 
 * ============================================================================
 * Stimulus
@@ -22,7 +23,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata disturb.dat v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-rusage cputime
 .endc
 
 .end

@@ -73,9 +73,15 @@ def crossings(scale, values, rising):
     return scale[index] + fraction * (scale[index + 1] - scale[index])
 
 
+# below this rail the core-domain signals carry no logic level
+RAIL_PRESENT = 0.5
+
+
 def edges(waves, name, rising):
-    """Edges of a core-domain signal, judged at half the rail."""
-    return crossings(waves["scale"], signal(waves, name) - 0.5 * signal(waves, "vcore"), rising)
+    """Edges of a core-domain signal, judged at half the rail while it is present."""
+    rail = signal(waves, "vcore")
+    above_half = np.where(rail >= RAIL_PRESENT, signal(waves, name) - 0.5 * rail, -1.0)
+    return crossings(waves["scale"], above_half, rising)
 
 
 def first_after(times, start, what):
@@ -165,6 +171,36 @@ def powerup(waves, options, figures):
     trip, figures["threshold_fall_v"] = falling_trip(waves, ready)
 
 
+def powerup_ramp(waves, options, figures):
+    powerup(waves, options, figures)
+    figures["code"] = code_at(waves, first_after(edges(waves, "ready", rising=True), -np.inf, "ready"))
+
+
+def avdd_first(waves, options, figures):
+    """vref pin current while avdd is up and vcore is not, then the usual power-up."""
+    start, stop = options.window
+    scale = waves["scale"]
+    quiet = (scale >= start) & (scale <= stop)
+    if np.count_nonzero(quiet) < 2:
+        raise MeasureError("no samples in the quiet window")
+    if np.max(signal(waves, "vcore")[quiet]) > 0.1:
+        raise MeasureError("vcore is not low in the quiet window")
+    pin = signal(waves, "i(vref_pin)")[quiet]
+    figures["ivref_low_na"] = float(pin[np.argmax(np.abs(pin))]) * 1e9
+    powerup(waves, options, figures)
+
+
+def collapse(waves, options, figures):
+    """Threshold once the monitor is armed again after a rail collapse."""
+    release, ready, figures["cal_cycles"] = calibration(waves)
+    rail = signal(waves, "vcore")
+    drop = first_after(crossings(waves["scale"], rail - 0.5, rising=False), ready, "a rail collapse")
+    back = first_after(crossings(waves["scale"], rail - 1.0, rising=True), drop, "the rail's return")
+    figures["recalibrated"] = int(np.any(edges(waves, "ready", rising=True) > back))
+    trip, figures["threshold_fall_v"] = falling_trip(waves, back)
+    figures["code"] = code_at(waves, trip)
+
+
 def untrimmed(waves, options, figures):
     """DC sweep of the rail from high to low: the rail where low rises."""
     scale = waves["scale"]
@@ -181,6 +217,9 @@ BENCHES = {
     "hysteresis": hysteresis,
     "disturb": disturb,
     "powerup": powerup,
+    "powerup_ramp": powerup_ramp,
+    "collapse": collapse,
+    "avdd_first": avdd_first,
     "untrimmed": untrimmed,
 }
 
@@ -195,9 +234,12 @@ def main(argv=None):
     parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/BENCH.dat)")
     parser.add_argument("--ripple", nargs=2, type=float, metavar=("START", "STOP"))
     parser.add_argument("--step", type=float)
+    parser.add_argument("--window", nargs=2, type=float, metavar=("START", "STOP"))
     options = parser.parse_args(argv)
     if options.bench == "disturb" and (options.ripple is None or options.step is None):
         parser.error("disturb needs --ripple and --step")
+    if options.bench == "avdd_first" and options.window is None:
+        parser.error("avdd_first needs --window")
 
     path = options.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{options.bench}.dat")
     figures = {}

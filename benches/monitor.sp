@@ -1,6 +1,7 @@
 * monitor.sp    Calibrate, arm, then ramp the rail down through the threshold
 
 .include whole_circuit.inc
+.include control.inc
 
 * ============================================================================
 * Stimulus
@@ -22,7 +23,6 @@ set wr_vecnames
 option numdgt=7
 wrdata monitor.dat v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 +    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
-rusage cputime
 .endc
 
 .end

@@ -1,6 +1,7 @@
 * powerup.sp    Rail and power-on reset first, avdd 20 us later
 
 .include whole_circuit.inc
+.include control.inc
 
 * ============================================================================
 * Stimulus
@@ -21,7 +22,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata powerup.dat v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-rusage cputime
 .endc
 
 .end

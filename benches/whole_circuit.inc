@@ -22,20 +22,22 @@ Xpor_buf   por_b     por_n     vcore 0  sg13g2_buf_1
 * the logic reads low through a core input
 Xlow_buf   low_b     low       vcore 0  sg13g2_buf_1
 
-* one threshold: an unknown band between two would turn every clock edge
-* into two posedges (0 to x, then x to 1) inside the logic
-.model to_logic adc_bridge in_low={0.5*vcore} in_high={0.5*vcore}
-Aadc       [clk por_b low_b] [d_clk d_por d_low] to_logic
+* the logic judges each input at half its own rail, so a level that follows
+* a collapsed rail still reads high; one bridge threshold, because an unknown
+* band between two would turn every clock edge into two posedges (0 to x,
+* then x to 1) inside the logic
+Bclk_r     clk_r     0         V = v(clk) / max(v(vcore), 0.05)
+Bpor_r     por_r     0         V = v(por_b) / max(v(vcore), 0.05)
+Bok_r      ok_r      0         V = v(core_ok) / max(v(vcore), 0.05)
+Blow_r     low_r     0         V = v(low_b) / max(v(vcore), 0.05)
+.model to_logic adc_bridge in_low=0.5 in_high=0.5
+Aadc       [clk_r por_r ok_r low_r] [d_clk d_por d_ok d_low] to_logic
 
 * ============================================================================
-* Control logic
+* Logic outputs into the core domain
 * ============================================================================
 
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fustrim_ctrl.vvp"]
-Actrl      [d_clk d_por d_low]
-+          [d_rst d_ready d_fail d_t4 d_t3 d_t2 d_t1 d_t0 d_div d_ref d_hyst d_search]
-+          control
-
+* the deck instantiates the logic between these bridges
 .model to_core dac_bridge out_low=0 out_high={vcore} t_rise=2n t_fall=2n
 Adac       [d_rst d_ready d_fail d_t4 d_t3 d_t2 d_t1 d_t0 d_div d_ref d_hyst d_search]
 +          [rst_n ready cal_fail c_t4 c_t3 c_t2 c_t1 c_t0 c_div c_ref c_hyst c_search]

@@ -73,9 +73,10 @@ locked limits.
      - Minor
      - Reset opens both switches, sel_div closes one edge after sel_ref
        opens and the reverse, and the level shifter wakes with out_h low.
-     - Row shifter_powerup (bench level_shifter). The logic bench check
-       and the avdd-first power-up bench are open (pending ``logic_bench``
-       and ``avdd_first_powerup``).
+     - Rows shifter_powerup (bench level_shifter) and
+       avdd_first_vref_current (bench avdd_first, vref pin current with
+       avdd up and vcore at 0). The logic bench check is open (pending
+       ``logic_bench``).
    * - R7
      - Two synchroniser flops leave the comparator about 1.3 us of the 2 us
        bit, and the por_n synchroniser was not counted.
@@ -88,9 +89,13 @@ locked limits.
 ============================
 
 A second reading of the plan and the specification found three more cases.
-Cases S1 and S2 were each run once on the first-cut schematics with
-``signoff sim`` at the typical corner, from scratch copies of the untrimmed
-and powerup decks. The table gives the outcome of each.
+Each of S1 and S2 was first shown on the schematics at the typical corner.
+With code 3 pinned, the untrimmed sweep tripped at 1.0437 V. With avdd
+rising over 200 us, the power-up bench calibrated during the ramp and
+tripped at 1.0744 V, against 1.0813 V for a 5 us ramp. Both were fixed by
+the supply_check block and a new logic input. The collapse bench, run once
+with core_ok held high as before the fix, armed at code 3 and tripped at
+1.0364 V. The table gives the outcome of each case.
 
 .. list-table::
    :header-rows: 1
@@ -106,21 +111,23 @@ and powerup decks. The table gives the outcome of each.
        wake at random, for example armed with code 3, and the monitor trips
        about 43 mV low with ready high and cal_fail low.
      - Major
-     - An avdd-powered detector must reset the logic whenever vcore falls
-       below a level safely above flip-flop retention, so that the logic
-       calibrates again. Not built yet.
-     - Held. The untrimmed sweep with code 3 pinned trips at 1.0437 V at
-       typ. Open (pending ``core_collapse``).
+     - supply_check compares vcore with 0.241 of avdd and drives core_ok,
+       a core-domain signal that is low while vcore is under 0.71 to
+       0.87 V. The logic's asynchronous reset is por_n and core_ok, so a
+       collapse restarts the calibration.
+     - Row core_collapse (bench collapse, the logic state scrambled to
+       armed at code 3 during the collapse). Rows core_detect_fall and
+       core_detect_rise (bench supply_check).
    * - S2
      - avdd rises slowly after vcore and por_n. Qualify passes on a
        half-powered comparator and the search keeps a wrong code.
      - Major
-     - An avdd detector must hold ok_h low until the comparator and the DAC
-       have enough supply (about 2.5 V). Not built yet.
-     - Held. The powerup bench with avdd rising over 200 us calibrates
-       during the ramp and trips at 1.0744 V at typ, against 1.0813 V with a
-       5 us ramp. A slower ramp moves it further. Open (pending
-       ``avdd_qualify``).
+     - supply_check compares 0.227 of avdd with vref and holds the decision
+       at rail low (the down shifter is a NAND of ok_h and avdd_ok_h) until
+       avdd reaches about 2.75 V, with 110 mV of hysteresis.
+     - Rows avdd_ramp_threshold and avdd_ramp_startup (bench powerup_ramp,
+       avdd rising at 18 mV/us). Rows avdd_detect_rise, avdd_detect_fall
+       and avdd_detect_glitch (bench supply_check).
    * - S3
      - The falling threshold row passes on schematics, but the requirement
        is for the extracted comparator and trim DAC. About 20 fF more on

@@ -15,6 +15,11 @@ the analog part alone include ``analog_harness.inc`` and tie the control
 inputs. ``measure.py`` reads the waveforms of the whole-circuit decks and
 prints a figure only when the sequence that it needs has happened.
 
+The kit's MOS models compute junction areas and perimeters from w and ng when
+they are left at zero, as in every hand-written block here. An operating
+point of the comparator showed as = 7.2 pm2 and ad = 5.7 pm2 on its 30 um
+input device.
+
 Thresholds are read on low, the logic's input, at half the rail. The rail
 falls at 1 mV/us from 1.095 V to 1.065 V for a falling trip, and rises at
 1 mV/us from 1.085 V to 1.115 V for a rising one.

@@ -5,6 +5,7 @@
 module fustrim_ctrl (
     input  logic       clk,
     input  logic       por_n,
+    input  logic       core_ok,
     input  logic       low,
     output logic       rst_n,
     output logic       ready,
@@ -42,11 +43,16 @@ module fustrim_ctrl (
     // Synchronisers
     // ------------------------------------------------------------------------
 
-    // por_n asserts asynchronously and releases two edges later
+    // a collapsed core rail restarts the monitor like a power-on reset,
+    // because the flip-flops may have woken with any state
+    logic reset_n;
+    assign reset_n = por_n & core_ok;
+
+    // reset asserts asynchronously and releases two edges later
     logic [1:0] por_sync;
-    always_ff @(posedge clk or negedge por_n)
-        if (!por_n) por_sync <= 2'b00;
-        else        por_sync <= {por_sync[0], 1'b1};
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) por_sync <= 2'b00;
+        else          por_sync <= {por_sync[0], 1'b1};
 
     logic run_n;
     assign run_n = por_sync[1];

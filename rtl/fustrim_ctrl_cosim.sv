@@ -7,7 +7,7 @@
 // d_cosim hands Icarus one input and one output vector, most significant
 // node first, because vlnggen reorders separate ports
 module fustrim_ctrl_cosim (
-    input  logic [2:0]  stimulus,
+    input  logic [3:0]  stimulus,
     output logic [11:0] response
 );
 
@@ -21,8 +21,9 @@ module fustrim_ctrl_cosim (
     logic       search;
 
     fustrim_ctrl control (
-        .clk      (stimulus[2]),
-        .por_n    (stimulus[1]),
+        .clk      (stimulus[3]),
+        .por_n    (stimulus[2]),
+        .core_ok  (stimulus[1]),
         .low      (stimulus[0]),
         .rst_n    (rst_n),
         .ready    (ready),

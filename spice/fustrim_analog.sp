@@ -10,9 +10,10 @@
 .include comparator.sp
 .include down_shifter.sp
 .include level_shifter.sp
+.include supply_check.sp
 
 .subckt fustrim_analog avdd avss vcore vref ibias
-+ trim0 trim1 trim2 trim3 trim4 sel_div sel_ref hyst_en search low
++ trim0 trim1 trim2 trim3 trim4 sel_div sel_ref hyst_en search low core_ok
 
 * ============================================================================
 * Sense path
@@ -36,7 +37,15 @@ Xdac       avdd avss vref refin dac_vbn
 * ============================================================================
 
 Xcomp      avdd avss ibias sense refin hyst_en_b_h ok_h hyst_h hyst_b_h  comparator
-Xdown      vcore avss ok_h low                            down_shifter
+Xdown      vcore avss ok_h avdd_ok_h low                  down_shifter
+
+* ============================================================================
+* Supplies
+* ============================================================================
+
+* the decision is held at rail low until avdd can run the comparator and
+* DAC accurately, and a collapsed vcore restarts the logic
+Xsupply    avdd avss ibias vref vcore avdd_ok_h core_ok   supply_check
 
 * ============================================================================
 * Control bits up from the core
@@ -63,6 +72,8 @@ XCW_tap    tap     avss cparasitic c=10f
 XCW_vref   vref    avss cparasitic c=40f
 XCW_ok     ok_h    avss cparasitic c=10f
 XCW_low    low     avss cparasitic c=10f
+XCW_aok    avdd_ok_h avss cparasitic c=10f
+XCW_cok    core_ok avss cparasitic c=10f
 XCW_ibias  ibias   avss cparasitic c=30f
 
 * trim and hysteresis lines cross the DAC array

@@ -338,3 +338,101 @@ def test_empty_file_fails(tmp_path, capsys):
     status, figures, error = run(capsys, "monitor", path)
     assert status == 1
     assert figures == {}
+
+
+# ============================================================================
+# Rail collapse
+# ============================================================================
+
+def collapse_waves(time, recalibrate, trip_level):
+    rail = np.interp(time, [0, 20e-6, 21e-6, 31e-6, 32e-6, 48e-6, 52e-6, 82e-6, 85e-6],
+                     [RAIL, RAIL, 0.2, 0.2, RAIL, RAIL, 1.095, 1.065, 0.95])
+    trip = time[np.argmax((time > 48e-6) & (rail <= trip_level))]
+    waves = monitor_waves(time, rail, [trip])
+    if recalibrate:
+        waves["ready"] = level(time, [19.1025e-6, 21.5e-6, 45.3e-6])
+        waves["rst_n"] = level(time, [21.1e-6, 21.5e-6, 47.3e-6, trip])
+    else:
+        waves["rst_n"] = level(time, [21.1e-6, 21.5e-6, 33.0e-6, trip])
+    return waves
+
+
+@pytest.mark.parametrize("recalibrate, trip_level", [(True, 1.0801), (False, 1.0437)])
+def test_collapse_reads_the_trip_after_the_rail_returns(tmp_path, capsys, recalibrate, trip_level):
+    time = timeline(86e-6)
+    path = write(tmp_path / "collapse.dat", collapse_waves(time, recalibrate, trip_level))
+
+    status, figures, _ = run(capsys, "collapse", path)
+
+    assert status == 0
+    assert figures["recalibrated"] == int(recalibrate)
+    assert figures["threshold_fall_v"] == pytest.approx(trip_level, abs=0.1e-3)
+
+
+def test_collapse_without_a_collapse_fails(tmp_path, capsys):
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.08)
+    path = write(tmp_path / "collapse.dat", monitor_waves(time, rail, [time_at(time, rail, 1.08)]))
+
+    status, figures, error = run(capsys, "collapse", path)
+
+    assert status == 1
+    assert "threshold_fall_v" not in figures
+    assert "collapse" in error
+
+
+# ============================================================================
+# Power-up with avdd first
+# ============================================================================
+
+def avdd_first_waves(time, first, second):
+    rail = np.interp(time, [0, 20e-6, 22e-6, 40e-6, 44e-6, 74e-6, 77e-6],
+                     [0, 0, RAIL, RAIL, 1.095, 1.065, 0.95])
+    trip = time[np.argmax((time > 40e-6) & (rail <= 1.0795))]
+    waves = monitor_waves(time, rail, [trip], release=24.0e-6, ready=37.1025e-6)
+    pin = np.zeros_like(time)
+    pin[(time > 8e-6) & (time < 9e-6)] = first
+    pin[(time > 12e-6) & (time < 13e-6)] = second
+    waves["i(vref_pin)"] = pin
+    return waves
+
+
+@pytest.mark.parametrize("first, second", [(50e-9, -120e-9), (-120e-9, 50e-9)])
+def test_avdd_first_reports_the_largest_pin_current(tmp_path, capsys, first, second):
+    time = timeline(78e-6)
+    path = write(tmp_path / "avdd_first.dat", avdd_first_waves(time, first, second))
+
+    status, figures, _ = run(capsys, "avdd_first", path, "--window", "5e-6", "18e-6")
+
+    assert status == 0
+    assert figures["ivref_low_na"] == pytest.approx(-120.0, abs=0.5)
+    assert figures["early_releases"] == 0
+    assert figures["threshold_fall_v"] == pytest.approx(1.0795, abs=0.1e-3)
+
+
+def test_avdd_first_refuses_a_window_with_the_rail_up(tmp_path, capsys):
+    time = timeline(78e-6)
+    path = write(tmp_path / "avdd_first.dat", avdd_first_waves(time, 10e-9, 10e-9))
+
+    status, figures, error = run(capsys, "avdd_first", path, "--window", "5e-6", "30e-6")
+
+    assert status == 1
+    assert figures == {}
+    assert "not low" in error
+
+
+def test_signals_without_a_rail_carry_no_edges(tmp_path, capsys):
+    time = timeline(78e-6)
+    waves = avdd_first_waves(time, 10e-9, 10e-9)
+    noise = 1e-12 * np.sin(2 * np.pi * time / 1e-6)
+    quiet = waves["vcore"] < 1e-3
+    for name in ("por_n", "ready", "rst_n", "low"):
+        waves[name] = np.where(quiet, noise, waves[name])
+    path = write(tmp_path / "avdd_first.dat", waves)
+
+    status, figures, _ = run(capsys, "avdd_first", path, "--window", "5e-6", "18e-6")
+
+    assert status == 0
+    assert figures["cal_cycles"] == 53
+    assert figures["early_releases"] == 0
+    assert figures["threshold_fall_v"] == pytest.approx(1.0795, abs=0.1e-3)

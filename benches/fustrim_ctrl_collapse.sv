@@ -1,0 +1,37 @@
+// ----------------------------------------------------------------------------
+// fustrim_ctrl_collapse.sv    d_cosim wrapper that scrambles the logic state
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// RTL in d_cosim keeps its state through a core rail collapse, where the
+// flip-flops would not. A rising scramble bit loads the state they could wake
+// in: armed with code 3, ready high and cal_fail low.
+module fustrim_ctrl_collapse (
+    input  logic [4:0]  stimulus,
+    output logic [11:0] response
+);
+
+    fustrim_ctrl_cosim wrapper (
+        .stimulus (stimulus[4:1]),
+        .response (response)
+    );
+
+    always @(posedge stimulus[0]) begin
+        wrapper.control.por_sync      = 2'b11;
+        wrapper.control.low_sync      = 2'b00;
+        wrapper.control.state         = wrapper.control.ARMED;
+        wrapper.control.count         = 3'd0;
+        wrapper.control.bit_index     = 3'd0;
+        wrapper.control.attempts      = 2'd0;
+        wrapper.control.trim          = 5'd3;
+        wrapper.control.sel_div       = 1'b1;
+        wrapper.control.sel_ref       = 1'b0;
+        wrapper.control.hyst_en       = 1'b1;
+        wrapper.control.search        = 1'b0;
+        wrapper.control.ready         = 1'b1;
+        wrapper.control.cal_fail      = 1'b0;
+        wrapper.control.release_chain = '1;
+    end
+
+endmodule
