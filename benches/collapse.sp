@@ -1,17 +1,7 @@
 * collapse.sp    Core rail collapse with the logic state scrambled
 
 .include whole_circuit.inc
-
-* ============================================================================
-* Logic, through the wrapper that scrambles its state
-* ============================================================================
-
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fustrim_ctrl_collapse.vvp"]
-.model scramble_bridge adc_bridge in_low=0.5 in_high=0.5
-Ascramble  [scramble] [d_scramble] scramble_bridge
-Actrl      [d_clk d_por d_ok d_low d_scramble]
-+          [d_rst d_ready d_fail d_t4 d_t3 d_t2 d_t1 d_t0 d_div d_ref d_hyst d_search]
-+          control
+.include control_scramble.inc
 
 * ============================================================================
 * Stimulus
@@ -29,13 +19,13 @@ Vscramble  scramble  0  PWL(0 0  26u 0  26.01u 1)
 .control
 set num_threads=1
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-+    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
++    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
 tran 5n 86u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata collapse.dat v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-+    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
++    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
 .endc
 
 .end

@@ -6,7 +6,9 @@
 
 // RTL in d_cosim keeps its state through a core rail collapse, where the
 // flip-flops would not. A rising scramble bit loads the state they could wake
-// in: armed with code 3, ready high and cal_fail low.
+// in: armed with code 3, ready high and cal_fail low. Flip-flops held in
+// asynchronous reset cannot wake with any other state, so nothing is loaded
+// while the reset is asserted.
 module fustrim_ctrl_collapse (
     input  logic [4:0]  stimulus,
     output logic [11:0] response
@@ -17,7 +19,7 @@ module fustrim_ctrl_collapse (
         .response (response)
     );
 
-    always @(posedge stimulus[0]) begin
+    always @(posedge stimulus[0]) if (wrapper.control.reset_n) begin
         wrapper.control.por_sync      = 2'b11;
         wrapper.control.low_sync      = 2'b00;
         wrapper.control.state         = wrapper.control.ARMED;

@@ -192,13 +192,23 @@ def avdd_first(waves, options, figures):
 
 def collapse(waves, options, figures):
     """Threshold once the monitor is armed again after a rail collapse."""
-    release, ready, figures["cal_cycles"] = calibration(waves)
+    release = first_after(edges(waves, "por_n", rising=True), -np.inf, "por_n release")
     rail = signal(waves, "vcore")
-    drop = first_after(crossings(waves["scale"], rail - 0.5, rising=False), ready, "a rail collapse")
+    drop = first_after(crossings(waves["scale"], rail - 0.5, rising=False), release, "a rail collapse")
     back = first_after(crossings(waves["scale"], rail - 1.0, rising=True), drop, "the rail's return")
     figures["recalibrated"] = int(np.any(edges(waves, "ready", rising=True) > back))
+    if "xdut.sel_div_h" in waves:
+        figures["mux_overlap_ns"] = mux_overlap(waves) * 1e9
     trip, figures["threshold_fall_v"] = falling_trip(waves, back)
     figures["code"] = code_at(waves, trip)
+
+
+def mux_overlap(waves):
+    """Time for which both sense switches are closed together."""
+    half = 0.5 * signal(waves, "avdd")
+    both = (signal(waves, "xdut.sel_div_h") > half) & (signal(waves, "xdut.sel_ref_h") > half)
+    spans = np.diff(waves["scale"])
+    return float(np.sum(spans[both[:-1] & both[1:]]))
 
 
 def untrimmed(waves, options, figures):
@@ -219,6 +229,8 @@ BENCHES = {
     "powerup": powerup,
     "powerup_ramp": powerup_ramp,
     "collapse": collapse,
+    "collapse_both": collapse,
+    "collapse_search": collapse,
     "avdd_first": avdd_first,
     "untrimmed": untrimmed,
 }

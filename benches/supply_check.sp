@@ -1,6 +1,6 @@
 supply_check testbench: avdd and vcore detection levels, current
 * ----------------------------------------------------------------------------
-* supply_check.sp    Supply detector trips, glitch and current
+* supply_check.sp    Supply detector trips, glitch and currents
 * ----------------------------------------------------------------------------
 
 .include ../spice/supply_check.sp
@@ -32,6 +32,7 @@ supply_check testbench: avdd and vcore detection levels, current
 Vavdd     avdd       0  PWL(0 0  {t0} 0  {t1} {vdd}  {t2} {vdd}  {t3} 0  {t4} 0  {t5} {vdd})
 Vblock    avdd_block 0  PWL(0 0  {t0} 0  {t1} {vdd}  {t2} {vdd}  {t3} 0  {t4} 0  {t5} {vdd})
 Vvcore    vcore      0  PWL(0 0  5u {vcore}  {t6} {vcore}  {t7} 0  {t8} 0  {t9} {vcore}  {t10} {vcore}  {t11} 0)
+Vcblock   vcore_block 0 PWL(0 0  5u {vcore}  {t6} {vcore}  {t7} 0  {t8} 0  {t9} {vcore}  {t10} {vcore}  {t11} 0)
 
 * ibias diode and a sink that loses compliance near ground
 XPbias    ibias  ibias  avdd  avdd  sg13_hv_pmos w=2u l=4u
@@ -45,7 +46,7 @@ Rsource   vref_src   vref  1k
 * Device under test and its loads
 * ============================================================================
 
-Xdut      avdd_block 0 ibias vref vcore avdd_ok_h core_ok supply_check
+Xdut      avdd_block 0 ibias vref vcore_block avdd_ok_h core_ok supply_check
 
 * The comparator decision is held high at avdd, so low follows avdd_ok_h.
 Xdown     vcore 0 avdd avdd_ok_h low down_shifter
@@ -54,7 +55,7 @@ Xreset    core_buf core_ok  vcore 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save avdd vcore avdd_ok_h core_ok vblock#branch
+save avdd vcore avdd_ok_h core_ok vblock#branch vcblock#branch
 
 tran 20n 4.2m 0 200n
 
@@ -124,10 +125,10 @@ end
 * vcore detection
 * ----------------------------------------------------------------------------
 
-* core_ok must follow vcore while avdd is absent
+* core_ok must stay low while vcore comes up with avdd absent
 let unpowered = -1
-meas tran unpowered find v(core_ok) at=20u
-if unpowered ge 0
+meas tran unpowered max v(core_ok) from=0 to=$&t_start
+if unpowered > -1
   echo "core_ok_unpowered_v = $&unpowered"
 end
 
@@ -166,6 +167,17 @@ meas tran idle avg vblock#branch from=$&idle_from to=$&t_down
 if idle < 0
   let idd = -idle*1e6
   echo "idd_ua = $&idd"
+end
+
+* ----------------------------------------------------------------------------
+* vcore current
+* ----------------------------------------------------------------------------
+
+let core_idle = 0
+meas tran core_idle avg vcblock#branch from=$&idle_from to=$&t_down
+if core_idle < 0
+  let core_idd = -core_idle*1e6
+  echo "core_ok_vcore_idd_ua = $&core_idd"
 end
 .endc
 

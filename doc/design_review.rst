@@ -111,13 +111,14 @@ with core_ok held high as before the fix, armed at code 3 and tripped at
        wake at random, for example armed with code 3, and the monitor trips
        about 43 mV low with ready high and cal_fail low.
      - Major
-     - supply_check compares vcore with 0.241 of avdd and drives core_ok,
-       a core-domain signal that is low while vcore is under 0.71 to
-       0.87 V. The logic's asynchronous reset is por_n and core_ok, so a
-       collapse restarts the calibration.
-     - Row core_collapse (bench collapse, the logic state scrambled to
-       armed at code 3 during the collapse). Rows core_detect_fall and
-       core_detect_rise (bench supply_check).
+     - supply_check drives core_ok, a core-domain signal that is low while
+       vcore is under about 1.01 V (a divider of vcore against vref) or
+       avdd is under its detection level. The logic's asynchronous reset is
+       por_n and core_ok, so a collapse restarts the calibration.
+     - Rows core_collapse (bench collapse, the logic state scrambled to
+       armed at code 3 during the collapse), core_collapse_without_avdd and
+       core_collapse_in_search. Rows core_detect_fall and core_detect_rise
+       (bench supply_check).
    * - S2
      - avdd rises slowly after vcore and por_n. Qualify passes on a
        half-powered comparator and the search keeps a wrong code.
@@ -138,3 +139,52 @@ with core_ok held high as before the fix, armed at code 3 and tripped at
        extracted netlists.
      - Open (pending ``layout_comparator``, ``layout_trim_dac`` and
        ``monitor_extracted``).
+
+3. Review of the supply check
+=============================
+
+The supply check and the core_ok input of the logic change the
+architecture, so they were reviewed in the same way by a reviewer who had no
+part in them and read only the requirements, the plan and the netlists. The
+table gives each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Both rails collapse and vcore returns before avdd. With avdd absent
+       core_ok followed vcore, so the logic woke with its scrambled state
+       and armed at code 3 once avdd returned. The first version of the
+       supply check did exactly this at typ, tripping at 1.0364 V.
+     - Major
+     - core_ok is also held low while avdd_ok_h is low, so any avdd below
+       its detection level restarts the calibration.
+     - Row core_collapse_without_avdd (bench collapse_both, state scrambled
+       while avdd is absent).
+   * - C2
+     - core_ok released the logic at 0.71 to 0.87 V, below the rail at which
+       the level shifters are sure to flip. After a collapse in the search
+       the logic can qualify and judge bits while the analog side still
+       holds the old switch and code state. In the simulated case at slow
+       the code still came out right, but sel_ref_h only opened at about
+       0.95 V, above the old release level.
+     - Major
+     - The vcore trip comes from vref through a divider of vcore and sits
+       above the level shifters' flip level and below the lower limit of
+       the falling threshold.
+     - Rows core_collapse_in_search and core_detect_rise (benches
+       collapse_search, with a 20 mV/us return, and supply_check).
+   * - C3
+     - In the same window the logic's reset state cannot reach the
+       switches, so sel_div_h can close before sel_ref_h opens and tie vref
+       to the tap.
+     - Minor
+     - The fix of C2.
+     - Row collapse_break_before_make (bench collapse_search, both sense
+       switches closed together for 0 ns).

@@ -9,8 +9,8 @@
 * ============================================================================
 
 * The unit (w=0.5u l=400u) is about 206 kohm, and the 4.4 Mohm string draws
-* 0.75 uA at 3.3 V. supply_tap sits at 0.227 of avdd (0.218 with the
-* hysteresis segment shorted) and core_ref at 0.241.
+* 0.75 uA at 3.3 V. supply_tap sits at 0.227 of avdd, or 0.218 with the
+* hysteresis segment shorted.
 XRtop1    avdd       top1       avss  rppd w=0.5u l=400u  ; unit
 XRtop2    top1       top2       avss  rppd w=0.5u l=400u
 XRtop3    top2       top3       avss  rppd w=0.5u l=400u
@@ -26,8 +26,8 @@ XRtop12   top11      top12      avss  rppd w=0.5u l=400u
 XRtop13   top12      top13      avss  rppd w=0.5u l=400u
 XRtop14   top13      top14      avss  rppd w=0.5u l=400u
 XRtop15   top14      top15      avss  rppd w=0.5u l=400u
-XRtop16   top15      core_ref   avss  rppd w=0.5u l=500u  ; sets core_ref, a vcore trip of 0.24 avdd
-XRmid     core_ref   supply_tap avss  rppd w=0.5u l=120u  ; core_ref 1.4 % of avdd above supply_tap
+XRtop16   top15      top16      avss  rppd w=0.5u l=500u  ; sets the rising avdd trip near 2.75 V
+XRtop17   top16      supply_tap avss  rppd w=0.5u l=120u
 XRbot1    supply_tap bot1       avss  rppd w=0.5u l=400u  ; unit
 XRbot2    bot1       bot2       avss  rppd w=0.5u l=400u
 XRbot3    bot2       bot3       avss  rppd w=0.5u l=400u
@@ -65,38 +65,64 @@ XMoutn    avdd_ok_h  ok_b_h     avss   avss  sg13_hv_nmos w=1u   l=0.5u  ; drive
 XMbleed   avdd_ok_h  vref       avss   avss  sg13_hv_nmos w=0.5u l=10u   ; 0.4 to 50 nA over the corners
 
 * ============================================================================
+* vcore divider
+* ============================================================================
+
+* The trip comes from vref, because a fraction of avdd moves with the supply.
+* It sits above the rail at which the level shifters are sure to flip and
+* below the lower limit of the falling threshold. The 2 Mohm string puts
+* core_tap at 0.594 of vcore, or 0.581 while out1_c reports the rail low and
+* XMseg shorts the bottom segment.
+XRcore1   vcore      core1      avss  rppd w=0.5u l=400u  ; unit
+XRcore2   core1      core2      avss  rppd w=0.5u l=400u
+XRcore3   core2      core3      avss  rppd w=0.5u l=400u
+XRcore4   core3      core_tap   avss  rppd w=0.5u l=400u
+XRcore5   core_tap   core5      avss  rppd w=0.5u l=400u
+XRcore6   core5      core6      avss  rppd w=0.5u l=400u
+XRcore7   core6      core7      avss  rppd w=0.5u l=400u
+XRcore8   core7      core8      avss  rppd w=0.5u l=400u
+XRcore9   core8      core9      avss  rppd w=0.5u l=400u
+XRcore10  core9      seg        avss  rppd w=0.5u l=221u  ; sets the rising trip near 1.03 V
+XRseg     seg        avss       avss  rppd w=0.5u l=120u  ; 62 kohm, 17 mV of hysteresis at vcore before the ramp lag
+XMseg     seg        out1_c     avss  avss  sg13_hv_nmos w=1u   l=0.5u  ; 2 kohm on, 3 % of XRseg
+
+* ============================================================================
 * vcore comparator
 * ============================================================================
 
 XMtail_c  tail_c     vbp        avdd   avdd  sg13_hv_pmos w=2u   l=32u   ; 1/8 of the vbp unit, 0.25 uA
-XMref_c   diode_c    core_ref   tail_c avdd  sg13_hv_pmos w=4u   l=2u    ; 8 um2, offset of a few mV
-XMcore_c  out1_c     vcore      tail_c avdd  sg13_hv_pmos w=4u   l=2u    ; matches XMref_c
-XMdiode_c diode_c    diode_c    avss   avss  sg13_hv_nmos w=2u   l=4u    ; 8 um2 mirror
-XMmirr_c  out1_c     diode_c    avss   avss  sg13_hv_nmos w=2u   l=4u    ; matches XMdiode_c
+XMref_c   diode_c    vref       tail_c avdd  sg13_hv_pmos w=8u   l=4u    ; 32 um2, offset is 1.6 times larger at vcore
+XMcore_c  out1_c     core_tap   tail_c avdd  sg13_hv_pmos w=8u   l=4u    ; matches XMref_c
+XMdiode_c diode_c    diode_c    avss   avss  sg13_hv_nmos w=4u   l=8u    ; 32 um2 mirror
+XMmirr_c  out1_c     diode_c    avss   avss  sg13_hv_nmos w=4u   l=8u    ; matches XMdiode_c
 
-* hysteresis
-* While core_ok is high, a half-size mirror copy also pulls on out1_c, so
-* vcore must fall further before out1_c rises.
-XMhyst_c  hyst_c     diode_c    avss   avss  sg13_hv_nmos w=1u   l=4u    ; half of XMmirr_c, 20 to 30 mV at vcore
-XMsw_c    out1_c     core_ok    hyst_c avss  sg13_hv_nmos w=2u   l=0.5u  ; only vcore of gate drive
+* ============================================================================
+* Core-domain output
+* ============================================================================
 
-* core-domain output
-* out1_c swings from ground to well above vcore, so this inverter draws
-* nothing from vcore in either state, and core_ok follows vcore while avdd is
-* absent.
-XMcorep   core_ok    out1_c     vcore  vcore sg13_hv_pmos w=2u   l=0.5u  ; only vcore of gate drive
-XMcoren   core_ok    out1_c     avss   avss  sg13_hv_nmos w=1u   l=0.5u  ; full gate drive from out1_c
+* core_ok is the rail comparator AND avdd_ok_h. Both gates sit on vcore and
+* take their inputs at avdd levels, so neither draws current in a settled
+* state. While avdd is absent, avdd_ok_h and out1_c rest near ground and
+* avdd_bad follows vcore, which holds core_ok low.
+XMbadp    avdd_bad   avdd_ok_h  vcore  vcore sg13_hv_pmos w=0.5u l=0.5u  ; smallest gate, it couples the vcore edge into avdd_ok_h
+XMbadn    avdd_bad   avdd_ok_h  avss   avss  sg13_hv_nmos w=0.5u l=0.5u  ; full gate drive from avdd_ok_h
+
+XMnorp1   nor_mid    avdd_bad   vcore  vcore sg13_hv_pmos w=1u   l=0.5u  ; series pair, only vcore of gate drive
+XMnorp2   core_ok    out1_c     nor_mid vcore sg13_hv_pmos w=1u   l=0.5u  ; series pair, only vcore of gate drive
+XMnorn1   core_ok    out1_c     avss   avss  sg13_hv_nmos w=1u   l=0.5u  ; full gate drive from out1_c
+XMnorn2   core_ok    avdd_bad   avss   avss  sg13_hv_nmos w=2u   l=0.5u  ; outweighs the pull-ups at low vcore
 
 * ============================================================================
 * Estimated wire loads
 * ============================================================================
 
 XCW_tap   supply_tap avss cparasitic c=5f
-XCW_ref   core_ref   avss cparasitic c=5f
+XCW_ctap  core_tap   avss cparasitic c=5f
 XCW_out1a out1_a     avss cparasitic c=3f
 XCW_okb   ok_b_h     avss cparasitic c=3f
 XCW_ok    avdd_ok_h  avss cparasitic c=10f
 XCW_out1c out1_c     avss cparasitic c=3f
+XCW_bad   avdd_bad   avss cparasitic c=3f
 XCW_core  core_ok    avss cparasitic c=10f
 
 .ends supply_check

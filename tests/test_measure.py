@@ -436,3 +436,35 @@ def test_signals_without_a_rail_carry_no_edges(tmp_path, capsys):
     assert figures["cal_cycles"] == 53
     assert figures["early_releases"] == 0
     assert figures["threshold_fall_v"] == pytest.approx(1.0795, abs=0.1e-3)
+
+
+@pytest.mark.parametrize("overlap", [0.0, 300e-9])
+def test_collapse_reports_both_sense_switches_closed(tmp_path, capsys, overlap):
+    time = timeline(86e-6)
+    waves = collapse_waves(time, True, 1.0801)
+    avdd = np.full_like(time, 3.3)
+    divider = np.where((time > 33e-6) & (time < 40e-6), 3.3, 0.0)
+    reference = np.where((time > 40e-6 - overlap) & (time < 44e-6), 3.3, 0.0)
+    waves.update({"avdd": avdd, "xdut.sel_div_h": divider, "xdut.sel_ref_h": reference})
+    path = write(tmp_path / "collapse.dat", waves)
+
+    status, figures, _ = run(capsys, "collapse", path)
+
+    assert status == 0
+    assert figures["mux_overlap_ns"] == pytest.approx(overlap * 1e9, abs=2 * STEP * 1e9)
+
+
+def test_collapse_before_ready_is_measured(tmp_path, capsys):
+    time = timeline(110e-6)
+    rail = np.interp(time, [0, 9e-6, 9.5e-6, 15e-6, 65e-6, 70e-6, 74e-6, 104e-6, 107e-6],
+                     [RAIL, RAIL, 0.2, 0.2, RAIL, RAIL, 1.095, 1.065, 0.95])
+    trip = time[np.argmax((time > 70e-6) & (rail <= 1.0790))]
+    waves = monitor_waves(time, rail, [trip], ready=66.1025e-6)
+    waves["rst_n"] = level(time, [68.1e-6, trip])
+    path = write(tmp_path / "collapse.dat", waves)
+
+    status, figures, _ = run(capsys, "collapse", path)
+
+    assert status == 0
+    assert figures["recalibrated"] == 1
+    assert figures["threshold_fall_v"] == pytest.approx(1.0790, abs=0.1e-3)

@@ -33,3 +33,48 @@ With avdd ramped over 100 us the hysteresis read 190 mV instead of about
 110 mV, because the 4.4 Mohm divider and the 0.25 uA comparator lag the
 ramp by about a microsecond. The testbench now ramps avdd and vcore over
 1 ms (3.3 mV/us at avdd).
+
+4. core_ok with avdd absent, and a trip below the shifters
+----------------------------------------------------------
+
+The first core_ok was an inverter on vcore driven by the rail comparator. With
+avdd absent its input sat at ground, so core_ok followed vcore. If both rails
+collapsed and vcore returned first, the logic woke in a random state and was
+never reset. Its trip was also 0.241 of avdd, which put it at 0.71 to 0.87 V
+of vcore, below the 1.0 V at which the level shifters are guaranteed to flip
+at the slow corner. The logic could then leave reset and run its qualify phase
+and first search bits while the shifters still held their old state.
+
+core_ok is now the rail comparator AND avdd_ok_h, built on vcore from an hv
+inverter (avdd_bad) and an hv NOR of out1_c and avdd_bad. The comparator now
+compares vref with a 2.2 Mohm rppd divider of vcore, so the trip no longer
+moves with avdd. An hv NMOS driven by out1_c shorts the bottom segment of the
+divider while the rail is low, which gives about 21 mV of hysteresis that does
+not depend on temperature. The input pair and mirror were made four times
+larger in area, because the divider scales the comparator offset up by 1.6 at
+vcore. The testbench results are listed in the table below (1 ms ramps, the
+stdcell buffer as load).
+
+=====================  ===========  ===========  =================  ===============
+Condition              Rising (V)   Falling (V)  core_ok, avdd 0 V  vcore current
+=====================  ===========  ===========  =================  ===============
+typical                0.961        0.940        82 mV              0.54 uA
+slow                   0.961        0.940        107 mV             0.47 uA
+fast                   0.961        0.939        50 mV              0.65 uA
+slow at 105 C          0.961        0.939        71 mV              0.46 uA
+fast at -40 C          0.961        0.940        96 mV              0.66 uA
+typical, 20 samples    0.954-0.972  0.933-0.950  86 mV max          0.54 uA
+=====================  ===========  ===========  =================  ===============
+
+The residue on core_ok with avdd absent is coupling from the 5 us vcore edge
+through the load's own input and the NOR. It peaks near vcore = 0.5 V (0.75 V
+at the slow corner) and falls to zero once avdd_bad follows vcore. The new
+inverter's gate raised the coupling into avdd_ok_h at the slow corner from 33
+to 60 mV, so its PMOS is kept at the smallest size.
+
+Note that core_ok still passes any glitch of avdd_ok_h. At the slow corner,
+when avdd returns from 0 over 10 us with vcore present, avdd_ok_h rises to
+avdd for about 0.6 us while avdd is between 0.84 and 1.0 V, and core_ok
+follows. The same glitch is present in the avdd detector before this change.
+It is not counted by avdd_ok_glitch, which looks only at the slow first ramp,
+and it is still open.

@@ -28,6 +28,13 @@ which the comparator flips. A half-unit sink on refin during the search
 centres the quantisation error. The logic then reconnects the divider,
 enables hysteresis and arms the monitor.
 
+A supply check on avdd guards the calibration. The comparator's decision
+reaches the logic only while avdd is above about 2.75 V, so a slowly rising
+avdd cannot calibrate a starved comparator. The same block resets the logic
+through an internal core-domain signal (core_ok) while avdd is low or the
+core rail is under about 1.0 V, so the logic calibrates again after a rail
+collapse that left its flip-flops in an unknown state.
+
 ```
  vcore ──┬──────────────────────────────────────────────────┐ (logic supply)
       divider (4R over 5R) ── tap                           │
@@ -41,6 +48,8 @@ enables hysteresis and arms the monitor.
         └───────── trim_dac: 37 steered source units, 16 sinks on refin, balance on vref
                                 ▲
               level_shifter x9 ─┴── trim[4:0], sel_div, sel_ref, hyst_en, search
+
+ avdd, vcore ── supply_check ── avdd_ok_h (gates the down shifter), core_ok (resets the logic)
 ```
 
 ## 2. Ports
