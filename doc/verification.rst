@@ -20,6 +20,19 @@ they are left at zero, as in every hand-written block here. An operating
 point of the comparator showed as = 7.2 pm2 and ad = 5.7 pm2 on its 30 um
 input device.
 
+The collapse testbenches run the logic through a wrapper of their own,
+``fustrim_ctrl_collapse.sv``, because RTL in d_cosim keeps its state when
+the core rail collapses. A rising scramble input loads the state that
+flip-flops could wake in (armed at code 3), unless the logic's asynchronous
+reset is asserted at that moment, as it is when core_ok holds it. With
+core_ok tied high, as before the supply check, the collapse testbench arms
+at code 3 and trips at 1.0364 V at the typical corner.
+
+The avdd_first testbench reads the vref pin current from 10 us to 19 us,
+with avdd up and vcore at 0. During the first 8 us after avdd rises the pin
+sinks up to 8.7 uA while the trim DAC's references and the level shifters
+settle, and the current falls under 10 nA by 10 us (typical corner).
+
 Thresholds are read on low, the logic's input, at half the rail. The rail
 falls at 1 mV/us from 1.095 V to 1.065 V for a falling trip, and rises at
 1 mV/us from 1.085 V to 1.115 V for a rising one.
@@ -29,8 +42,9 @@ falls at 1 mV/us from 1.095 V to 1.065 V for a falling trip, and rises at
 
 The table below gives the CPU time of one run of each testbench at the
 typical corner, from ``signoff sim signoff/fustrim.toml BENCH --corner typ
---samples 0`` on the first-cut schematics, one ngspice thread a run. The
-budget is the plan's where it gives one.
+--samples 0`` on the schematics with the supply check, eight runs at a time
+on this machine, one ngspice thread a run. The budget is the plan's where
+it gives one.
 
 .. list-table::
    :header-rows: 1
@@ -41,20 +55,32 @@ budget is the plan's where it gives one.
      - Budget (s)
    * - monitor
      - whole circuit
-     - 59
+     - 66
      - 60
    * - hysteresis
      - whole circuit
-     - 83
+     - 88
      - 100
    * - disturb
      - whole circuit
-     - 67
+     - 76
      - 60
    * - powerup
      - whole circuit
-     - 77
+     - 86
      - 100
+   * - powerup_ramp
+     - whole circuit
+     - 135
+     -
+   * - avdd_first
+     - whole circuit
+     - 89
+     -
+   * - collapse, collapse_both, collapse_search
+     - whole circuit
+     - 106, 118, 113
+     -
    * - untrimmed
      - analog part
      - 7 (143 for 20 samples)
@@ -67,6 +93,10 @@ budget is the plan's where it gives one.
      - bias tree, trim DAC, RS
      - 42
      -
+   * - supply_check
+     - supply check
+     - 11
+     -
    * - comparator
      - comparator, down shifter
      - 5
@@ -76,8 +106,10 @@ budget is the plan's where it gives one.
      - 1 to 4
      -
 
-The disturb testbench is 12 % over its budget. Its ripple needs a 5 ns
-step limit over the whole 40 us run.
+The monitor testbench is 10 % over its budget and the disturb testbench
+27 % over. Both run the whole circuit at a 20 ns and 5 ns step limit, and
+the disturb ripple needs the shorter limit over the whole 40 us run. The
+slow corner takes about 1.4 times as long as the typical one.
 
 3. Rows of the project's own
 ============================
