@@ -33,6 +33,17 @@ with avdd up and vcore at 0. During the first 8 us after avdd rises the pin
 sinks up to 8.7 uA while the trim DAC's references and the level shifters
 settle, and the current falls under 10 nA by 10 us (typical corner).
 
+Two decks start from full supplies rather than from zero, and their
+operating point can need ngspice's transient start, which the sign-off run
+notes. The untrimmed deck carries a 1 Tohm shunt on every node, which left
+its figure unchanged and brought the transient starts from 3 of 60 samples
+to 1 of 60 in the runs tried. Every latch in that deck has its inputs driven,
+so a transient start settles to the state that the inputs set. The
+sense_mux deck starts with both switches open, so sense has no DC path. A
+shunt there would add more current than the leakage that it measures, so
+that deck keeps the transient start and measures only after the switches
+have been driven.
+
 Thresholds are read on low, the logic's input, at half the rail. The rail
 falls at 1 mV/us from 1.095 V to 1.065 V for a falling trip, and rises at
 1 mV/us from 1.085 V to 1.115 V for a rising one.

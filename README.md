@@ -72,24 +72,33 @@ The IP's pins are listed below. Core-domain pins swing between 0 and vcore.
 
 ## 3. Results
 
-The figures below come from `signoff sim signoff/fustrim.toml BENCH --corner C`
-runs of the first-cut schematics on this machine, one run a figure, with no
-mismatch except where samples are named. Every figure is from the schematic
-(estimated wire loads, no layout). The whole `signoff run` of CI holds the same
-rows over corners and 20 mismatch samples and prints its own table in
-`build/signoff/fustrim/spec/table.md`.
+The figures below come from the `.ci/run` of commit 8d09c8d on a fresh clone
+on this machine, whose `signoff run` ended SIGNOFF OPEN with 37 of the 43
+specification items met. The six open items are the model, logic bench and
+flow rows, which are not built yet. Every figure is from the schematics, with
+estimated wire loads and no layout. Each row was run at the typical, slow and
+fast corners, and the threshold rows over 20 mismatch samples at each corner.
 
-| Row | Limit | typ | slow | fast |
-|---|---|---|---|---|
-| Falling threshold, function (V) | 1.068 to 1.092 | 1.0813 | 1.0802 | 1.0796 |
-| Hysteresis (mV) | 12 to 28 | 21.1 | see CI | 21.3 |
-| Calibration time (cycles) | at most 64 | 53 | 55 | 53 |
-| Reset delay, 1.2 V to 1.0 V step (us) | at most 2 | 0.151 | 0.158 | 0.149 |
-| False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 | 0 | 0 |
-| Early releases, avdd 20 us after vcore | 0 | 0 | see CI | 0 |
-| Falling threshold after that power-up (V) | 1.068 to 1.092 | 1.0813 | see CI | 1.0796 |
-| avdd supply current, code 16 (uA) | at most 24 | 18.7 | | |
-| Threshold before trim, mean and 3 sigma of 20 samples (V) | reported | 1.089 ± 0.014 | | |
+| Row | Limit | Result over corners and samples |
+|---|---|---|
+| Falling threshold after calibration, under mismatch | 1.068 to 1.092 V | 1.0778 to 1.0821 V (60 samples) |
+| Falling threshold, stretch | 1.074 to 1.086 V | met, same figures |
+| Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0796 to 1.0813 V |
+| Hysteresis | 12 to 28 mV | 20.95 to 21.27 mV |
+| Calibration time | at most 64 cycles | 53 to 55 cycles |
+| Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.149 to 0.158 us |
+| False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 |
+| Early releases, avdd 20 us after vcore | 0 | 0 |
+| Falling threshold after that power-up | 1.068 to 1.092 V | 1.0796 to 1.0813 V |
+| avdd supply current, code 16, typical | at most 24 uA | 19.58 uA |
+| Threshold before trim, mean ± 3 sigma of 20 samples | reported | 1.078 to 1.100 V (the bands at the three corners) |
+| Model against transistors | at most 3 mV | not built |
+| Logic bench and reset test | 0 failures, 0 unknowns | not built |
+| Flow routing and slack | 0 violations, slack at least 0 | not built |
+
+The project's own rows (block budgets, the review's findings and the supply
+faults) were all met in the same run. `doc/design_review.rst` names the row
+that covers each finding.
 
 ## 4. Building and testing
 
