@@ -5,8 +5,9 @@ fustrim design review
 1. Plan review
 ==============
 
-The plan was reviewed before any design work by reviewers who had only the
-requirements and the plan. Each finding below was worked as a concrete case,
+The plan was reviewed before any design work, independently of its design and
+from the requirements and the plan alone. Each finding below was worked as a
+concrete case,
 and the plan was changed before the first circuit was drawn. The table gives
 each finding with its severity, the fix and the bench or row that covers it.
 Rows named in the last column are rows of ``signoff/fustrim.toml`` or of the
@@ -144,9 +145,9 @@ with core_ok held high as before the fix, armed at code 3 and tripped at
 =============================
 
 The supply check and the core_ok input of the logic change the
-architecture, so they were reviewed in the same way by a reviewer who had no
-part in them and read only the requirements, the plan and the netlists. The
-table gives each finding.
+architecture, so they were reviewed in the same way, independently of their
+design and from the requirements, the plan and the netlists alone. The table
+gives each finding.
 
 .. list-table::
    :header-rows: 1
