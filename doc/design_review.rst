@@ -7,11 +7,10 @@ fustrim design review
 
 The plan was reviewed before any design work, independently of its design and
 from the requirements and the plan alone. Each finding below was worked as a
-concrete case,
-and the plan was changed before the first circuit was drawn. The table gives
-each finding with its severity, the fix and the bench or row that covers it.
-Rows named in the last column are rows of ``signoff/fustrim.toml`` or of the
-locked limits.
+concrete case, and the plan was changed before the first circuit was drawn.
+The table gives each finding with its severity, the fix and the bench or row
+that covers it. Rows named in the last column are rows of
+``signoff/fustrim.toml`` or of the locked limits.
 
 .. list-table::
    :header-rows: 1
