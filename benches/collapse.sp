@@ -8,8 +8,9 @@
 * ============================================================================
 
 * armed near 19 us, the rail collapses to 0.2 V from 20 us to 32 us with
-* por_n following it, the state is scrambled at 26 us, and the rail then
-* falls at 1 mV/us through the threshold once the monitor is armed again
+* por_n following it, and the state is scrambled at 26 us unless core_ok
+* holds the logic in reset then; the rail then falls at 1 mV/us through the
+* threshold once the monitor is armed again
 Vavdd      avdd_src  0  PWL(0 0  2u {vdd})
 Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  20u {vcore}  21u 0.2  31u 0.2  32u {vcore}
 +                           48u {vcore}  52u 1.095  82u 1.065  85u 0.95)

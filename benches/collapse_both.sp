@@ -9,7 +9,8 @@
 
 * armed near 19 us, both rails fall to 0.2 V from 20 us to 21 us with por_n
 * following vcore, vcore returns at 32 us and avdd only from 40 us to 45 us,
-* and the state is scrambled at 35 us while avdd is still absent
+* and the state is scrambled at 35 us, while avdd is still absent, unless
+* core_ok holds the logic in reset then
 Vavdd      avdd_src  0  PWL(0 0  2u {vdd}  20u {vdd}  21u 0.2  40u 0.2  45u {vdd})
 Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  20u {vcore}  21u 0.2  31u 0.2  32u {vcore}
 +                           62u {vcore}  66u 1.095  96u 1.065  99u 0.95)

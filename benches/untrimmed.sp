@@ -20,7 +20,8 @@ Rhyst      c_hyst    0      100
 Rsearch    c_search  0      100
 
 * a 1 Tohm shunt on every node keeps the matrix regular where a latch or a
-* stack node has no DC path, so the operating point needs no transient start
+* stack node has no DC path, so the operating point seldom needs the
+* transient start
 .option rshunt=1e12
 
 .control

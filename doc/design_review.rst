@@ -172,8 +172,8 @@ gives each finding.
        the level shifters are sure to flip. After a collapse in the search
        the logic can qualify and judge bits while the analog side still
        holds the old switch and code state. In the simulated case at slow
-       the code still came out right, but sel_ref_h only opened at about
-       0.95 V, above the old release level.
+       the code still came out right, but sel_ref_h only opened between
+       0.94 V and 1.0 V of vcore, above the old release level.
      - Major
      - The vcore trip comes from vref through a divider of vcore and sits
        above the level shifters' flip level and below the lower limit of

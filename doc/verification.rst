@@ -90,7 +90,7 @@ it gives one.
      -
    * - collapse, collapse_both, collapse_search
      - whole circuit
-     - 106, 118, 113
+     - 106, 109, 113
      -
    * - untrimmed
      - analog part

@@ -83,7 +83,7 @@ XRcore7   core6      core7      avss  rppd w=0.5u l=400u
 XRcore8   core7      core8      avss  rppd w=0.5u l=400u
 XRcore9   core8      core9      avss  rppd w=0.5u l=400u
 XRcore10  core9      seg        avss  rppd w=0.5u l=221u  ; sets the rising trip near 1.03 V
-XRseg     seg        avss       avss  rppd w=0.5u l=120u  ; 62 kohm, 17 mV of hysteresis at vcore before the ramp lag
+XRseg     seg        avss       avss  rppd w=0.5u l=120u  ; 62 kohm, about 23 mV of hysteresis at vcore before the ramp lag
 XMseg     seg        out1_c     avss  avss  sg13_hv_nmos w=1u   l=0.5u  ; 2 kohm on, 3 % of XRseg
 
 * ============================================================================

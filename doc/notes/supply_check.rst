@@ -78,3 +78,17 @@ avdd for about 0.6 us while avdd is between 0.84 and 1.0 V, and core_ok
 follows. The same glitch is present in the avdd detector before this change.
 It is not counted by avdd_ok_glitch, which looks only at the slow first ramp,
 and it is still open.
+
+5. Release below the shifters' flip level at the slow corner
+-------------------------------------------------------------
+
+A collapse in the middle of the search, with the rail returning at 20 mV/us
+at the slow corner, showed sel_ref_h opening only between 0.94 V and 1.0 V of
+vcore, well after the logic had commanded it. A release at 0.96 V left no
+margin. Any rail under the 1.068 V lower limit of the falling threshold holds
+reset anyway, so the release was moved up to sit clear of the shifters and
+under that limit. The bottom of the vcore divider was shortened by one unit
+and a trim segment, which puts core_tap at 0.594 of vcore (0.581 with the
+hysteresis segment shorted). The CI run of commit 8d09c8d measured core_ok
+falling at 1.007 V and rising at 1.035 V at all three corners, on the
+testbench's 1 ms ramps.
