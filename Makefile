@@ -4,15 +4,30 @@
 
 PYTHON    ?= python3
 IVERILOG  ?= iverilog
+MAGIC     ?= magic
 BUILD     := build
 RTL       := rtl/fustrim_ctrl.sv
 COSIM_TOP := rtl/fustrim_ctrl_cosim.sv
 COLLAPSE  := benches/fustrim_ctrl_collapse.sv
 CONFIG    := signoff/fustrim.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+STAMP     := $(BUILD)/requirements.stamp
 
-.PHONY: all rtl monitor test signoff clean
+.PHONY: all requirements rtl layout kit-rules monitor crossings test clean
 
-all: rtl
+all: rtl layout
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+
+requirements: $(STAMP)
+
+$(STAMP): requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Logic for d_cosim
@@ -30,15 +45,39 @@ $(BUILD)/rtl/fustrim_ctrl_collapse.vvp: $(RTL) $(COSIM_TOP) $(COLLAPSE)
 	$(IVERILOG) -g2012 -s fustrim_ctrl_collapse -o $@ $(RTL) $(COSIM_TOP) $(COLLAPSE)
 
 # ----------------------------------------------------------------------------
-# Main job and tests
+# Layout, Magic Tcl from the kit's device generators
 # ----------------------------------------------------------------------------
 
-monitor: rtl
+layout: $(BUILD)/layout/comparator.gds $(BUILD)/layout/trim_dac.gds
+
+$(BUILD)/layout/comparator.gds: layout/comparator.tcl
+	mkdir -p $(dir $@)
+	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/comparator.tcl
+
+$(BUILD)/layout/trim_dac.gds: layout/trim_dac.tcl
+	mkdir -p $(dir $@)
+	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/trim_dac.tcl
+
+# own measure of LU.b and wide-metal spacing; the kit's DRC deck is the gate
+kit-rules: requirements layout
+	$(PYTHON) layout/kit_rules.py $(BUILD)/layout/comparator.gds $(BUILD)/layout/trim_dac.gds
+
+# ----------------------------------------------------------------------------
+# Main job, corner crossings and tests
+# ----------------------------------------------------------------------------
+
+monitor: requirements rtl layout
 	signoff sim $(CONFIG) monitor --corner typ
 
-test: rtl
+# block benches at the crossings of the specification's ranges, outside CI
+crossings: requirements rtl layout
+	$(PYTHON) benches/crossings.py
+
+# every configuration is run, and any that fails fails the target
+test: requirements rtl layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory kit-rules
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
