@@ -54,16 +54,4 @@ XMnorn2   hyst_h  hyst_en_b_h avss    avss  sg13_hv_nmos w=1u l=0.5u  ; drives s
 XMhbp     hyst_b_h hyst_h     avdd    avdd  sg13_hv_pmos w=2u l=0.5u  ; drives six switch gates
 XMhbn     hyst_b_h hyst_h     avss    avss  sg13_hv_nmos w=1u l=0.5u  ; drives six switch gates
 
-* ============================================================================
-* Estimated wire loads
-* ============================================================================
-
-XCW_tail  tail     avss cparasitic c=5f
-XCW_diode diode    avss cparasitic c=3f
-XCW_out1  out1     avss cparasitic c=3f
-XCW_out2  out2     avss cparasitic c=3f
-XCW_ok    ok_h     avss cparasitic c=10f
-XCW_hyst  hyst_h   avss cparasitic c=20f
-XCW_hystb hyst_b_h avss cparasitic c=20f
-
 .ends comparator

@@ -32,3 +32,154 @@ each way instead of 0.1 V. A second diode from the mirror node lifts the low
 side from ground to about 0.2 V. Recovery is still fast because the first stage
 swings back with currents of the order of the tail current, and the decision
 time is set by the second stage.
+
+4. Layout
+---------
+
+The comparator is drawn by a Magic Tcl script from the kit's hv MOS
+generator, one generator call for each device size, with every copy placed by
+``getcell``. Each device is a single finger without vias, so its drain and
+source strips and its gate contact are plain Metal1. Vertical Metal1 straps
+run from each terminal to horizontal Metal2 tracks in the channels between
+rows, and vertical Metal3 risers join the tracks of one net in different
+channels. Nets whose spans do not overlap share a track line. The layout is
+built with ``make build/layout/comparator.gds`` and signed off alone with
+``signoff run signoff/comparator.toml``, which has the three corners of the
+specification, the block bench and the comparator_decision row.
+
+4.1 Floorplan
+~~~~~~~~~~~~~
+
+The block has two bands, listed below from top to bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents, left to right
+   * - NWell, on avdd
+     - Input pair with its dummies, XMtail and XMload side by side (both on
+       vbp), then XMokp, XMnorp1, XMnorp2 and XMhbp
+   * - Substrate, on avss
+     - Current mirror turned on its side, then XMclamp, XMfloor, XMamp,
+       XMokn, XMnorn1, XMnorn2 and XMhbn
+
+The drain tracks of each row lie below it and its gate tracks above it. The
+out1 and diode tracks are kept two lines apart wherever they run side by
+side, and their risers stand 1.5 um apart in the gap between the mirror and
+the clamps. The ports are labelled in the top cell: avdd and avss on the
+Metal1 rails, the other seven on their Metal2 tracks.
+
+4.2 Matching
+~~~~~~~~~~~~
+
+The input pair is drawn as twelve single fingers of 5 um by 1 um in the order
+ABBA ABBA ABBA, where A is XMsense and B is XMrefin, with one dummy finger at
+each end. Both devices then have their centroid in the middle of the row.
+The mirror is drawn as four fingers of 1.5 um by 12 um in the order A B B A,
+where A is XMdiode and B is XMmirror, with one dummy at each end. The mirror
+fingers are turned so that their gates run vertically, which keeps the row
+16 um wide. LVS merges the parallel fingers into the schematic's devices. The
+schematic itself is unchanged apart from its estimated wire loads, which were
+removed.
+
+Every dummy has its gate strapped to its own source and both diffusions
+strapped to the rail of its well or substrate, so the pair dummies sit at
+avdd and the mirror dummies at avss. LVS drops them as shorted devices.
+
+4.3 Wells and ties
+~~~~~~~~~~~~~~~~~~
+
+One NWell covers the whole PMOS band. It is tied to avdd by ntap rails above
+and below the row and by ntap columns at both ends. The substrate band has
+ptap rails below and above it and ptap columns at both ends, all on avss. The
+NWell edge is 1.2 um from the nearest ptap rail. The farthest point of any
+N+ area outside the NWell lies 8.1 um from a substrate tie, against the 20 um
+of rule LU.b, as measured by ``layout/kit_rules.py`` (``make kit-rules``).
+
+4.4 Area
+~~~~~~~~
+
+The drawn block is 53.8 um by 33.25 um, including the NWell overhang, which
+is 1,789 um² (the sign-off figure comparator.area_um2 is 1,788.8 um²) against
+the budget of 3,000 um². Part of the substrate band above the logic devices
+is empty, because the mirror sets the height of the band.
+
+4.5 Results on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/comparator.toml -j 2``,
+which ended SIGNOFF PASS with zero DRC errors, an LVS match of 17 devices and
+9 ports, and the comparator_decision row met on the extracted netlist at each
+corner. The schematic column is ``signoff sim signoff/comparator.toml
+comparator --schematic`` at the same corner, without the wire loads. The
+swings are the first-stage output (out1) 100 ns before each step, saturated
+each way, measured from its level at the trip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision on 0.2 mV, extracted
+     - Decision on 0.2 mV, schematic
+     - out1 swing low, extracted
+     - out1 swing high, extracted
+   * - typ
+     - 0.583 us
+     - 0.470 us
+     - −502 mV
+     - +540 mV
+   * - slow
+     - 0.535 us
+     - 0.417 us
+     - −599 mV
+     - +450 mV
+   * - fast
+     - 0.682 us
+     - 0.548 us
+     - −380 mV
+     - +631 mV
+
+The limit is 1.2 us. Magic extracts about 14 fF of wiring on out1, most of it
+to avss, diode and tail, and the extracted decision is 0.11 to 0.13 us slower
+than the schematic's. Mismatch was not simulated on the extracted block, and
+the offset row stays in the configuration of the monitor.
+
+Magic gives the tie diffusion of a supply to one device terminal on that
+node, so one pair dummy and one mirror dummy carry source areas of 160 um² and
+174 um² in the extracted netlist. Their junctions have no bias across them,
+and the figures are not affected.
+
+4.6 Layout fault
+~~~~~~~~~~~~~~~~
+
+A planted fault straps the gate of the left pair dummy to sense instead of to
+its own source. It is listed as a fault of the configuration with
+``fails = "lvs"``, and the sign-off run reports it caught by LVS, which counts
+nine PMOS devices in the layout against eight in the schematic, with parallel
+devices counted as one.
+
+4.7 Metal2 on every terminal from the generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the generator's defaults every drain, source and gate contact carries a
+Via1 and a Metal2 pad, and a second gate contact is drawn at the bottom.
+These pads block Metal2 tracks that pass beside the devices. The devices are
+now generated with viasrc, viadrn and viagate at 0 and botc at 0. The strips
+are then 0.26 um wide and the cell origin sits 0.095 um above the centre of
+the diffusion, which the script's terminal offsets follow.
+
+4.8 Slow decision on the first floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first floorplan had the mirror upright in two rows of four across the
+whole block, and the logic devices in a third row below it. The out1 and diode
+tracks ran side by side in every channel, with their risers 0.6 um apart over
+about 35 um. Magic extracted about 20 fF of wiring on out1, 12.7 fF of it to
+diode, and the 0.2 mV decision took 0.73 us at the typical corner against 0.49
+us on the schematic with its estimated loads. Moving the out1 tracks two lines
+away from the diode tracks and the risers 2.4 um apart brought the coupling to
+4.7 fF and the decision to 0.70 us. The mirror was then turned on its side
+into one row beside the logic devices, which shortened the risers and the out1
+tracks. The decision now takes 0.58 us at the typical corner, and the area
+fell from 2,726 um² to 1,789 um².
