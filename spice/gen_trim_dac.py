@@ -110,13 +110,6 @@ def netlist():
                         "20.5 unit widths, need not match"))
     lines.append(device("XRB", ["sb", "avss", "avss"], "rppd w=0.5u l=38.1u", "Rdeg / 20.5, trimmed for zero pin current"))
 
-    lines += title("Estimated wire loads")
-    lines.append("XCW_vgp    vgp     avss cparasitic c=40f")
-    lines.append("XCW_vbn    dac_vbn avss cparasitic c=10f")
-    lines.append("XCW_vgn    vgn     avss cparasitic c=30f")
-    lines.append("XCW_refin  refin   avss cparasitic c=20f")
-    lines.append("XCW_vref   vref    avss cparasitic c=20f")
-
     lines.append("")
     lines.append(".ends trim_dac")
     return "\n".join(lines) + "\n"

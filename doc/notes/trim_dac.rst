@@ -25,3 +25,216 @@ An rppd of w=2u and l=2270u measures 293 kohm at the typical corner, not
 300 kohm, because the effective width is 2.006 um and the model adds the
 contact resistance. ibias was 2.045 uA with it. The testbench uses
 l=2321u, which gives 2.000 uA.
+
+3. Layout
+---------
+
+The DAC is drawn by ``layout/trim_dac.tcl`` in Magic from the kit's device
+generators and built with ``make build/layout/trim_dac.gds``. It is signed off
+alone with ``signoff run signoff/trim_dac.toml``, which has the three corners
+of the specification, the block bench (with the RS resistor and the bias tree
+as schematics) and the dac_step row. The schematic has lost its estimated wire
+loads and is otherwise unchanged. The generator still types one instance per
+unit, and the dummies are not in it.
+
+3.1 Floorplan
+~~~~~~~~~~~~~
+
+Every unit (one transistor and its degeneration resistor) has a column of its
+own, 10.2 um wide and 105.9 um tall, and the columns abut in three rows at a
+pitch of 107 um. A column is built as follows, from the bottom up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Height
+     - Contents
+   * - Substrate tie
+     - 0.2 to 0.8 um
+     - hv P+ tie and its Metal1 rail on avss, continuous along the row
+   * - Devices
+     - 2 to 24 um
+     - Unit transistor (PMOS in its own NWell with an N+ well tie, or NMOS),
+       and for a steered unit its two switches
+   * - Resistor
+     - 26 to 106 um
+     - Ten rppd segments, 24 Metal3 straps over a Metal2 shield
+
+A unit is drawn once for each variant (steered PMOS, plain PMOS, plain NMOS,
+and two NMOS variants whose source and resistor ends are brought out
+separately for the half-unit stack and the dummies). The top cell places the
+variants by one loop over the map of section 3.2 and connects each column by
+vias only.
+
+Every terminal of a unit is carried on its own vertical Metal4 track of the
+column through a short Metal3 jog at a height of its own. The local nets (the
+steered drain dp and the source-to-resistor node) stay in the device band.
+The other tracks stop at the foot of the resistor band, where 24 horizontal
+Metal3 straps cross the row, and the top cell carries each track on to its
+own strap only. A strap spans only the columns that use it. The gate track
+lies next to the rail track and away from the switch gate tracks. Each strap
+net has one vertical Metal4 spine on a spare track of the middle columns,
+which joins the three rows and carries the port label. A Metal2 shield on the
+rail of the column (avdd or avss) covers each resistor under the straps. The
+balancing sink (20 fingers of 16.4 um by 4 um) lies under the array with its
+rppd resistor turned on its side and its own substrate tie. The internal
+nets of the half-unit stack and of the balancing sink (mh, sh, rh and sb)
+have no ports.
+
+3.2 Unit order and dummies
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array is 3 rows of 27 columns. The map below is the order of the units,
+top row first. The codes are b0 to b4 and hy for the steered sources, pr and
+np for the PMOS-reference pairs, pf and nf for the feeder pairs, nr for the
+NMOS reference, ns for the fixed sinks, nh for the half-unit stack and dm for
+a dummy.
+
+.. code-block:: text
+
+   dm dm b4 ns nr ns ns np b1 b3 b4 nf ns b3 b4 b2 pf ns ns nh b4 b4 nf b4 b3 dm dm
+   dm ns hy pf b2 b3 pr hy b4 nr hy ns b4 b0 b4 ns hy nr b4 hy pr b3 b2 pf hy ns dm
+   dm dm b3 b4 nf b4 b4 nh ns ns pf b2 b4 b3 ns nf b4 b3 b1 np ns ns nr ns b4 dm dm
+
+b0 sits in the middle column of the middle row. Every other group is placed
+in pairs that are point-symmetric about b0, so the centroid of each group is
+at the centre of the array and a linear gradient in any direction moves every
+group by the same amount. The pairs were dealt to the groups in order of their
+distance from the centre, each group spread evenly over that order, so no
+group sits only near the centre or only near the edge. The two remaining
+pairs of the inner 3 by 25 array and the two end columns of every row are
+dummies, so every unit has a resistor on each side.
+
+A dummy is the open NMOS variant with gate, drain, source and both resistor
+ends on avss. LVS drops it as a shorted device.
+
+3.3 Resistor folding and EXTBlock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each 787.3 um resistor is drawn by the rppd generator with nx = 10 as ten
+parallel segments of w = 0.5 um and l = 78.73 um, 0.98 um apart. Metal1 bars
+join the segments in series at alternate ends, so both ends of the unit
+resistor lie at the foot of the column, next to the transistor. LVS merges the
+ten segments into one rppd of l = 787.3 um. No resistor is bent. Magic writes
+rppd without the EXTBlock layer that the KLayout deck needs, so the Tcl script
+runs ``layout/extblock.py`` on the GDS, which adds an EXTBlock box equal to
+the pSD box of every resistor cell (0.18 um over the poly).
+
+3.4 Substrate and well ties
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row has its P+ tie rail under the device band, and the balancing sink
+has one under it. Every N+ area of the unit NMOS and the switches lies within
+18.2 um of the rail of its row, and the balancing sink lies between two
+rails. The distance was measured once in KLayout by growing the ties, and
+no N+ area outside an NWell lies more than 20 um from a tie, which is rule
+LU.b. Every PMOS has an N+ well tie inside its own NWell, joined to avdd by
+the rail track of its column. The tie rails reach avss through the rail
+tracks of the NMOS columns.
+
+3.5 Area
+~~~~~~~~
+
+The drawn block is 275.4 um by 341.3 um, which is 93,993 um² against the
+budget of 40,000 um² (the sign-off figure trim_dac.area_um2 is 94,267 um²,
+with the overhang of implants and wells). The budget cannot hold the resistors alone. A unit
+resistor covers 9.72 um by 79.95 um with its implant, because the generator
+spaces the segments 0.48 um apart, so the 71 unit resistors take about
+55,000 um² and the ten dummies about 7,800 um² more. The device bands take
+24 % of the array and the strip of the balancing sink 6 % of the block.
+
+3.6 Results on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run -j 3 signoff/trim_dac.toml``,
+which ended SIGNOFF PASS with zero DRC errors, an LVS match of 220 devices
+(parallel ones merged, the ten shorted dummies dropped) and 19 ports, and the
+dac_step row met on the extracted netlist at each corner. The schematic
+column is ``signoff sim signoff/trim_dac.toml trim_dac --corner CORNER
+--schematic``, without the wire loads. The same bench prints the figures of the
+half-unit and vref current rows of the monitor's configuration, and both stay
+within the specification's limits on the extracted block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Extracted
+     - Schematic
+   * - step_mv
+     - typ / slow / fast
+     - 1.907 / 1.894 / 1.928
+     - 1.907 / 1.894 / 1.929
+   * - half_unit_mv
+     - typ / slow / fast
+     - −0.940 / −0.931 / −0.953
+     - −0.951 / −0.942 / −0.965
+   * - ivref_max_na
+     - typ / slow / fast
+     - 75.7 / 83.2 / 65.1
+     - 6.6 / 20.8 / 18.6
+   * - dnl_lsb
+     - typ / slow / fast
+     - 0.136 / 0.136 / 0.136
+     - 0.0007 / 0.0007 / 0.0006
+
+Magic extracts 12.4 pF of wiring in all, 0.41 pF of it on vgp, 0.60 pF on vgn
+and about 0.48 pF on each of refin and vref. The bench holds every code for
+2 us, and the bias nets do not quite settle in that time after the switch
+edges, which raises the vref pin current and the DNL. With 8 us per code (the
+bench's period and start scaled by four in a copy of the deck) the extracted
+DAC at the typical corner gives a DNL of 0.0002 LSB, a mid-scale error of
+0.033 mV and at most 10.5 nA on the vref pin, which is close to the
+schematic. The step is set by resistor ratios and does not move.
+
+The last two whole runs took 2.6 and 3.4 minutes of wall time with three
+cores. Nearly all of it is the bench, whose three corners run in parallel for
+2.5 to 3 minutes of one core each. DRC in the kit's KLayout deck takes about
+10 s, and LVS and extraction about 5 s each.
+
+3.7 Failures met
+~~~~~~~~~~~~~~~~
+
+Dummies not dropped by LVS
+    In the first cut the dummies were the plain NMOS unit with gate and drain
+    on avss. Their source then sat on the foot of their own resistor, which
+    is not a short, and LVS counted nine extra devices on avss. The dummies
+    now use the open variant with the source and both resistor ends on avss.
+
+Balancing sink shorted
+    The Metal1 bar that joins the 20 gate contacts was first drawn 8.2 um
+    below the gate row instead of above it, across every drain and source
+    strip. Extraction showed drain and source on one net. The bar now lies on
+    the gate contacts.
+
+Magic extraction that never ended
+    With the balancing sink added, ``ext2spice`` ran for more than 12 minutes
+    without finishing. Removing parts of the sink strip showed the cause to be
+    one Metal1 wire from the resistor end to the tie rail that ended exactly
+    on the edge of the tie diffusion, 0.05 um short of the rail's Metal1. The
+    wire now overlaps the rail, and extraction takes about 6 s.
+
+Extracted bench a hundred times slower than the schematic
+    The first extracted netlist had 26,491 coupling capacitors, most of them
+    from the resistor segment nodes of each unit to each of the 24 straps
+    above them, and the bench at one corner did not finish in 20 minutes
+    against 38 s on the schematic. A Metal2 shield on the column's rail now
+    covers each resistor, which brought the count to 7,192. The bench was
+    still slow, because SPARSE 1.3 filled its matrix in to about 700,000
+    entries over the small capacitors among the nodes of each unit. With KLU
+    the fill-in is about 21,000 entries, so ``signoff/trim_dac.toml`` adds
+    ``klu`` to the simulator options of the specification. Any
+    configuration that simulates the extracted DAC needs the same option.
+
+Bias nets kicked by the switch gates
+    In the first layout with the shield, the gate track of each unit ran
+    beside the gate track of its second switch over the whole resistor band,
+    and every track ran to the top of the column. vgp then carried 0.77 pF of
+    wiring, 145 fF of it to the complement controls, and the change from
+    code 31 to code 0 pushed vgp and vgn far enough that the vref pin still
+    carried 859 nA 1.9 us later. The gate track now lies next to the rail
+    track, the tracks stop at the foot of the strap band and the straps stop
+    at their last column. The largest coupling from vgp to a control is now
+    7 fF, and the vref pin current is at most 83 nA.
