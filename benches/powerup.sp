@@ -11,13 +11,14 @@
 * avdd then rises in 5 us from 22 us, and the rail falls at 1 mV/us
 * through the threshold once the monitor is armed
 Vavdd      avdd_src  0  PWL(0 0  22u 0  27u {vdd})
-Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  46u {vcore}  50u 1.095  80u 1.065  83u 0.95)
+Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  46u {vcore}  50u 1.095  80u 1.065)
 Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore})
 
 .control
 set num_threads=1
+set xtrtol=7
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-tran 5n 84u 0 20n
+tran 5n 81u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

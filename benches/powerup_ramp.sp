@@ -11,14 +11,15 @@
 * comparator and DAC work, starved, for tens of microseconds before avdd
 * is full; the rail falls through the threshold once the monitor is armed
 Vavdd      avdd_src  0  PWL(0 0  6u 0  8u 1.5  108u {vdd})
-Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  112u {vcore}  116u 1.095  146u 1.065  149u 0.95)
+Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  112u {vcore}  116u 1.095  146u 1.065)
 Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore})
 
 .control
 set num_threads=1
+set xtrtol=7
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 +    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
-tran 5n 150u 0 20n
+tran 5n 147u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -13,9 +13,10 @@ supply_check testbench: avdd and vcore detection levels, current
 * ============================================================================
 
 * vcore comes up first, and avdd follows 20 us later. avdd then ramps up and
-* down slowly, returns, and vcore ramps down, up and down again. Each slow
-* ramp takes 1 ms (3.3 mV/us on avdd at the typical corner). The transient in
-* the control section must run past t11.
+* down slowly, returns from 0 in 10 us, dips to 1.0 V and returns in 2 us,
+* and vcore ramps down, up and down again. Each slow ramp takes 1 ms (3.3
+* mV/us on avdd at the typical corner). The transient in the control section
+* must run past t15.
 .param ramp = 1m
 .param t0   = 25u
 .param t1   = {t0 + ramp}
@@ -24,15 +25,21 @@ supply_check testbench: avdd and vcore detection levels, current
 .param t4   = {t3 + 10u}
 .param t5   = {t4 + 10u}
 .param t6   = {t5 + 20u}
-.param t7   = {t6 + 10u}
+.param t7   = {t6 + 100u}
 .param t8   = {t7 + 10u}
-.param t9   = {t8 + ramp}
+.param t9   = {t8 + 2u}
 .param t10  = {t9 + 20u}
-.param t11  = {t10 + ramp}
-Vavdd     avdd       0  PWL(0 0  {t0} 0  {t1} {vdd}  {t2} {vdd}  {t3} 0  {t4} 0  {t5} {vdd})
-Vblock    avdd_block 0  PWL(0 0  {t0} 0  {t1} {vdd}  {t2} {vdd}  {t3} 0  {t4} 0  {t5} {vdd})
-Vvcore    vcore      0  PWL(0 0  5u {vcore}  {t6} {vcore}  {t7} 0  {t8} 0  {t9} {vcore}  {t10} {vcore}  {t11} 0)
-Vcblock   vcore_block 0 PWL(0 0  5u {vcore}  {t6} {vcore}  {t7} 0  {t8} 0  {t9} {vcore}  {t10} {vcore}  {t11} 0)
+.param t11  = {t10 + 10u}
+.param t12  = {t11 + 10u}
+.param t13  = {t12 + ramp}
+.param t14  = {t13 + 20u}
+.param t15  = {t14 + ramp}
+Vavdd     avdd       0  PWL(0 0  {t0} 0  {t1} {vdd}  {t2} {vdd}  {t3} 0  {t4} 0  {t5} {vdd}
++                           {t6} {vdd}  {t7} 1.0  {t8} 1.0  {t9} {vdd})
+Vblock    avdd_block 0  PWL(0 0  {t0} 0  {t1} {vdd}  {t2} {vdd}  {t3} 0  {t4} 0  {t5} {vdd}
++                           {t6} {vdd}  {t7} 1.0  {t8} 1.0  {t9} {vdd})
+Vvcore    vcore      0  PWL(0 0  5u {vcore}  {t10} {vcore}  {t11} 0  {t12} 0  {t13} {vcore}  {t14} {vcore}  {t15} 0)
+Vcblock   vcore_block 0 PWL(0 0  5u {vcore}  {t10} {vcore}  {t11} 0  {t12} 0  {t13} {vcore}  {t14} {vcore}  {t15} 0)
 
 * ibias diode and a sink that loses compliance near ground
 XPbias    ibias  ibias  avdd  avdd  sg13_hv_pmos w=2u l=4u
@@ -57,7 +64,7 @@ Xreset    core_buf core_ok  vcore 0 sg13g2_buf_1
 set num_threads=1
 save avdd vcore avdd_ok_h core_ok vblock#branch vcblock#branch
 
-tran 20n 4.2m 0 200n
+tran 20n 4.4m 0 200n
 
 * Ramp ends are found on the waveforms, so the ramp time is set in one place.
 let supply_top = 0.99*maximum(v(avdd))
@@ -104,6 +111,20 @@ if t_limit > t_start
   meas tran peak max excess from=$&t_start to=$&t_limit
   let glitch = peak gt 0.01
   echo "avdd_ok_glitch = $&glitch"
+end
+
+* Neither output may leave its low level while avdd is under 2.5 V, through
+* the slow ramps, the 10 us return and the dip. The same 10 mV margin holds.
+let supply_low = v(avdd) lt 2.5
+let aok_low = supply_low * excess
+let cok_low = supply_low * (v(core_ok) - v(vcore)/2)
+let aok_peak = -10
+let cok_peak = -10
+meas tran aok_peak max aok_low from=$&t_start
+meas tran cok_peak max cok_low from=$&t_start
+if aok_peak > -10 & cok_peak > -10
+  let low_glitch = (aok_peak gt 0.01) | (cok_peak gt 0.01)
+  echo "avdd_low_glitch = $&low_glitch"
 end
 
 let t_rise = -1

@@ -8,6 +8,10 @@
 * 1e-4 with the same threshold and code on the typical monitor run
 .option reltol=1e-3
 
+* Each deck sets xtrtol=7 in its control section. With any XSPICE device in
+* the circuit ngspice otherwise cuts trtol from 7 to 1 for every analog node,
+* which cost about 40 % more CPU time for the same figures.
+
 * ============================================================================
 * Clock and power-on reset, real edges from the core domain
 * ============================================================================
@@ -26,12 +30,18 @@ Xlow_buf   low_b     low       vcore 0  sg13g2_buf_1
 * a collapsed rail still reads high; one bridge threshold, because an unknown
 * band between two would turn every clock edge into two posedges (0 to x,
 * then x to 1) inside the logic
+* The por and low bridges feed their output back as 0.05 of the rail, so
+* these inputs change at 0.55 and 0.45 of it. Their unpowered buffers sit
+* near half the rail and otherwise toggled the logic at every time step.
 Bclk_r     clk_r     0         V = v(clk) / max(v(vcore), 0.05)
-Bpor_r     por_r     0         V = v(por_b) / max(v(vcore), 0.05)
+Bpor_r     por_r     0         V = v(por_b) / max(v(vcore), 0.05) + 0.1 * (v(por_fb) - 0.5)
 Bok_r      ok_r      0         V = v(core_ok) / max(v(vcore), 0.05)
-Blow_r     low_r     0         V = v(low_b) / max(v(vcore), 0.05)
+Blow_r     low_r     0         V = v(low_b) / max(v(vcore), 0.05) + 0.1 * (v(low_fb) - 0.5)
 .model to_logic adc_bridge in_low=0.5 in_high=0.5
 Aadc       [clk_r por_r ok_r low_r] [d_clk d_por d_ok d_low] to_logic
+
+.model to_margin dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+Amargin    [d_por d_low] [por_fb low_fb] to_margin
 
 * ============================================================================
 * Logic outputs into the core domain

@@ -15,6 +15,18 @@ the analog part alone include ``analog_harness.inc`` and tie the control
 inputs. ``measure.py`` reads the waveforms of the whole-circuit decks and
 prints a figure only when the sequence that it needs has happened.
 
+The logic reads each core-domain input at half the rail through an XSPICE
+adc bridge. The por and low bridges feed their output back to their input as
+0.05 of the rail, so these inputs change at 0.55 of the rail when rising and
+0.45 when falling. Their buffers sit near half the rail while unpowered, and
+now hold the last level there instead of toggling the logic at every time
+step. Whole-circuit decks run at a relative tolerance of 1e-3 and set
+xtrtol=7, because with any XSPICE device present ngspice otherwise cuts the
+truncation tolerance of every analog node from 7 to 1, which cost about
+40 % more CPU time for the same figures. Whole-circuit runs still stop now
+and then with "timestep too small" at a regenerative edge, 8 of the last 114
+runs, and the testbench notes list them.
+
 The kit's MOS models compute junction areas and perimeters from w and ng when
 they are left at zero, as in every hand-written block here. An operating
 point of the comparator showed as = 7.2 pm2 and ad = 5.7 pm2 on its 30 um
@@ -46,16 +58,27 @@ have been driven.
 
 Thresholds are read on low, the logic's input, at half the rail. The rail
 falls at 1 mV/us from 1.095 V to 1.065 V for a falling trip, and rises at
-1 mV/us from 1.085 V to 1.115 V for a rising one.
+1 mV/us from 1.085 V to 1.115 V for a rising one. A deck that ends on the
+falling ramp stops 1 us after it with the rail held at 1.065 V, so the rail
+never reaches core_ok's level of about 1.007 V after the measurement. A
+falling trip below 1.065 V is then a failed measurement.
+
+The supply_check testbench ramps avdd up and down over 1 ms, returns it from
+0 in 10 us, and dips it to 1.0 V over 100 us with a 2 us return. It then
+ramps vcore over 1 ms with avdd present.
 
 2. CPU time
 ===========
 
 The table below gives the CPU time of one run of each testbench at the
 typical corner, from ``signoff sim signoff/fustrim.toml BENCH --corner typ
---samples 0`` on the schematics with the supply check, eight runs at a time
-on this machine, one ngspice thread a run. The budget is the plan's where
-it gives one.
+--samples 0`` on the schematics, one ngspice thread a run. The whole-circuit
+and supply_check figures were taken after the changes of section 1 (xtrtol,
+bridge margin, decks that stop after their ramp) and of the supply check's
+capacitor. They were read from the ngspice processes every 2 s, with three
+runs at a time and other work on the machine, and the comparator and trim
+DAC without their estimated wire loads. The other figures are from the
+earlier runs, eight at a time. The budget is the plan's where it gives one.
 
 .. list-table::
    :header-rows: 1
@@ -66,31 +89,31 @@ it gives one.
      - Budget (s)
    * - monitor
      - whole circuit
-     - 66
+     - 36
      - 60
    * - hysteresis
      - whole circuit
-     - 88
+     - 62
      - 100
    * - disturb
      - whole circuit
-     - 76
+     - 48
      - 60
    * - powerup
      - whole circuit
-     - 86
+     - 58
      - 100
    * - powerup_ramp
      - whole circuit
-     - 135
+     - 120
      -
    * - avdd_first
      - whole circuit
-     - 89
+     - 66
      -
    * - collapse, collapse_both, collapse_search
      - whole circuit
-     - 106, 109, 113
+     - 70, 92, 87
      -
    * - untrimmed
      - analog part
@@ -106,7 +129,7 @@ it gives one.
      -
    * - supply_check
      - supply check
-     - 11
+     - 10
      -
    * - comparator
      - comparator, down shifter
@@ -117,10 +140,11 @@ it gives one.
      - 1 to 4
      -
 
-The monitor testbench is 10 % over its budget and the disturb testbench
-27 % over. Both run the whole circuit at a 20 ns and 5 ns step limit, and
-the disturb ripple needs the shorter limit over the whole 40 us run. The
-slow corner takes about 1.4 times as long as the typical one.
+Every whole-circuit testbench is now within the plan's budget. Before
+xtrtol was set the monitor testbench took 66 s and the disturb testbench
+76 s, against 60 s each. The slow corner takes about 1.5 times as long as
+the typical one, and a mismatch sample of the monitor testbench at the
+typical corner about 40 s.
 
 3. Rows of the project's own
 ============================
@@ -128,3 +152,302 @@ slow corner takes about 1.4 times as long as the typical one.
 The block testbenches hold the review's findings and the block budgets as
 rows of ``signoff/fustrim.toml``. The design review table names the row
 that covers each finding.
+
+4. Corner crossings
+===================
+
+Each block testbench and the monitor testbench ran once, without mismatch, at
+the crossings of the specification's supply, temperature and process ranges
+listed below. vcore is 1.14 V at 3.0 V, 1.2 V at 3.3 V and 1.32 V at 3.6 V.
+The comparator and the trim DAC are simulated as schematics. The runs are made
+outside CI by ``make crossings``, which calls ``python3 benches/crossings.py``
+and rewrites this section. This table was written on 2026-12-25 14:53 UTC from
+commit 4ab820e with 19 files changed locally.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+   * - slow_hot
+     - ss, 3.0 V, 105 C, wcs passives
+   * - fast_cold
+     - ff, 3.6 V, -40 C, bcs passives
+   * - fast_low
+     - ff, 3.0 V, 105 C, bcs passives
+   * - sf
+     - sf, 3.3 V, 27 C
+   * - fs
+     - fs, 3.3 V, 27 C
+   * - slow_bcs
+     - ss, 3.0 V, -40 C, bcs passives
+   * - fast_wcs
+     - ff, 3.6 V, 105 C, wcs passives
+
+The figures are listed in the table below, one line for each row of the
+sign-off configuration that judges a figure at a single run. A value marked
+missed does not hold its row. Rows over mismatch samples are not run here, and
+their figures are given without a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Figure
+     - Row
+     - Limit
+     - slow_hot
+     - fast_cold
+     - fast_low
+     - sf
+     - fs
+     - slow_bcs
+     - fast_wcs
+   * - divider
+     - ratio_error_pct
+     -
+     - no row at one run
+     - -8.0696e-05
+     - -9.2923e-05
+     - -8.0562e-05
+     - -8.447e-05
+     - -8.4466e-05
+     - -8.0277e-05
+     - -9.3309e-05
+   * - sense_mux
+     - ron_kohm
+     - mux_on_resistance
+     - at most 20 kohm
+     - 8.8818
+     - 3.848
+     - 7.549
+     - 5.9063
+     - 5.4916
+     - 5.2486
+     - 6.2045
+   * - sense_mux
+     - leak_mv
+     - mux_leakage
+     - at most 0.2 mV
+     - 1.6085e-06
+     - 5.3119e-08
+     - 1.5483e-06
+     - 9.7564e-08
+     - 9.7427e-08
+     - 5.2684e-08
+     - 1.5483e-06
+   * - level_shifter
+     - flips
+     - shifter_flips
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - level_shifter
+     - powerup_out_v
+     - shifter_powerup
+     - -0.3 to 0.3 V
+     - 2.8422e-09
+     - -2.8993e-09
+     - 2.9279e-08
+     - -1.5549e-09
+     - -2.4528e-09
+     - -6.4625e-09
+     - 4.3255e-08
+   * - level_shifter
+     - hold_ok
+     - shifter_hold
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - down_shifter
+     - delay_ns
+     - down_shifter_delay
+     - at most 100 ns
+     - 8.692
+     - 8.696
+     - 8.223
+     - 8.632
+     - 8.86
+     - 9.172
+     - 8.428
+   * - supply_check
+     - avdd_ok_rise_v
+     - avdd_detect_rise
+     - 2.5 to 2.9 V
+     - 2.7523
+     - 2.7517
+     - 2.7514
+     - 2.7526
+     - 2.7526
+     - 2.7512
+     - 2.7538
+   * - supply_check
+     - avdd_ok_fall_v
+     - avdd_detect_fall
+     - 2.5 to 2.9 V
+     - 2.6377
+     - 2.6389
+     - 2.6382
+     - 2.638
+     - 2.6385
+     - 2.6396
+     - 2.6369
+   * - supply_check
+     - avdd_ok_glitch
+     - avdd_detect_glitch
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - supply_check
+     - core_ok_fall_v
+     - core_detect_fall
+     - 0.9 to 1.05 V
+     - 1.0071
+     - 1.0076
+     - 1.0075
+     - 1.0072
+     - 1.0075
+     - 1.0075
+     - 1.0071
+   * - supply_check
+     - core_ok_rise_v
+     - core_detect_rise
+     - 1 to 1.06 V
+     - 1.0345
+     - 1.0355
+     - 1.034
+     - 1.0349
+     - 1.0353
+     - 1.0348
+     - 1.0356
+   * - supply_check
+     - avdd_low_glitch
+     - avdd_detect_low
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator
+     - decision_us
+     - comparator_decision
+     - at most 1.2 us
+     - 0.532
+     - 0.42396
+     - 0.5329
+     - 0.47365
+     - 0.46673
+     - 0.41686
+     - 0.54769
+   * - comparator
+     - offset_mv
+     -
+     - no row at one run
+     - 6.3059
+     - 3.4787
+     - 5.957
+     - 4.6205
+     - 4.6578
+     - 3.965
+     - 5.7635
+   * - trim_dac
+     - step_mv
+     - dac_step
+     - 1.67 to 2.04 mV
+     - 1.8981
+     - 1.9222
+     - 1.9054
+     - 1.9074
+     - 1.906
+     - 1.8958
+     - 1.9276
+   * - trim_dac
+     - half_unit_mv
+     - dac_half_unit
+     - -1.2 to -0.7 mV
+     - -0.9491
+     - -0.9572
+     - -0.95361
+     - -0.95154
+     - -0.95143
+     - -0.94274
+     - -0.96498
+   * - trim_dac
+     - ivref_max_na
+     - dac_vref_current
+     - at most 200 nA
+     - 10.219
+     - 20.597
+     - 18.158
+     - 9.5505
+     - 3.426
+     - 34.853
+     - 20.992
+   * - trim_dac
+     - unit_ua
+     -
+     - no row at one run
+     - 0.25625
+     - 0.25966
+     - 0.25731
+     - 0.25758
+     - 0.25739
+     - 0.2561
+     - 0.26023
+   * - monitor
+     - threshold_fall_v
+     - function
+     - 1.068 to 1.092 V
+     - 1.0808
+     - 1.0795
+     - 1.0801
+     - no value (not measured)
+     - 1.0813
+     - 1.0804
+     - 1.0796
+   * - monitor
+     - cal_cycles
+     - calibration_time
+     - at most 64 cycles
+     - 53
+     - 53
+     - 53
+     - no value (not measured)
+     - 53
+     - 53
+     - 53
+   * - monitor
+     - code
+     -
+     - no row at one run
+     - 13
+     - 14
+     - 13
+     - no value
+     - 14
+     - 14
+     - 13
+
+The monitor run at sf failed: ngspice: doAnalyses: TRAN: Timestep too small;
+time = 2.43387e-06, timestep = 2.5e-20: cause unrecorded., tran simulation(s)
+aborted and 1 more; see build/crossings/sf/spec/monitor/sf/run.log.
+
+Rows not held: function at sf; calibration_time at sf.

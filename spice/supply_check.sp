@@ -64,6 +64,12 @@ XMoutp    avdd_ok_h  ok_b_h     avdd   avdd  sg13_hv_pmos w=1u   l=0.5u  ; drive
 XMoutn    avdd_ok_h  ok_b_h     avss   avss  sg13_hv_nmos w=1u   l=0.5u  ; drives one NAND input
 XMbleed   avdd_ok_h  vref       avss   avss  sg13_hv_nmos w=0.5u l=10u   ; 0.4 to 50 nA over the corners
 
+* The pull-ups of ok_b_h stay sub-threshold until avdd passes about 1 V. On
+* an avdd edge of 0.3 V/us ok_b_h lagged far enough for XMoutp to raise
+* avdd_ok_h to avdd. The MIM capacitor, about four times the node's
+* capacitance to ground, makes ok_b_h follow avdd edges from the start.
+XCfollow  ok_b_h     avdd       cap_cmim w=5u l=5u                        ; about 38 fF
+
 * ============================================================================
 * vcore divider
 * ============================================================================

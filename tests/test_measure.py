@@ -345,8 +345,8 @@ def test_empty_file_fails(tmp_path, capsys):
 # ============================================================================
 
 def collapse_waves(time, recalibrate, trip_level):
-    rail = np.interp(time, [0, 20e-6, 21e-6, 31e-6, 32e-6, 48e-6, 52e-6, 82e-6, 85e-6],
-                     [RAIL, RAIL, 0.2, 0.2, RAIL, RAIL, 1.095, 1.065, 0.95])
+    rail = np.interp(time, [0, 20e-6, 21e-6, 31e-6, 32e-6, 48e-6, 52e-6, 82e-6],
+                     [RAIL, RAIL, 0.2, 0.2, RAIL, RAIL, 1.095, 1.065])
     trip = time[np.argmax((time > 48e-6) & (rail <= trip_level))]
     waves = monitor_waves(time, rail, [trip])
     if recalibrate:
@@ -357,9 +357,9 @@ def collapse_waves(time, recalibrate, trip_level):
     return waves
 
 
-@pytest.mark.parametrize("recalibrate, trip_level", [(True, 1.0801), (False, 1.0437)])
+@pytest.mark.parametrize("recalibrate, trip_level", [(True, 1.0801), (False, 1.0662)])
 def test_collapse_reads_the_trip_after_the_rail_returns(tmp_path, capsys, recalibrate, trip_level):
-    time = timeline(86e-6)
+    time = timeline(83e-6)
     path = write(tmp_path / "collapse.dat", collapse_waves(time, recalibrate, trip_level))
 
     status, figures, _ = run(capsys, "collapse", path)
@@ -367,6 +367,19 @@ def test_collapse_reads_the_trip_after_the_rail_returns(tmp_path, capsys, recali
     assert status == 0
     assert figures["recalibrated"] == int(recalibrate)
     assert figures["threshold_fall_v"] == pytest.approx(trip_level, abs=0.1e-3)
+
+
+def test_collapse_tripping_below_the_ramp_fails(tmp_path, capsys):
+    time = timeline(83e-6)
+    waves = collapse_waves(time, False, 1.0662)
+    waves["low"] = np.zeros_like(time)
+    path = write(tmp_path / "collapse.dat", waves)
+
+    status, figures, error = run(capsys, "collapse", path)
+
+    assert status == 1
+    assert "threshold_fall_v" not in figures
+    assert "a falling trip never happened" in error
 
 
 def test_collapse_without_a_collapse_fails(tmp_path, capsys):
@@ -386,8 +399,8 @@ def test_collapse_without_a_collapse_fails(tmp_path, capsys):
 # ============================================================================
 
 def avdd_first_waves(time, first, second):
-    rail = np.interp(time, [0, 20e-6, 22e-6, 40e-6, 44e-6, 74e-6, 77e-6],
-                     [0, 0, RAIL, RAIL, 1.095, 1.065, 0.95])
+    rail = np.interp(time, [0, 20e-6, 22e-6, 40e-6, 44e-6, 74e-6],
+                     [0, 0, RAIL, RAIL, 1.095, 1.065])
     trip = time[np.argmax((time > 40e-6) & (rail <= 1.0795))]
     waves = monitor_waves(time, rail, [trip], release=24.0e-6, ready=37.1025e-6)
     pin = np.zeros_like(time)
@@ -399,7 +412,7 @@ def avdd_first_waves(time, first, second):
 
 @pytest.mark.parametrize("first, second", [(50e-9, -120e-9), (-120e-9, 50e-9)])
 def test_avdd_first_reports_the_largest_pin_current(tmp_path, capsys, first, second):
-    time = timeline(78e-6)
+    time = timeline(75e-6)
     path = write(tmp_path / "avdd_first.dat", avdd_first_waves(time, first, second))
 
     status, figures, _ = run(capsys, "avdd_first", path, "--window", "5e-6", "18e-6")
@@ -411,7 +424,7 @@ def test_avdd_first_reports_the_largest_pin_current(tmp_path, capsys, first, sec
 
 
 def test_avdd_first_refuses_a_window_with_the_rail_up(tmp_path, capsys):
-    time = timeline(78e-6)
+    time = timeline(75e-6)
     path = write(tmp_path / "avdd_first.dat", avdd_first_waves(time, 10e-9, 10e-9))
 
     status, figures, error = run(capsys, "avdd_first", path, "--window", "5e-6", "30e-6")
@@ -422,7 +435,7 @@ def test_avdd_first_refuses_a_window_with_the_rail_up(tmp_path, capsys):
 
 
 def test_signals_without_a_rail_carry_no_edges(tmp_path, capsys):
-    time = timeline(78e-6)
+    time = timeline(75e-6)
     waves = avdd_first_waves(time, 10e-9, 10e-9)
     noise = 1e-12 * np.sin(2 * np.pi * time / 1e-6)
     quiet = waves["vcore"] < 1e-3
@@ -440,7 +453,7 @@ def test_signals_without_a_rail_carry_no_edges(tmp_path, capsys):
 
 @pytest.mark.parametrize("overlap", [0.0, 300e-9])
 def test_collapse_reports_both_sense_switches_closed(tmp_path, capsys, overlap):
-    time = timeline(86e-6)
+    time = timeline(83e-6)
     waves = collapse_waves(time, True, 1.0801)
     avdd = np.full_like(time, 3.3)
     divider = np.where((time > 33e-6) & (time < 40e-6), 3.3, 0.0)
@@ -455,9 +468,9 @@ def test_collapse_reports_both_sense_switches_closed(tmp_path, capsys, overlap):
 
 
 def test_collapse_before_ready_is_measured(tmp_path, capsys):
-    time = timeline(110e-6)
-    rail = np.interp(time, [0, 9e-6, 9.5e-6, 15e-6, 65e-6, 70e-6, 74e-6, 104e-6, 107e-6],
-                     [RAIL, RAIL, 0.2, 0.2, RAIL, RAIL, 1.095, 1.065, 0.95])
+    time = timeline(105e-6)
+    rail = np.interp(time, [0, 9e-6, 9.5e-6, 15e-6, 65e-6, 70e-6, 74e-6, 104e-6],
+                     [RAIL, RAIL, 0.2, 0.2, RAIL, RAIL, 1.095, 1.065])
     trip = time[np.argmax((time > 70e-6) & (rail <= 1.0790))]
     waves = monitor_waves(time, rail, [trip], ready=66.1025e-6)
     waves["rst_n"] = level(time, [68.1e-6, trip])

@@ -21,3 +21,67 @@ short time steps through the whole analog part, at a relative tolerance of
 and whole-circuit decks use a relative tolerance of 1e-3. On the same deck
 this took 61 s and gave the same code (14), cycle count (53) and threshold
 (1.0812 V) as the slow version.
+
+3. Runs that stopped
+====================
+
+A monitor run at the fs corner with mismatch sample 3 stopped at 2.39 us
+with "timestep too small", during the avdd detector's late rising decision.
+The log named no node, so ngspice had cut the step for its truncation error
+and not for a failed Newton iteration. The same deck with the logic replaced
+by fixed levels ran through. Two faults were found in that run and fixed at
+their cause.
+
+During the first half microsecond of the power-up the kit buffers that feed
+the por and low bridges are unpowered and sit near half the rail, which was
+exactly the bridges' threshold. Their ratio to the rail stayed between 0.49
+and 0.54 from 0.12 us to 0.46 us, so the logic inputs toggled at almost every
+time step. These two bridges now feed their output back into their input as
+0.05 of the rail, so an unpowered buffer holds the last level. In the same
+ramp the avdd detector pulsed and drove ok_b_h 0.29 V below ground, which the
+supply check notes describe in section 6.
+
+Either fix alone let sample 3 run through, but the stops themselves remain.
+In the last runs (the table below) 6 of 60 monitor samples stopped the same
+way, at the detector's decision during power-up or at the comparator's
+decision at the trip, and the 27 runs without mismatch finished. Every small
+change tried (feedback on all four bridges, the comparator's former wire
+loads, ideal capacitors in place of the kit's MIM, a tolerance of 1e-4)
+moved the stops from one sample to another without removing them, so their
+cause is not found. A run that stops is counted as a failed run, never
+retried or dropped.
+
+==========  ==================  =============================================
+Corner      Samples that ran    Stops
+==========  ==================  =============================================
+typical     17 of 20            1 at 39.45 us, 7 at 2.44 us, 13 at 2.43 us
+slow        20 of 20
+fast        17 of 20            3 at 2.20 us, 10 at 2.21 us, 19 at 37.93 us
+==========  ==================  =============================================
+
+The 20 samples at the fs corner were run again on the same version. Sample 3
+ran through and sample 16 stopped at 2.43 us. Of the crossings, the monitor
+run at sf stopped at 2.43 us. Every power-up stop came between 2.2 us and
+2.44 us, just after avdd is full at 2 us. In fs sample 3 and typical sample 7
+that is the avdd detector's rising decision, with avdd_ok_h leaving ground.
+
+With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for every
+analog node ("Reducing trtol to 1 for xspice 'A' devices" in the log). Every
+whole-circuit deck now sets xtrtol=7 in its control section, which keeps the
+analog default. It did not remove the stops, but it cut the CPU time by
+about 40 %, and the typical hysteresis run read the same thresholds to
+0.1 mV and the slow disturb run the same reset delay to 0.3 ns.
+
+Runs at a tolerance of 1e-4 stopped at 56 us with "time reversal in Icarus
+Shim VPI". After the threshold had been read near 39 us, the monitor deck
+dropped the rail to 0.95 V, through core_ok's falling level of 1.007 V, and
+core_ok reset the logic. ngspice then rejected a step that the logic had
+already passed, and Icarus cannot go back. Seven whole-circuit decks ended
+with the same drop. They now stop 1 us after the 1 mV/us ramp reaches
+1.065 V, with the rail held there. A falling threshold below 1.065 V is now
+a failed measurement, where it used to be a figure read on the 38 mV/us tail.
+The hysteresis deck ends on a rising rail and never reaches core_ok's level.
+The disturb deck keeps its step to 1.0 V, which the specification sets and
+which crosses core_ok's level inside the measurement, and the collapse decks
+cross it on purpose. No run at a tolerance of 1e-4 was made after this
+change.

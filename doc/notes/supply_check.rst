@@ -72,12 +72,8 @@ at the slow corner) and falls to zero once avdd_bad follows vcore. The new
 inverter's gate raised the coupling into avdd_ok_h at the slow corner from 33
 to 60 mV, so its PMOS is kept at the smallest size.
 
-Note that core_ok still passes any glitch of avdd_ok_h. At the slow corner,
-when avdd returns from 0 over 10 us with vcore present, avdd_ok_h rises to
-avdd for about 0.6 us while avdd is between 0.84 and 1.0 V, and core_ok
-follows. The same glitch is present in the avdd detector before this change.
-It is not counted by avdd_ok_glitch, which looks only at the slow first ramp,
-and it is still open.
+Note that core_ok passes any glitch of avdd_ok_h. The glitch that this
+allowed on a fast avdd edge is described in section 6.
 
 5. Release below the shifters' flip level at the slow corner
 -------------------------------------------------------------
@@ -92,3 +88,43 @@ and a trim segment, which puts core_tap at 0.594 of vcore (0.581 with the
 hysteresis segment shorted). The CI run of commit 8d09c8d measured core_ok
 falling at 1.007 V and rising at 1.035 V at all three corners, on the
 testbench's 1 ms ramps.
+
+6. Output pulse on a fast avdd edge
+-----------------------------------
+
+At the slow corner, when avdd returned from 0 over 10 us with vcore present,
+avdd_ok_h rose to avdd for about 0.6 us while avdd passed 0.84 to 1.0 V, and
+core_ok followed. Runs of the block alone showed the same pulse at every
+corner on a 10 us rise from 0, and the whole-circuit power-up, with avdd
+rising in 2 us, took avdd_ok_h to 1.2 V at the fs corner.
+
+Below about 1 V of avdd the pull-ups of ok_b_h (XMload_a, and XMhold with its
+gate on avdd_ok_h) are sub-threshold. On an edge of 0.3 V/us they could not
+charge the node's capacitance to ground, so ok_b_h lagged avdd by more than a
+threshold, XMoutp turned on and XMhold turned off. A 5 um by 5 um MIM
+capacitor (38 fF, about four times the node's own capacitance) now ties
+ok_b_h to avdd, so the node follows avdd edges by capacitive division
+whatever the bias. Squares of 2 um and 3 um still let the pulse through on a
+1 us return from 0. A 4 um square removed it, but stopped the testbench with
+"timestep too small" at the falling trip at the slow corner, where 3.5 um,
+4.5 um and 5 um did not.
+
+The testbench, which already returned avdd from 0 in 10 us, now also dips
+it from the full supply to 1.0 V over 100 us and back in 2 us. The figure
+avdd_low_glitch is 1 if avdd_ok_h exceeds half of avdd, or core_ok half of
+vcore, by more than 10 mV at any time that avdd is under 2.5 V after the
+first avdd ramp starts. Row avdd_detect_low holds it at 0. The results are
+listed in the table below (``signoff sim signoff/fustrim.toml supply_check
+--corner typ,slow,fast --samples 0``, schematic).
+
+==========  ===============  ===============  ================  ============
+Corner      avdd_low_glitch  Rising avdd (V)  Falling avdd (V)  avdd current
+==========  ===============  ===============  ================  ============
+typical     0 (was 0)        2.753            2.638             1.48 uA
+slow        0 (was 1)        2.752            2.639             1.34 uA
+fast        0 (was 0)        2.753            2.637             1.67 uA
+==========  ===============  ===============  ================  ============
+
+Before the change, at the slow corner, avdd_ok_h rose 0.47 V above half of
+avdd and core_ok 0.60 V above half of vcore. The vcore trips and the coupled levels with avdd
+absent did not move.
