@@ -54,7 +54,7 @@ $(BUILD)/layout/comparator.gds: layout/comparator.tcl
 	mkdir -p $(dir $@)
 	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/comparator.tcl
 
-$(BUILD)/layout/trim_dac.gds: layout/trim_dac.tcl
+$(BUILD)/layout/trim_dac.gds: layout/trim_dac.tcl layout/extblock.py
 	mkdir -p $(dir $@)
 	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/trim_dac.tcl
 

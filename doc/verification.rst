@@ -451,3 +451,63 @@ time = 2.43387e-06, timestep = 2.5e-20: cause unrecorded., tran simulation(s)
 aborted and 1 more; see build/crossings/sf/spec/monitor/sf/run.log.
 
 Rows not held: function at sf; calibration_time at sf.
+
+5. Kit-rule margins of the drawn cells
+======================================
+
+``layout/kit_rules.py`` measures two of the kit's rules on the drawn cells,
+which ``make kit-rules`` builds and reads. For rule LU.b it finds the
+farthest point of every N+ area outside an NWell from the nearest substrate
+tie, where the kit's DRC deck only asks that each N+ area touch a tie grown
+by 20 um. For the wide-metal spacing rules it finds the least space beside
+the wide part of each line over a parallel run above the rule's length, as
+the deck derives the wide part. The kit's DRC deck stays the gate. The
+margins below are from ``make kit-rules`` on the layouts of commit 4ab820e.
+A rule with no wide line in a cell is not listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rule
+     - Measured
+     - Limit
+     - Margin
+   * - comparator
+     - LU.b, N+ to tie
+     - 8.116 um
+     - at most 20 um
+     - 11.884 um
+   * - comparator
+     - M1.e, beside Metal1 wider than 0.3 um
+     - 1.040 um
+     - at least 0.22 um
+     - 0.820 um
+   * - trim_dac
+     - LU.b, N+ to tie
+     - 18.106 um
+     - at most 20 um
+     - 1.894 um
+   * - trim_dac
+     - M1.e, beside Metal1 wider than 0.3 um
+     - 1.525 um
+     - at least 0.22 um
+     - 1.305 um
+   * - trim_dac
+     - M2.e, beside Metal2 wider than 0.39 um
+     - over 2.24 um
+     - at least 0.24 um
+     - over 2.0 um
+   * - trim_dac
+     - M3.e, beside Metal3 wider than 0.39 um
+     - 1.780 um
+     - at least 0.24 um
+     - 1.540 um
+   * - trim_dac
+     - M4.e, beside Metal4 wider than 0.39 um
+     - 0.490 um
+     - at least 0.24 um
+     - 0.250 um
+
+Neither cell has a line wider than 10 um on Metal1 to Metal5 (rules M1.f to
+M5.f), or any TopMetal2 (rule TM2.bR).

@@ -76,20 +76,7 @@ XCW_aok    avdd_ok_h avss cparasitic c=10f
 XCW_cok    core_ok avss cparasitic c=10f
 XCW_ibias  ibias   avss cparasitic c=30f
 
-* trim and hysteresis lines cross the DAC array
-XCW_t0     t0_h    avss cparasitic c=10f
-XCW_t0b    t0_b_h  avss cparasitic c=10f
-XCW_t1     t1_h    avss cparasitic c=12f
-XCW_t1b    t1_b_h  avss cparasitic c=12f
-XCW_t2     t2_h    avss cparasitic c=15f
-XCW_t2b    t2_b_h  avss cparasitic c=15f
-XCW_t3     t3_h    avss cparasitic c=20f
-XCW_t3b    t3_b_h  avss cparasitic c=20f
-XCW_t4     t4_h    avss cparasitic c=30f
-XCW_t4b    t4_b_h  avss cparasitic c=30f
-XCW_hy     hyst_h  avss cparasitic c=15f
-XCW_hyb    hyst_b_h avss cparasitic c=15f
-XCW_sr     search_h avss cparasitic c=10f
-XCW_srb    search_b_h avss cparasitic c=10f
+* The trim, hysteresis and search lines run inside the drawn trim DAC,
+* whose extracted netlist carries their wiring.
 
 .ends fustrim_analog

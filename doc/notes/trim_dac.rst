@@ -125,13 +125,11 @@ the pSD box of every resistor cell (0.18 um over the poly).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each row has its P+ tie rail under the device band, and the balancing sink
-has one under it. Every N+ area of the unit NMOS and the switches lies within
-18.2 um of the rail of its row, and the balancing sink lies between two
-rails. The distance was measured once in KLayout by growing the ties, and
-no N+ area outside an NWell lies more than 20 um from a tie, which is rule
-LU.b. Every PMOS has an N+ well tie inside its own NWell, joined to avdd by
-the rail track of its column. The tie rails reach avss through the rail
-tracks of the NMOS columns.
+has one under it. The farthest point of any N+ area outside an NWell lies
+18.1 um from a substrate tie, against the 20 um of rule LU.b, as measured
+by ``layout/kit_rules.py`` (``make kit-rules``). Every PMOS has an N+ well
+tie inside its own NWell, joined to avdd by the rail track of its column.
+The tie rails reach avss through the rail tracks of the NMOS columns.
 
 3.5 Area
 ~~~~~~~~
@@ -238,3 +236,207 @@ Bias nets kicked by the switch gates
     track, the tracks stop at the foot of the strap band and the straps stop
     at their last column. The largest coupling from vgp to a control is now
     7 fF, and the vref pin current is at most 83 nA.
+
+3.8 Reference settling at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias nets of the DAC start from 0 V when avdd rises. dac_vbn comes from
+bias_tree, vgp is set by the PMOS reference diodes and vgn by the sink diodes,
+which only the four feeder units charge. vgn is the slowest of the three,
+because its 1 uA charges the gates of every fixed sink and of the balancing
+sink besides 0.60 pF of wiring, and the vref pin current decays with it. The
+first decision of the search is taken on the clock edge eight cycles after
+search rises, on the value of low that the synchroniser sampled two edges
+(0.5 us) earlier, so the references must have settled by that sampling instant.
+
+The figures below are from the extracted comparator and DAC, with every other
+block as its schematic and no mismatch. Magic keeps the net names, so the
+decks save xdut.xdac.vgp, xdut.xdac.vgn and xdut.dac_vbn. The decks are copies
+of the powerup, powerup_ramp and avdd_first benches that add only these saves,
+and the configuration is a copy of the sign-off configuration with the layout
+of both drawn cells and the klu option, whose three power-up benches point at
+the copied decks. Both are working copies under build/ and are not part of the
+repository. Each run was made with the command below.
+
+.. code-block:: text
+
+   signoff sim build/work/D/ext_refs.toml BENCH --corner CORNER --samples 0 --out build/work/D/BENCH_CORNER -j 1
+
+A net counts as settled from the start of its last stretch within 1 mV of its
+value in the armed state, and the vref pin from the start of its last stretch
+under 10 nA, both counted up to the rise of search. A net that is outside its
+band when search rises is given where it enters the band, before the switching
+of the first decision disturbs it again. In powerup at the slow corner vgn
+does not get there, so its time is estimated, and in powerup_ramp the two
+references are given where they settle after avdd stops rising. The PMOS
+reference is judged as avdd − vgp, because vgp follows avdd. In avdd_first the
+nets settle first at 7.1 us (vgp) and 9.2 us (vgn) at the slow corner and are
+disturbed again when vcore rises at 20 to 22 us and the level shifters wake,
+so the table gives the later times. The times of the five runs are given in
+the table below, in microseconds from the start of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - avdd_ok_h rises
+     - avdd − vgp
+     - vgn
+     - dac_vbn
+     - vref pin
+     - search rises
+     - First decision
+     - Margin
+   * - avdd_first
+     - slow
+     - 2.86
+     - 22.83
+     - 23.58
+     - 21.83
+     - 26.27
+     - 26.51
+     - 28.51
+     - 2.24
+   * - powerup
+     - slow
+     - 27.55
+     - 28.48
+     - 32.25 (estimated)
+     - 28.06
+     - later than vgn
+     - 30.01
+     - 32.01
+     - −0.25 or less
+   * - powerup_ramp
+     - slow
+     - 92.70
+     - 108.45
+     - 108.99
+     - 92.94
+     - 96.04
+     - 95.01
+     - 97.01
+     - −11.98
+   * - powerup
+     - typ
+     - 27.00
+     - 29.51
+     - 28.88
+     - 27.53
+     - 31.46
+     - 29.51
+     - 31.51
+     - 0.05
+   * - avdd_first
+     - typ
+     - 2.45
+     - 22.72
+     - 23.51
+     - 21.63
+     - 26.28
+     - 26.51
+     - 28.51
+     - 2.23
+
+The margin is the first decision less the latest of the four settling times.
+The state of the references at the sampling instant of the first decision is
+given in the next table, with the code and falling threshold that each run
+ended with. The shift of refin − sense is taken against the avdd_first run at
+the same corner, whose references had settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - avdd − vgp error (mV)
+     - vgn error (mV)
+     - dac_vbn error (mV)
+     - vref pin (nA)
+     - refin − sense (mV)
+     - Shift (mV)
+     - Code
+     - Threshold (V)
+   * - avdd_first
+     - slow
+     - −0.19
+     - −0.22
+     - −0.01
+     - −9.4
+     - −0.851
+     - 0
+     - 14
+     - 1.0801
+   * - powerup
+     - slow
+     - −0.30
+     - −2.54
+     - 0.05
+     - −125.2
+     - −0.436
+     - 0.415
+     - 14
+     - 1.0801
+   * - powerup_ramp
+     - slow
+     - 1.51
+     - 1.24
+     - 0.15
+     - −1.3
+     - −0.889
+     - −0.038
+     - 14
+     - 1.0801
+   * - powerup
+     - typ
+     - −0.09
+     - 0.06
+     - −0.01
+     - 15.3
+     - −0.945
+     - −0.034
+     - 14
+     - 1.0812
+   * - avdd_first
+     - typ
+     - −0.22
+     - −0.27
+     - −0.01
+     - 5.0
+     - −0.911
+     - 0
+     - 14
+     - 1.0812
+
+At the slow corner the first decision in powerup comes before vgn has settled.
+The logic has waited in the qualify phase for avdd, so search rises only 2.5
+us after avdd_ok_h. When low is sampled for the most significant bit, vgn is
+2.5 mV under its final value and the vref pin carries −125 nA. At the decision
+edge vgn is still 1.35 mV low. Its time constant is 0.80 us over the last
+microsecond before the edge, which puts the 1 mV point about 0.25 us after the
+edge and 0.75 us after the sampling instant. This is an estimate from the run,
+because the switching of the first decision disturbs vgn before it gets there.
+The vref pin current decays with the same time constant and is still −72 nA at
+the edge. At the comparator, refin − sense is 0.415 mV less negative than with
+settled references, which is 0.22 of a step (1.894 mV at this corner). Without
+mismatch the search still ends at code 14 with a falling threshold of 1.0801
+V, the same as in avdd_first, because the trip lies one to two steps below the
+boundary judged first. The shift pushes the first decision towards rail low,
+so a part whose trip lies within 0.415 mV above that boundary would clear the
+most significant bit and end at code 15 instead of 16, one step (3.4 mV at the
+rail) below the code of a settled search. The comparator's own bias settling
+is not included in the shift. At the typical corner the same bench settles vgn
+2.6 us and avdd − vgp 2.0 us before the decision edge, so the margin shrinks
+by about 2.9 us from typical to slow on vgn. The vref pin there falls under 10
+nA only 0.05 us before the edge, after the kick of the search edge itself.
+
+In powerup_ramp, avdd rises at 15 mV/us through the whole search and reaches
+its final value only at 108 us. avdd − vgp and vgn then sit 1.5 mV and 1.2 mV
+above their final values and settle only after avdd stops, 12 us after the
+first decision. The offset is steady through the search, not a lag, and it
+moves refin − sense by 0.04 mV, so the search ends at code 14 as in the other
+runs. In avdd_first the references settle 5 to 6.5 us after avdd_ok_h, and the
+decision comes more than 2 us after the last disturbance at both corners.
+
+No circuit was changed for these figures.

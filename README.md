@@ -103,33 +103,42 @@ that covers each finding.
 ## 4. Building and testing
 
 The project needs the `signoff` sign-off tool installed on the machine, with
-ngspice (d_cosim and Icarus support), Icarus Verilog, Yosys and the IHP SG13G2
-kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+ngspice (d_cosim and Icarus support), Icarus Verilog, Magic, KLayout, Yosys
+and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
+in `signoff/pending`. The Python packages are listed in `requirements.txt`,
+and every make target below installs them first.
 
-The main job, the monitor bench at the typical corner, is run with:
+The main job, the monitor bench at the typical corner on the extracted
+comparator and trim DAC, is run with:
 
 ```
 make monitor
 ```
 
-The tests, pytest for the measurement code and then the whole sign-off, are
-run with:
+The tests, pytest for the measurement and layout scripts, the kit-rule
+margins of the drawn cells, and then the whole sign-off of every
+configuration in `signoff/`, are run with:
 
 ```
 make test
 ```
 
-`.ci/run` installs what it needs, builds the logic from source, runs
-`make test` and prints `signoff/pending`.
+`make layout` draws the comparator and the trim DAC into `build/layout/`,
+`make kit-rules` prints their LU.b and wide-metal spacing margins, and
+`make crossings` runs the block benches at the crossings of the
+specification's ranges and rewrites that table in `doc/verification.rst`.
+`.ci/run` installs what it needs, builds the logic and the layouts from
+source, runs `make test` and prints `signoff/pending`.
 
 ## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a block, and the analog top `fustrim_analog.sp` |
+| layout/ | Magic Tcl layouts of the comparator and trim DAC, and the kit-rule and picture scripts |
 | rtl/ | Control logic and its d_cosim wrapper |
 | benches/ | ngspice testbenches, their harnesses and `measure.py` |
-| signoff/ | Sign-off configuration, locked limits and the open items |
-| tests/ | Tests of the measurement code |
+| signoff/ | Sign-off configurations (the monitor, and each drawn block alone), locked limits and the open items |
+| tests/ | Tests of the measurement and layout scripts, and the planted faults |
 | doc/ | Design review table and design notes |
