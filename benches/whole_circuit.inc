@@ -20,11 +20,17 @@ Vclk       clk_src   0         PULSE(0 {vcore} 0 5n 5n 120n 250n)
 Rclk       clk_src   clk       200
 Cclk       clk       0         20f
 
+* Both buffers drive 5 fF, the input and wire load of the logic. Unloaded,
+* low_b switched on little more than the buffer's own drain junctions, and a
+* low edge inside the avdd detector's decision stopped runs with "timestep
+* too small".
 Rpor       por_src   por_n     200
 Xpor_buf   por_b     por_n     vcore 0  sg13g2_buf_1
+Cpor_b     por_b     0         5f
 
 * the logic reads low through a core input
 Xlow_buf   low_b     low       vcore 0  sg13g2_buf_1
+Clow_b     low_b     0         5f
 
 * the logic judges each input at half its own rail, so a level that follows
 * a collapsed rail still reads high; one bridge threshold, because an unknown

@@ -137,8 +137,10 @@ with core_ok held high as before the fix, armed at code 3 and tripped at
      - The comparator and trim DAC are drawn and extracted, with DRC and LVS
        in configurations of kind analog, and the monitor runs on the
        extracted netlists.
-     - Open (pending ``layout_comparator``, ``layout_trim_dac`` and
-       ``monitor_extracted``).
+     - Configurations comparator and trim_dac (DRC, LVS and rows
+       comparator_decision and dac_step on the extracted block). Every row
+       of the monitor's configuration, the threshold rows with their 20
+       samples at each corner, runs on both extracted blocks.
 
 3. Review of the supply check
 =============================
@@ -188,3 +190,72 @@ gives each finding.
      - The fix of C2.
      - Row collapse_break_before_make (bench collapse_search, both sense
        switches closed together for 0 ns).
+
+4. Review of the first cut
+==========================
+
+The first cut on schematics was reviewed in the same way before the
+comparator and trim DAC were drawn. The table gives each repair and the run
+or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Whole-circuit runs that cannot finish. A monitor run at the fs
+       process with a mismatch sample stopped at 2.39 us with "timestep too
+       small", and at a tolerance of 1e-4 four of five typical samples
+       stopped at 56 us with "time reversal in Icarus Shim VPI", after the
+       rail had been dropped under core_ok's level past the measurement.
+     - Major
+     - Decks end 1 us after the falling ramp reaches 1.065 V, before the
+       rail reaches core_ok's level. The por and low bridges have a small
+       margin (0.45 and 0.55 of the rail), so unpowered buffers no longer
+       toggle the logic. The buffers in front of them drive 5 fF, the
+       logic's input and wire load, where an unloaded low_b made Newton
+       fail at the avdd detector's decision (testbench notes, section 3).
+     - Every whole-circuit row at the three corners, and the threshold rows
+       over 20 samples at each. A screen of 60 samples cut to 3 us stopped
+       3 times without the load and never with it.
+   * - D2
+     - avdd_ok_h and core_ok pulse high for about 0.6 us at the slow corner
+       while avdd passes 0.84 to 1.0 V with vcore up, so the detector
+       enables the decision below its level.
+     - Major
+     - A 38 fF MIM capacitor from avdd to ok_b_h makes that node follow
+       avdd edges while its pull-ups are still sub-threshold (supply check
+       notes, section 6).
+     - Row avdd_detect_low (bench supply_check, a 1 ms rise and fall, a
+       10 us return from 0 and a dip to 1.0 V with a 2 us return, at every
+       corner). The crossings table of the verification document.
+   * - D3
+     - The open-items list held a plan value, the comparator's first-stage
+       swing of 0.1 V, which was only a means to the decision row.
+     - Minor
+     - The measured swing and decision time are in the comparator notes
+       (sections 3 and 4.5), and the item is off the list.
+     - Row comparator_decision on the extracted comparator, in the
+       configurations comparator and fustrim.
+   * - D4
+     - On a fresh machine ``make monitor`` needed numpy, which only the CI
+       script installed.
+     - Minor
+     - The Python packages are in ``requirements.txt``, and every make
+       target that runs Python installs them first.
+     - ``.ci/run`` installs from the same file; ``make monitor`` on a
+       clone.
+   * - D5
+     - The whole CI run took 25 minutes on 8 cores, and extraction adds to
+       it, against an aim of 30 minutes.
+     - Minor
+     - Whole-circuit decks end at their measurement and keep the analog
+       truncation tolerance (xtrtol), which cut their CPU time by about a
+       third. The CPU time of each testbench and the wall time of the CI
+       run are recorded in the verification document.
+     - Verification document, section 2.

@@ -23,9 +23,11 @@ now hold the last level there instead of toggling the logic at every time
 step. Whole-circuit decks run at a relative tolerance of 1e-3 and set
 xtrtol=7, because with any XSPICE device present ngspice otherwise cuts the
 truncation tolerance of every analog node from 7 to 1, which cost about
-40 % more CPU time for the same figures. Whole-circuit runs still stop now
-and then with "timestep too small" at a regenerative edge, 8 of the last 114
-runs, and the testbench notes list them.
+40 % more CPU time for the same figures. The buffers in front of the por
+and low bridges each drive 5 fF, the logic's input and wire load. Without
+that load, runs stopped now and then with "timestep too small" when low
+switched inside the avdd detector's decision, and the testbench notes give
+the screening that showed it.
 
 The kit's MOS models compute junction areas and perimeters from w and ng when
 they are left at zero, as in every hand-written block here. An operating

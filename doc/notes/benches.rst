@@ -47,9 +47,8 @@ way, at the detector's decision during power-up or at the comparator's
 decision at the trip, and the 27 runs without mismatch finished. Every small
 change tried (feedback on all four bridges, the comparator's former wire
 loads, ideal capacitors in place of the kit's MIM, a tolerance of 1e-4)
-moved the stops from one sample to another without removing them, so their
-cause is not found. A run that stops is counted as a failed run, never
-retried or dropped.
+moved the stops from one sample to another without removing them. A run
+that stops is counted as a failed run, never retried or dropped.
 
 ==========  ==================  =============================================
 Corner      Samples that ran    Stops
@@ -64,6 +63,61 @@ ran through and sample 16 stopped at 2.43 us. Of the crossings, the monitor
 run at sf stopped at 2.43 us. Every power-up stop came between 2.2 us and
 2.44 us, just after avdd is full at 2 us. In fs sample 3 and typical sample 7
 that is the avdd detector's rising decision, with avdd_ok_h leaving ground.
+
+The stops came from the kit buffer in front of the low bridge, which drove
+no load. In the last accepted point of each stopped run examined ok_b_h is
+falling through 2.1 to 2.4 V and avdd_ok_h has just left ground, so the down
+shifter is about to pull low to ground. The step then falls from about 10 ns
+to 2.5e-20 s, which is the minimum step (1e-11 of the 20 ns maximum) cut by
+a factor of 8. ngspice cuts a step by 8 only after a failed Newton
+iteration, so the truncation error named above was not the reason. A limit
+of 100 Newton iterations did not help. The singular-matrix warnings of the
+last attempts name unrelated internal nodes of the trim DAC and of a level
+shifter, at steps where the capacitors dominate the matrix. With the low
+bridge's input held at its high level none of the 60 samples stopped before
+3 us, whereas holding the core_ok bridge's input left the stop of typical
+sample 16, and removing the por and low feedback left a stop in typical
+sample 17.
+
+Xlow_buf and Xpor_buf were the only kit cells in the testbench without a
+load. low_b and por_b carried little more than the buffers' own drain
+junctions, where the logic's input and its wire add a few femtofarads. Both
+buffers now drive 5 fF. The IP, the logic, the bridge levels and the
+measurements are as before. How an unloaded bridge input turns the decision
+into a failed Newton iteration at every step size was not traced inside
+ngspice.
+
+The fix was screened on the monitor deck of every sample, cut to 3 us, at
+the three corners with 20 mismatch samples each, the comparator and trim DAC
+extracted and KLU. The decks are those written by `signoff sim
+signoff/fustrim.toml monitor --corner typ,slow,fast --samples 20`, with the
+seed of each sample, `tran 5n 3u 0 20n` in place of the 55 us run, and for
+the second count the two capacitors after the buffers. Each deck ran alone
+as `ngspice -b run.sp` in its own folder. The table below gives the samples
+that stopped.
+
+=========================================  ======================  ========
+Decks                                      Without the load        With it
+=========================================  ======================  ========
+Before commit 0e2a8d9, DAC wire estimated  3 of 60 (typical 16,    0 of 60
+                                           slow 12 and 20)
+Commit 0e2a8d9, DAC wire extracted         1 of 60 (typical 12)    0 of 60
+=========================================  ======================  ========
+
+The stops were at 2.45, 2.81, 2.86 and 2.43 us, all at the avdd detector's
+decision. The last 60-sample round of the full monitor deck stopped in the
+same three samples as the first row and in no other, so the 3 us cut finds
+the stops of the full deck. With the load, the full 55 us monitor deck of
+commit 0e2a8d9 ran through in the four samples that stopped in the screen
+and in typical sample 1 and fast sample 19, the two that stopped near the
+trip in the round of the earlier table. Each calibrated to code 14 and
+asserted reset at the trip near 38 to 39 us. Typical sample 1 read the trip
+at the same vcore (1.0811 V) and time (37.93 us) with and without the load.
+The other seven whole-circuit decks ran through with the load at the typical
+corner, where the hysteresis deck read 21.16 mV against 21.14 mV without it
+and the disturb deck a reset delay of 0.1636 us against 0.1634 us. The other
+corners of those decks and a full run of all 60 monitor samples were not run
+with the load.
 
 With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for every
 analog node ("Reducing trtol to 1 for xspice 'A' devices" in the log). Every
