@@ -73,80 +73,122 @@ ramps vcore over 1 ms with avdd present.
 ===========
 
 The table below gives the CPU time of one run of each testbench at the
-typical corner, from ``signoff sim signoff/fustrim.toml BENCH --corner typ
---samples 0`` on the schematics, one ngspice thread a run. The whole-circuit
-and supply_check figures were taken after the changes of section 1 (xtrtol,
-bridge margin, decks that stop after their ramp) and of the supply check's
-capacitor. They were read from the ngspice processes every 2 s, with three
-runs at a time and other work on the machine, and the comparator and trim
-DAC without their estimated wire loads. The other figures are from the
-earlier runs, eight at a time. The budget is the plan's where it gives one.
+typical corner on the extracted comparator and trim DAC, from ``signoff sim
+signoff/fustrim.toml BENCH --corner typ --samples 0 -j 1`` at commit 50fbe78,
+one testbench after the other while the CI run of the same commit used the
+other cores. Each figure is the user time of the whole command, which
+includes the measurement script. The schematic column is the earlier figure
+on the schematics with the estimated wire loads removed, after the changes
+of section 1. The budget is the plan's where it gives one.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Circuit
-     - CPU time (s)
+     - Extracted (s)
+     - Schematic (s)
      - Budget (s)
    * - monitor
      - whole circuit
+     - 121
      - 36
      - 60
    * - hysteresis
      - whole circuit
+     - 165
      - 62
      - 100
    * - disturb
      - whole circuit
+     - 126
      - 48
      - 60
    * - powerup
      - whole circuit
+     - 135
      - 58
      - 100
    * - powerup_ramp
      - whole circuit
+     - 220
      - 120
-     -
+     - 
    * - avdd_first
      - whole circuit
+     - 138
      - 66
-     -
-   * - collapse, collapse_both, collapse_search
+     - 
+   * - collapse
      - whole circuit
-     - 70, 92, 87
-     -
+     - 161
+     - 70
+     - 
+   * - collapse_both
+     - whole circuit
+     - 166
+     - 92
+     - 
+   * - collapse_search
+     - whole circuit
+     - 178
+     - 87
+     - 
    * - untrimmed
      - analog part
-     - 7 (143 for 20 samples)
+     - 16
+     - 7
      - 10
    * - supply
      - analog part
+     - 20
      - 6
      - 30
    * - trim_dac
      - bias tree, trim DAC, RS
+     - 145
      - 42
-     -
+     - 
    * - supply_check
      - supply check
+     - 11
      - 10
-     -
+     - 
    * - comparator
      - comparator, down shifter
+     - 497
      - 5
-     -
-   * - level_shifter, sense_mux, divider, down_shifter
-     - one block each
-     - 1 to 4
-     -
+     - 
+   * - level_shifter
+     - level shifter
+     - 3
+     - 
+     - 
+   * - sense_mux
+     - sense switches
+     - 3
+     - 
+     - 
+   * - divider
+     - divider
+     - 1
+     - 
+     - 
+   * - down_shifter
+     - down shifter
+     - 2
+     - 
+     - 
 
-Every whole-circuit testbench is now within the plan's budget. Before
-xtrtol was set the monitor testbench took 66 s and the disturb testbench
-76 s, against 60 s each. The slow corner takes about 1.5 times as long as
-the typical one, and a mismatch sample of the monitor testbench at the
-typical corner about 40 s.
+Every whole-circuit testbench takes two to three times its schematic time,
+and the monitor, hysteresis, disturb and powerup testbenches are over the
+plan's budgets. Most of the increase comes from the extracted trim DAC,
+whose netlist carries about 7,400 small coupling capacitors and needs the
+KLU solver, which the configuration sets for every run. The comparator
+testbench went from 5 s to 497 s under KLU, although the same deck takes
+seconds in the comparator's own configuration, which keeps the default
+solver. The CI run of commit 50fbe78 and its wall time are given in
+section 6.
 
 3. Rows of the project's own
 ============================
@@ -454,6 +496,13 @@ aborted and 1 more; see build/crossings/sf/spec/monitor/sf/run.log.
 
 Rows not held: function at sf; calibration_time at sf.
 
+After the buffers in front of the por and low bridges were given their 5 fF
+load (testbench notes, section 3), the monitor testbench was run again at sf
+alone, on the extracted comparator and trim DAC, with ``signoff sim
+benches/crossings.toml monitor --corner sf --samples 0`` at commit 50fbe78.
+It calibrated in 53 cycles and tripped at 1.08117 V, so both rows hold at
+sf. The rest of the table has not been run again since that change.
+
 5. Kit-rule margins of the drawn cells
 ======================================
 
@@ -513,3 +562,18 @@ A rule with no wide line in a cell is not listed.
 
 Neither cell has a line wider than 10 um on Metal1 to Metal5 (rules M1.f to
 M5.f), or any TopMetal2 (rule TM2.bR).
+
+6. CI run
+=========
+
+The whole ``.ci/run`` of commit 50fbe78 ran once on a fresh clone on this
+machine (8 cores), with an empty HOME, while one more core ran the
+testbenches of section 2. It took 66.7 minutes of wall time and 455 minutes
+of CPU time, against the aim of 30 minutes. The sign-off of the monitor's
+configuration took 61 minutes of it, and the comparator's and the trim DAC's
+own configurations about 1 and 3 minutes. Every binding row of the three
+configurations was met except reset_delay and ripple_immunity, whose disturb
+run at the slow corner stopped with "timestep too small" at 2.857 us, during
+the avdd detector's decision at power-up. Those two rows now stand in the
+list of open items, with the model, logic and flow rows that are not built
+yet. No window was shortened after this run.
