@@ -222,7 +222,9 @@ or row that covers it.
        fail at the avdd detector's decision (testbench notes, section 3).
      - Every whole-circuit row at the three corners, and the threshold rows
        over 20 samples at each. A screen of 60 samples cut to 3 us stopped
-       3 times without the load and never with it.
+       3 times without the load and never with it. Still open: the disturb
+       run at the slow corner stops at 2.857 us in the CI run of commit
+       50fbe78 (pending rows reset_delay and ripple_immunity).
    * - D2
      - avdd_ok_h and core_ok pulse high for about 0.6 us at the slow corner
        while avdd passes 0.84 to 1.0 V with vcore up, so the detector

@@ -119,6 +119,16 @@ and the disturb deck a reset delay of 0.1636 us against 0.1634 us. The other
 corners of those decks and a full run of all 60 monitor samples were not run
 with the load.
 
+The load is not the whole cause. In the CI run of commit 50fbe78, which has
+the load, all 60 monitor samples and every other whole-circuit run finished
+except the disturb deck at the slow corner, which stopped at 2.857 us with
+"timestep too small" during the avdd detector's decision, as before. The
+same deck at the slow corner had finished on the version without the load.
+The stop is therefore still one of the regenerative detector decision, the
+low edge that follows it and the bridges, and which run it hits moves with
+small changes to the netlist. The reset_delay and ripple_immunity rows stand
+in the list of open items until it is found.
+
 With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for every
 analog node ("Reducing trtol to 1 for xspice 'A' devices" in the log). Every
 whole-circuit deck now sets xtrtol=7 in its control section, which keeps the
