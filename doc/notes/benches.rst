@@ -27,8 +27,8 @@ this took 61 s and gave the same code (14), cycle count (53) and threshold
 
 A monitor run at the fs corner with mismatch sample 3 stopped at 2.39 us
 with "timestep too small", during the avdd detector's late rising decision.
-The log named no node, so ngspice had cut the step for its truncation error
-and not for a failed Newton iteration. The same deck with the logic replaced
+The log named no node. It was first read as a step cut for truncation
+error, which the screening below disproved. The same deck with the logic replaced
 by fixed levels ran through. Two faults were found in that run and fixed at
 their cause.
 
