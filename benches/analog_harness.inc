@@ -4,6 +4,11 @@
 
 .include ../spice/fustrim_analog.sp
 
+* The extracted trim DAC carries about 7,400 small coupling capacitors, which
+* fill in the default solver's matrix; a whole-circuit run under it did not
+* reach 3 us in 300 s, against 17 s under KLU.
+.option klu
+
 * the deck drives avdd_src, vcore_src and the nine core-side inputs c_*
 Ravdd      avdd_src  avdd      10
 Rvcore     vcore_src vcore     1

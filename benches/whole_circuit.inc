@@ -6,7 +6,14 @@
 
 * whole-circuit runs use the default tolerance, three times faster than
 * 1e-4 with the same threshold and code on the typical monitor run
-.option reltol=1e-3
+* Every node also gets 1 Tohm to ground (rshunt). Without it, KLU now and then
+* found the matrix singular in the avdd detector's regenerative decision at
+* power-up, the Newton iterate turned to NaN and the run stopped with
+* "timestep too small" (testbench notes, section 3). 1 pA at 1 V is far
+* below any bias current of the monitor, the smallest being the 0.4 nA of
+* the detector's bleed at the slow corner. The shunt is the mend that held in
+* a screen of 120 runs; how the matrix became singular was not traced.
+.option reltol=1e-3 rshunt=1e12
 
 * Each deck sets xtrtol=7 in its control section. With any XSPICE device in
 * the circuit ngspice otherwise cuts trtol from 7 to 1 for every analog node,

@@ -220,11 +220,16 @@ or row that covers it.
        toggle the logic. The buffers in front of them drive 5 fF, the
        logic's input and wire load, where an unloaded low_b made Newton
        fail at the avdd detector's decision (testbench notes, section 3).
+       The remaining stops came from a KLU factorisation that found the
+       matrix singular at that decision and left NaN in the Newton iterate;
+       every node of the whole-circuit decks now has 1 Tohm to ground.
      - Every whole-circuit row at the three corners, and the threshold rows
        over 20 samples at each. A screen of 60 samples cut to 3 us stopped
-       3 times without the load and never with it. Still open: the disturb
-       run at the slow corner stops at 2.857 us in the CI run of commit
-       50fbe78 (pending rows reset_delay and ripple_immunity).
+       3 times without the load and never with it. The disturb deck at the
+       slow corner, cut to 8 us, stopped in 2 of 120 clock phases without
+       the shunt and in none with it; the CI run of section 6 of the
+       verification document is the run of every whole-circuit deck with
+       it.
    * - D2
      - avdd_ok_h and core_ok pulse high for about 0.6 us at the slow corner
        while avdd passes 0.84 to 1.0 V with vcore up, so the detector
@@ -258,6 +263,8 @@ or row that covers it.
      - Minor
      - Whole-circuit decks end at their measurement and keep the analog
        truncation tolerance (xtrtol), which cut their CPU time by about a
-       third. The CPU time of each testbench and the wall time of the CI
-       run are recorded in the verification document.
+       third. The comparator and other block testbenches leave KLU to the
+       decks that hold the extracted trim DAC. The CPU time of each
+       testbench and the wall time of the CI run are recorded in the
+       verification document.
      - Verification document, section 2.

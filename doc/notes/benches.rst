@@ -126,8 +126,46 @@ except the disturb deck at the slow corner, which stopped at 2.857 us with
 same deck at the slow corner had finished on the version without the load.
 The stop is therefore still one of the regenerative detector decision, the
 low edge that follows it and the bridges, and which run it hits moves with
-small changes to the netlist. The reset_delay and ripple_immunity rows stand
-in the list of open items until it is found.
+small changes to the netlist.
+
+With ngspice's debug messages on (``set ngdebug``) the stopped run shows
+what fails. At the first attempted step after 2.857 us KLU reports the
+matrix singular when it factors again with the pivot order of the last
+step, factors it afresh, and the next Newton iterate holds NaN at avdd. Every
+later attempt starts from that iterate, so the step falls by 8 at each
+failure to the minimum and the run stops, whatever the iteration limit (40
+and 100 gave the same stop at the same time). The singular column differs
+between runs: a node of the vcore divider in one, the internal gate node of
+an hv NMOS in the sel_div level shifter in another. The Bibias source was
+ruled out: its exponential, limited to an argument of 100, gave the same
+stop at the same time.
+
+Every node of the whole-circuit decks now has 1 Tohm to ground (ngspice's
+rshunt option in the harness), which adds a small conductance to every
+diagonal entry of the matrix. It was screened on the disturb deck at the slow
+corner, cut to 8 us, with the clock delayed by k times 0.113 ns for k from 0
+to 119 so that each run meets the detector's decision at another point of
+its steps, each run as ``ngspice -b run.sp`` in its own folder with the
+deck written by ``signoff sim``:
+
+==========================  ==================  ========================
+Decks                       Stops               Runs with a KLU warning
+==========================  ==================  ========================
+Without rshunt              2 of 120 (k = 0,    2 (the same two)
+                            80), both 2.857 us
+With rshunt                 0 of 120            0
+==========================  ==================  ========================
+
+Two stops in 120 against none is not a proof that the shunt removes the
+stops; it is the mend that held in the screen. The full disturb deck at the
+slow corner now runs through (reset delay 0.1705 us, no false trip), the
+typical monitor run reads the same threshold as before it (1.08118 V at
+code 14), and the other seven whole-circuit decks ran through at the slow
+and fast corners with every row met, each from ``signoff sim
+signoff/fustrim.toml BENCH --corner slow,fast --samples 0`` on the version
+with the shunt. The shunt draws 1 pA a volt from each node, under a
+hundredth of the smallest bias current in the monitor (the detector's
+0.4 nA bleed at the slow corner).
 
 With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for every
 analog node ("Reducing trtol to 1 for xspice 'A' devices" in the log). Every
