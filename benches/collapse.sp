@@ -7,22 +7,22 @@
 * Stimulus
 * ============================================================================
 
-* armed near 19 us, the rail collapses to 0.2 V from 20 us to 32 us with
-* por_n following it, and the state is scrambled at 26 us unless core_ok
+* armed near 21 us, the rail collapses to 0.2 V from 22 us to 34 us with
+* por_n following it, and the state is scrambled at 28 us unless core_ok
 * holds the logic in reset then; the rail then falls at 1 mV/us through the
 * threshold once the monitor is armed again
 Vavdd      avdd_src  0  PWL(0 0  2u {vdd})
-Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  20u {vcore}  21u 0.2  31u 0.2  32u {vcore}
-+                           48u {vcore}  52u 1.095  82u 1.065)
-Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore}  20u {vcore}  21u 0.2  31u 0.2  32u {vcore})
-Vscramble  scramble  0  PWL(0 0  26u 0  26.01u 1)
+Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  22u {vcore}  23u 0.2  33u 0.2  34u {vcore}
++                           50u {vcore}  54u 1.095  84u 1.065)
+Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore}  22u {vcore}  23u 0.2  33u 0.2  34u {vcore})
+Vscramble  scramble  0  PWL(0 0  28u 0  28.01u 1)
 
 .control
 set num_threads=1
 set xtrtol=7
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 +    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
-tran 5n 83u 0 20n
+tran 5n 85u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -7,22 +7,22 @@
 * Stimulus
 * ============================================================================
 
-* armed near 19 us, both rails fall to 0.2 V from 20 us to 21 us with por_n
-* following vcore, vcore returns at 32 us and avdd only from 40 us to 45 us,
-* and the state is scrambled at 35 us, while avdd is still absent, unless
+* armed near 21 us, both rails fall to 0.2 V from 22 us to 23 us with por_n
+* following vcore, vcore returns at 34 us and avdd only from 42 us to 47 us,
+* and the state is scrambled at 37 us, while avdd is still absent, unless
 * core_ok holds the logic in reset then
-Vavdd      avdd_src  0  PWL(0 0  2u {vdd}  20u {vdd}  21u 0.2  40u 0.2  45u {vdd})
-Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  20u {vcore}  21u 0.2  31u 0.2  32u {vcore}
-+                           62u {vcore}  66u 1.095  96u 1.065)
-Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore}  20u {vcore}  21u 0.2  31u 0.2  32u {vcore})
-Vscramble  scramble  0  PWL(0 0  35u 0  35.01u 1)
+Vavdd      avdd_src  0  PWL(0 0  2u {vdd}  22u {vdd}  23u 0.2  42u 0.2  47u {vdd})
+Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  22u {vcore}  23u 0.2  33u 0.2  34u {vcore}
++                           64u {vcore}  68u 1.095  98u 1.065)
+Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore}  22u {vcore}  23u 0.2  33u 0.2  34u {vcore})
+Vscramble  scramble  0  PWL(0 0  37u 0  37.01u 1)
 
 .control
 set num_threads=1
 set xtrtol=7
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 +    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
-tran 5n 97u 0 20n
+tran 5n 99u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -7,20 +7,20 @@
 * Stimulus
 * ============================================================================
 
-* the rail collapses at 9 us while bit 3 is under test, with por_n
-* following it, and comes back at 20 mV/us from 15 us to 65 us; the level
+* the rail collapses at 11 us while bit 3 is under test, with por_n
+* following it, and comes back at 20 mV/us from 17 us to 67 us; the level
 * shifters hold the search state until the rail can flip them again
 Vavdd      avdd_src  0  PWL(0 0  2u {vdd})
-Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  9u {vcore}  9.5u 0.2  15u 0.2  65u 1.2
-+                           70u {vcore}  74u 1.095  104u 1.065)
-Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore}  9u {vcore}  9.5u 0.2  15u 0.2  65u 1.2  70u {vcore})
+Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  11u {vcore}  11.5u 0.2  17u 0.2  67u 1.2
++                           72u {vcore}  76u 1.095  106u 1.065)
+Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore}  11u {vcore}  11.5u 0.2  17u 0.2  67u 1.2  72u {vcore})
 
 .control
 set num_threads=1
 set xtrtol=7
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 +    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
-tran 5n 105u 0 20n
+tran 5n 107u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

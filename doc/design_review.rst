@@ -268,3 +268,15 @@ or row that covers it.
        testbench and the wall time of the CI run are recorded in the
        verification document.
      - Verification document, section 2.
+   * - D6
+     - On the extracted trim DAC at the slow corner, the powerup bench took
+       the first search decision while the sink gate line vgn was still
+       2.5 mV low, which moved the comparator input by 0.415 mV, 0.22 of a
+       step, towards rail low.
+     - Minor
+     - The logic holds the first bit of each search for 16 clock cycles
+       instead of 8; the calibration takes 61 cycles against the limit of
+       64 (trim DAC notes, section 3.8).
+     - Row calibration_time at every corner; the powerup, powerup_ramp and
+       avdd_first runs of the trim DAC notes, section 3.8, with the
+       references saved (shift 0.028 mV).

@@ -24,6 +24,10 @@ module fustrim_ctrl (
     localparam int unsigned STALE_CYCLES     = 2;
     localparam int unsigned QUALIFY_CYCLES   = 4;
     localparam int unsigned BIT_CYCLES       = 8;
+    // the trim DAC's sink gate line settles about 0.8 us slower than the
+    // rest at the slow corner when avdd has only just come up, so the first
+    // decision waits two more microseconds (trim DAC notes, section 3.8)
+    localparam int unsigned FIRST_BIT_CYCLES = 16;
     localparam int unsigned SETTLE_CYCLES    = 3;
     localparam int unsigned RELEASE_CYCLES   = 8;
     localparam int unsigned SEARCH_ATTEMPTS  = 3;
@@ -71,10 +75,14 @@ module fustrim_ctrl (
     // ------------------------------------------------------------------------
 
     state_t     state;
-    logic [2:0] count;
+    logic [3:0] count;
+    logic [3:0] bit_last;
     logic [2:0] bit_index;
     logic [1:0] attempts;
     logic [4:0] code_next;
+
+    // the last count of the bit under test
+    assign bit_last = (bit_index == 3'd4) ? 4'(FIRST_BIT_CYCLES - 1) : 4'(BIT_CYCLES - 1);
 
     // the bit under test is cleared when the rail reads low
     always_comb begin
@@ -106,15 +114,15 @@ module fustrim_ctrl (
 
                 // the first two samples predate sel_div and are dropped
                 QUALIFY: begin
-                    if (count < 3'(STALE_CYCLES)) begin
-                        count <= count + 3'd1;
+                    if (count < 4'(STALE_CYCLES)) begin
+                        count <= count + 4'd1;
                     end else if (low_seen) begin
-                        count <= 3'(STALE_CYCLES);
-                    end else if (count == 3'(STALE_CYCLES + QUALIFY_CYCLES - 1)) begin
+                        count <= 4'(STALE_CYCLES);
+                    end else if (count == 4'(STALE_CYCLES + QUALIFY_CYCLES - 1)) begin
                         sel_div <= 1'b0;
                         state   <= BREAK;
                     end else begin
-                        count <= count + 3'd1;
+                        count <= count + 4'd1;
                     end
                 end
 
@@ -129,7 +137,7 @@ module fustrim_ctrl (
                 end
 
                 SEARCH: begin
-                    if (count == 3'(BIT_CYCLES - 1)) begin
+                    if (count == bit_last) begin
                         trim  <= code_next;
                         count <= '0;
                         if (bit_index == 3'd0) begin
@@ -150,7 +158,7 @@ module fustrim_ctrl (
                             bit_index <= bit_index - 3'd1;
                         end
                     end else begin
-                        count <= count + 3'd1;
+                        count <= count + 4'd1;
                     end
                 end
 
@@ -165,12 +173,12 @@ module fustrim_ctrl (
                 // low is not read while the tap settles
                 RECONNECT: begin
                     sel_div <= 1'b1;
-                    if (count == 3'(SETTLE_CYCLES - 1)) begin
+                    if (count == 4'(SETTLE_CYCLES - 1)) begin
                         hyst_en <= 1'b1;
                         ready   <= 1'b1;
                         state   <= ARMED;
                     end else begin
-                        count <= count + 3'd1;
+                        count <= count + 4'd1;
                     end
                 end
 

@@ -245,9 +245,10 @@ bias_tree, vgp is set by the PMOS reference diodes and vgn by the sink diodes,
 which only the four feeder units charge. vgn is the slowest of the three,
 because its 1 uA charges the gates of every fixed sink and of the balancing
 sink besides 0.60 pF of wiring, and the vref pin current decays with it. The
-first decision of the search is taken on the clock edge eight cycles after
-search rises, on the value of low that the synchroniser sampled two edges
-(0.5 us) earlier, so the references must have settled by that sampling instant.
+first decision of the search was taken on the clock edge eight cycles after
+search rises (sixteen since the change at the end of this section), on the
+value of low that the synchroniser sampled two edges (0.5 us) earlier, so the
+references must have settled by that sampling instant.
 
 The figures below are from the extracted comparator and DAC, with every other
 block as its schematic and no mismatch. Magic keeps the net names, so the
@@ -440,3 +441,76 @@ runs. In avdd_first the references settle 5 to 6.5 us after avdd_ok_h, and the
 decision comes more than 2 us after the last disturbance at both corners.
 
 No circuit was changed for these figures.
+
+The logic now holds the first bit of each search for 16 clock cycles instead
+of 8, so the first decision comes 2 us later and the calibration takes 61
+cycles instead of 53, against the limit of 64. The later bits keep 8 cycles.
+The same four runs, made again with the same command on the version with
+this change (and with the whole-circuit decks' 1 Tohm shunt of the testbench
+notes, section 3), give the figures below; the settling band and the
+reference for the shift are as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Search rises
+     - First decision
+     - vgn within 1 mV from
+     - vgn error at sample (mV)
+     - vref pin at sample (nA)
+     - refin − sense (mV)
+     - Shift (mV)
+     - Code
+   * - avdd_first
+     - slow
+     - 26.51
+     - 30.51
+     - 23.56
+     - −0.06
+     - −9.4
+     - −0.851
+     - 0
+     - 14
+   * - powerup
+     - slow
+     - 30.01
+     - 34.01
+     - 32.29
+     - −0.23
+     - −17.5
+     - −0.823
+     - 0.028
+     - 14
+   * - powerup_ramp
+     - slow
+     - 95.01
+     - 99.01
+     - 95.01
+     - 1.28
+     - −4.4
+     - −0.879
+     - −0.028
+     - 14
+   * - powerup
+     - typ
+     - 29.51
+     - 33.51
+     - 28.88
+     - −0.05
+     - 6.8
+     - −0.917
+     - −0.006
+     - 14
+
+In powerup at the slow corner vgn is now within 1 mV 1.2 us before low is
+sampled for the first decision and 1.7 us before the decision edge, and the
+shift at the comparator falls from 0.415 mV to 0.028 mV, 0.015 of a step.
+The vref pin current still decays with vgn and is −17.5 nA at the sampling
+instant, 17.5 uV across the testbench's 1 kohm; it falls under 10 nA at the
+decision edge. In powerup_ramp the references still sit above their final
+values while avdd rises, as before, and the shift stays 0.03 mV. The
+shift of the typical powerup run is taken against the avdd_first run at the
+typical corner in the table above (−0.911 mV), which was not run again.
+Every run ended at code 14 with the falling threshold of its corner.
