@@ -15,7 +15,6 @@ Vpor       por_src   0  PWL(0 0  24u 0  24.01u {vcore})
 
 .control
 set num_threads=1
-set xtrtol=7
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail) i(Vref_pin)
 tran 5n 75u 0 20n
 set wr_singlescale

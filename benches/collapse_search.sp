@@ -3,6 +3,15 @@
 .include whole_circuit.inc
 .include control.inc
 
+* The rail falls through core_ok's level here and resets the logic. Under
+* the whole-circuit settings (reltol 1e-4, trtol 1) ngspice then backed a
+* step up behind the logic, which Icarus cannot follow ("time reversal in
+* Icarus Shim VPI" in the collapse and collapse_both decks), and under
+* reltol 1e-3 with trtol 1 too. This deck keeps the former settings, reltol
+* 1e-3 here and xtrtol=7 in the control section, under which it ran
+* through at every corner (testbench notes, section 3).
+.option reltol=1e-3
+
 * ============================================================================
 * Stimulus
 * ============================================================================

@@ -17,7 +17,6 @@ Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore})
 
 .control
 set num_threads=1
-set xtrtol=7
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 tran 2n 40u 0 5n
 set wr_singlescale

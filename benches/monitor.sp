@@ -15,7 +15,6 @@ Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore})
 
 .control
 set num_threads=1
-set xtrtol=7
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 +    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
 tran 5n 55u 0 20n

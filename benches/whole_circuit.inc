@@ -4,20 +4,18 @@
 
 .include analog_harness.inc
 
-* whole-circuit runs use the default tolerance, three times faster than
-* 1e-4 with the same threshold and code on the typical monitor run
-* Every node also gets 1 Tohm to ground (rshunt). Without it, KLU now and then
-* found the matrix singular in the avdd detector's regenerative decision at
-* power-up, the Newton iterate turned to NaN and the run stopped with
-* "timestep too small" (testbench notes, section 3). 1 pA at 1 V is far
-* below any bias current of the monitor, the smallest being the 0.4 nA of
-* the detector's bleed at the slow corner. The shunt is the mend that held in
-* a screen of 120 runs; how the matrix became singular was not traced.
-.option reltol=1e-3 rshunt=1e12
-
-* Each deck sets xtrtol=7 in its control section. With any XSPICE device in
-* the circuit ngspice otherwise cuts trtol from 7 to 1 for every analog node,
-* which cost about 40 % more CPU time for the same figures.
+* Whole-circuit runs keep the configuration's reltol of 1e-4 and ngspice's
+* own truncation tolerance, which it cuts from 7 to 1 for every analog node
+* when an XSPICE device is present. Under the looser 1e-3 and trtol 7 that
+* the decks used before, a Newton iterate now and then turned to NaN at the
+* avdd detector's regenerative decision at power-up, and the run stopped
+* with "timestep too small"; in a screen of 240 clock phases at each of
+* three crossings that was 25 stops of 720 runs, against none under these
+* settings, at 1.9 times the CPU time (testbench notes, section 3).
+* Every node also has 1 Tohm to ground (rshunt), 1 pA a volt, far below any
+* bias current of the monitor (the smallest is the detector's 0.4 nA bleed
+* at the slow corner).
+.option rshunt=1e12
 
 * ============================================================================
 * Clock and power-on reset, real edges from the core domain

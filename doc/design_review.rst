@@ -220,16 +220,19 @@ or row that covers it.
        toggle the logic. The buffers in front of them drive 5 fF, the
        logic's input and wire load, where an unloaded low_b made Newton
        fail at the avdd detector's decision (testbench notes, section 3).
-       The remaining stops came from a KLU factorisation that found the
-       matrix singular at that decision and left NaN in the Newton iterate;
-       every node of the whole-circuit decks now has 1 Tohm to ground.
+       The remaining stops came from a Newton iterate that turned to NaN at
+       that decision under the loose step control of the decks; they now
+       run at reltol 1e-4 (the collapse decks at 1e-3) with ngspice's own
+       truncation tolerance for XSPICE circuits, and 1 Tohm from every node
+       to ground.
      - Every whole-circuit row at the three corners, and the threshold rows
        over 20 samples at each. A screen of 60 samples cut to 3 us stopped
-       3 times without the load and never with it. The disturb deck at the
-       slow corner, cut to 8 us, stopped in 2 of 120 clock phases without
-       the shunt and in none with it; the CI run of section 6 of the
-       verification document is the run of every whole-circuit deck with
-       it.
+       3 times without the load and never with it. A screen of 240 clock
+       phases of the monitor deck cut to 3 us at three crossings stopped 25
+       times in 720 under the former settings, and never in 480 at two of
+       them under the new ones (testbench notes, section 3); the CI run of
+       section 6 of the verification document runs every whole-circuit deck
+       under them.
    * - D2
      - avdd_ok_h and core_ok pulse high for about 0.6 us at the slow corner
        while avdd passes 0.84 to 1.0 V with vcore up, so the detector
@@ -261,12 +264,15 @@ or row that covers it.
      - The whole CI run took 25 minutes on 8 cores, and extraction adds to
        it, against an aim of 30 minutes.
      - Minor
-     - Whole-circuit decks end at their measurement and keep the analog
-       truncation tolerance (xtrtol), which cut their CPU time by about a
-       third. The comparator and other block testbenches leave KLU to the
-       decks that hold the extracted trim DAC. The CPU time of each
-       testbench and the wall time of the CI run are recorded in the
-       verification document.
+     - Whole-circuit decks end at their measurement. The comparator and
+       other block testbenches leave KLU to the decks that hold the
+       extracted trim DAC, and the trim DAC's 20 mismatch samples run a deck
+       of the first two codes only. The analog truncation tolerance
+       (xtrtol) that had cut the whole-circuit CPU time by about a third was
+       given up with D1's settings, which cost 1.9 times the CPU time of a
+       run. The CPU time of each testbench and the wall time of the CI run
+       are recorded in the verification document; the aim is not met
+       (pending row ci_time).
      - Verification document, section 2.
    * - D6
      - On the extracted trim DAC at the slow corner, the powerup bench took

@@ -20,14 +20,16 @@ adc bridge. The por and low bridges feed their output back to their input as
 0.05 of the rail, so these inputs change at 0.55 of the rail when rising and
 0.45 when falling. Their buffers sit near half the rail while unpowered, and
 now hold the last level there instead of toggling the logic at every time
-step. Whole-circuit decks run at a relative tolerance of 1e-3 and set
-xtrtol=7, because with any XSPICE device present ngspice otherwise cuts the
-truncation tolerance of every analog node from 7 to 1, which cost about
-40 % more CPU time for the same figures. The buffers in front of the por
-and low bridges each drive 5 fF, the logic's input and wire load. Without
-that load, runs stopped now and then with "timestep too small" when low
-switched inside the avdd detector's decision, and the testbench notes give
-the screening that showed it.
+step. Whole-circuit decks run at the configuration's relative tolerance of
+1e-4, with the truncation tolerance that ngspice sets when XSPICE devices are
+present (1 instead of 7), and with 1 Tohm from every node to ground. Under
+1e-3 and a truncation tolerance of 7, which they used before to save CPU
+time, runs stopped now and then with "timestep too small" at the avdd
+detector's decision during power-up, after a Newton iterate turned to NaN;
+the testbench notes (section 3) give the screens that chose the settings.
+The three collapse decks keep 1e-3, because under 1e-4 a step was backed up
+behind the logic where the rail resets it. The buffers in front of the por
+and low bridges each drive 5 fF, the logic's input and wire load.
 
 The kit's MOS models compute junction areas and perimeters from w and ng when
 they are left at zero, as in every hand-written block here. An operating
@@ -205,8 +207,8 @@ the crossings of the specification's supply, temperature and process ranges
 listed below. vcore is 1.14 V at 3.0 V, 1.2 V at 3.3 V and 1.32 V at 3.6 V.
 The comparator and the trim DAC are simulated as schematics. The runs are made
 outside CI by ``make crossings``, which calls ``python3 benches/crossings.py``
-and rewrites this section. This table was written on 2026-12-25 14:53 UTC from
-commit 4ab820e with 19 files changed locally.
+and rewrites this section. This table was written on 2026-12-25 19:43 UTC from
+commit bc1f178.
 
 .. list-table::
    :header-rows: 1
@@ -461,9 +463,9 @@ their figures are given without a row.
      - function
      - 1.068 to 1.092 V
      - 1.0808
-     - 1.0795
-     - 1.0801
      - no value (not measured)
+     - 1.0802
+     - 1.0813
      - 1.0813
      - 1.0804
      - 1.0796
@@ -471,37 +473,31 @@ their figures are given without a row.
      - cal_cycles
      - calibration_time
      - at most 64 cycles
-     - 53
-     - 53
-     - 53
+     - 61
      - no value (not measured)
-     - 53
-     - 53
-     - 53
+     - 61
+     - 61
+     - 61
+     - 61
+     - 61
    * - monitor
      - code
      -
      - no row at one run
      - 13
-     - 14
-     - 13
      - no value
+     - 13
+     - 14
      - 14
      - 14
      - 13
 
-The monitor run at sf failed: ngspice: doAnalyses: TRAN: Timestep too small;
-time = 2.43387e-06, timestep = 2.5e-20: cause unrecorded., tran simulation(s)
-aborted and 1 more; see build/crossings/sf/spec/monitor/sf/run.log.
+The monitor run at fast_cold failed: ngspice: doAnalyses: TRAN: Timestep too
+small; time = 2.16287e-06, timestep = 2.5e-20: cause unrecorded., tran
+simulation(s) aborted and 1 more; see
+build/crossings/fast_cold/spec/monitor/fast_cold/run.log.
 
-Rows not held: function at sf; calibration_time at sf.
-
-After the buffers in front of the por and low bridges were given their 5 fF
-load (testbench notes, section 3), the monitor testbench was run again at sf
-alone, on the extracted comparator and trim DAC, with ``signoff sim
-benches/crossings.toml monitor --corner sf --samples 0`` at commit 50fbe78.
-It calibrated in 53 cycles and tripped at 1.08117 V, so both rows hold at
-sf. The rest of the table has not been run again since that change.
+Rows not held: function at fast_cold; calibration_time at fast_cold.
 
 5. Kit-rule margins of the drawn cells
 ======================================

@@ -140,13 +140,13 @@ an hv NMOS in the sel_div level shifter in another. The Bibias source was
 ruled out: its exponential, limited to an argument of 100, gave the same
 stop at the same time.
 
-Every node of the whole-circuit decks now has 1 Tohm to ground (ngspice's
-rshunt option in the harness), which adds a small conductance to every
-diagonal entry of the matrix. It was screened on the disturb deck at the slow
-corner, cut to 8 us, with the clock delayed by k times 0.113 ns for k from 0
-to 119 so that each run meets the detector's decision at another point of
-its steps, each run as ``ngspice -b run.sp`` in its own folder with the
-deck written by ``signoff sim``:
+Every node of the whole-circuit decks was then given 1 Tohm to ground
+(ngspice's rshunt option in the harness), which adds a small conductance to
+every diagonal entry of the matrix. It was screened on the disturb deck at
+the slow corner, cut to 8 us, with the clock delayed by k times 0.113 ns for
+k from 0 to 119 so that each run meets the detector's decision at another
+point of its steps, each run as ``ngspice -b run.sp`` in its own folder with
+the deck written by ``signoff sim``:
 
 ==========================  ==================  ========================
 Decks                       Stops               Runs with a KLU warning
@@ -156,23 +156,64 @@ Without rshunt              2 of 120 (k = 0,    2 (the same two)
 With rshunt                 0 of 120            0
 ==========================  ==================  ========================
 
-Two stops in 120 against none is not a proof that the shunt removes the
-stops; it is the mend that held in the screen. The full disturb deck at the
-slow corner now runs through (reset delay 0.1705 us, no false trip), the
-typical monitor run reads the same threshold as before it (1.08118 V at
-code 14), and the other seven whole-circuit decks ran through at the slow
-and fast corners with every row met, each from ``signoff sim
-signoff/fustrim.toml BENCH --corner slow,fast --samples 0`` on the version
-with the shunt. The shunt draws 1 pA a volt from each node, under a
-hundredth of the smallest bias current in the monitor (the detector's
-0.4 nA bleed at the slow corner).
+The shunt did not hold at the crossings. ``make crossings`` on the version
+with it (schematics, commit bc1f178) stopped in the monitor run at fast_cold
+at 2.163 us, and there the NaN came without any KLU warning before it, so
+the singular matrix is a consequence of the NaN, not its cause. The default
+solver (SPARSE) stopped as often as KLU in the screen below, as did the
+monitor deck with every behavioural source's inputs clamped to ±5 V (the
+same stop at the same time, so none of them makes the NaN). Which device
+returns it was not found: ngspice and the kit's OSDI models carry no symbols
+here, and a floating-point trap stopped at other invalid operations long
+before the stop.
 
-With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for every
-analog node ("Reducing trtol to 1 for xspice 'A' devices" in the log). Every
-whole-circuit deck now sets xtrtol=7 in its control section, which keeps the
-analog default. It did not remove the stops, but it cut the CPU time by
-about 40 %, and the typical hysteresis run read the same thresholds to
-0.1 mV and the slow disturb run the same reset delay to 0.3 ns.
+The screen that decided the fix used the monitor deck of the crossings
+(schematics, commit bc1f178), cut to 3 us, with the clock delayed by k times
+0.113 ns for k from 0 to 239, eight runs at a time, each as ``ngspice -b
+run.sp`` in its own folder with the deck written by ``make crossings``. The
+table gives the runs that stopped of 240.
+
+==========================================  =========  ====  ========
+Decks                                       fast_cold  sf    slow_hot
+==========================================  =========  ====  ========
+reltol 1e-3, trtol 7, rshunt (as before)    15         10    0
+the same without rshunt                     22
+default solver (SPARSE)                     19
+maximum step 5 ns instead of 20 ns          10
+50 fF more on avdd_ok_h                     10
+100 fF more on ok_b_h                       31
+ideal capacitors for the kit's MIM          22
+cshunt 1e-16 F / 1e-15 F                    24 / 25
+reltol 3e-4                                 11
+trtol 1 (ngspice's own setting)             2          2     2
+reltol 1e-4                                 1          1     1
+reltol 1e-4 and trtol 1                     0          0     not run
+==========================================  =========  ====  ========
+
+Every stop came at the avdd detector's decision just after avdd is full
+(2.16 us at fast_cold, 2.43 us at sf, 2.94 us at slow_hot), except a few at
+fast_cold near 0.68 us, while avdd was still rising (2 of the 15 in the
+first row). The whole-circuit
+decks now run at the configuration's reltol of 1e-4 and leave trtol to
+ngspice, which cuts it to 1 with XSPICE devices present, and they keep the
+shunt. On the full typical monitor deck on the extracted blocks that costs
+1.9 times the CPU time (181 s against 95 s, one run alone each), with the
+same code (14), cycle count (61) and threshold (1.08118 V). Under reltol
+1e-4 alone it was 133 s and under trtol 1 alone 127 s.
+
+The three collapse decks keep reltol 1e-3. Under 1e-4 the collapse and
+collapse_both decks stopped at the fast corner with "time reversal in Icarus
+Shim VPI" at 22.54 us and 22.47 us, where the falling rail passes core_ok's
+level and resets the logic (the other 25 whole-circuit runs at the three
+corners ran through under 1e-4, each from ``signoff sim
+signoff/fustrim.toml BENCH --corner CORNER --samples 0``). Their power-up
+decision therefore runs under the looser tolerance, with trtol 1, which
+stopped 2 runs in 240 at each crossing of the screen.
+
+The decks used to set xtrtol=7 in their control section, which kept trtol at
+the analog default of 7 with XSPICE devices present and cut the CPU time by
+about 40 %. The screen above shows that it was the larger part of the
+stops, and it is gone.
 
 Runs at a tolerance of 1e-4 stopped at 56 us with "time reversal in Icarus
 Shim VPI". After the threshold had been read near 39 us, the monitor deck
@@ -185,5 +226,5 @@ a failed measurement, where it used to be a figure read on the 38 mV/us tail.
 The hysteresis deck ends on a rising rail and never reaches core_ok's level.
 The disturb deck keeps its step to 1.0 V, which the specification sets and
 which crosses core_ok's level inside the measurement, and the collapse decks
-cross it on purpose. No run at a tolerance of 1e-4 was made after this
-change.
+cross it on purpose. The disturb deck runs at 1e-4 and ran through at the
+three corners; the collapse decks keep 1e-3, as said above.
