@@ -75,13 +75,17 @@ ramps vcore over 1 ms with avdd present.
 ===========
 
 The table below gives the CPU time of one run of each testbench at the
-typical corner on the extracted comparator and trim DAC, from ``signoff sim
-signoff/fustrim.toml BENCH --corner typ --samples 0 -j 1`` at commit 50fbe78,
-one testbench after the other while the CI run of the same commit used the
-other cores. Each figure is the user time of the whole command, which
-includes the measurement script. The schematic column is the earlier figure
-on the schematics with the estimated wire loads removed, after the changes
-of section 1. The budget is the plan's where it gives one.
+typical corner on the extracted comparator and trim DAC, as the user time of
+``signoff sim signoff/fustrim.toml BENCH --corner typ --samples 0 -j 1``,
+which includes the measurement script. The six whole-circuit decks that run
+at reltol 1e-4 were timed with the settings of commit 296aec1, eight runs at
+a time on the eight cores; the collapse decks and the block testbenches, whose
+decks are the same at that commit, on commit bc1f178, four runs at a time.
+Runs that share the machine take longer: the typical monitor deck took
+181 s with three other runs beside it against 203 s here. The schematic
+column is the earlier figure on the schematics with the estimated wire loads
+removed, under the former reltol 1e-3 and trtol 7. The budget is the plan's
+where it gives one.
 
 .. list-table::
    :header-rows: 1
@@ -93,103 +97,115 @@ of section 1. The budget is the plan's where it gives one.
      - Budget (s)
    * - monitor
      - whole circuit
-     - 121
+     - 203
      - 36
      - 60
    * - hysteresis
      - whole circuit
-     - 165
+     - 282
      - 62
      - 100
    * - disturb
      - whole circuit
-     - 126
+     - 211
      - 48
      - 60
    * - powerup
      - whole circuit
-     - 135
+     - 255
      - 58
      - 100
    * - powerup_ramp
      - whole circuit
-     - 220
+     - 413
      - 120
-     - 
+     -
    * - avdd_first
      - whole circuit
-     - 138
+     - 255
      - 66
-     - 
+     -
    * - collapse
      - whole circuit
-     - 161
+     - 146
      - 70
-     - 
+     -
    * - collapse_both
      - whole circuit
-     - 166
+     - 167
      - 92
-     - 
+     -
    * - collapse_search
      - whole circuit
-     - 178
+     - 176
      - 87
-     - 
+     -
    * - untrimmed
      - analog part
-     - 16
+     - 15
      - 7
      - 10
    * - supply
      - analog part
-     - 20
+     - 19
      - 6
      - 30
    * - trim_dac
      - bias tree, trim DAC, RS
-     - 145
+     - 148
      - 42
-     - 
+     -
+   * - trim_dac_unit
+     - bias tree, trim DAC, RS
+     - 10
+     -
+     -
    * - supply_check
      - supply check
-     - 11
      - 10
-     - 
+     - 10
+     -
    * - comparator
      - comparator, down shifter
-     - 497
+     - 6
      - 5
-     - 
+     -
    * - level_shifter
      - level shifter
      - 3
-     - 
-     - 
+     -
+     -
    * - sense_mux
      - sense switches
      - 3
-     - 
-     - 
+     -
+     -
    * - divider
      - divider
      - 1
-     - 
-     - 
+     -
+     -
    * - down_shifter
      - down shifter
      - 2
-     - 
-     - 
+     -
+     -
 
-Every whole-circuit testbench takes two to three times its schematic time,
-and the monitor, hysteresis, disturb and powerup testbenches are over the
-plan's budgets. Most of the increase comes from the extracted trim DAC,
-whose netlist carries about 7,400 small coupling capacitors and needs the
-KLU solver, which the configuration sets for every run. The comparator
-testbench went from 5 s to 497 s under KLU, although the same deck takes
-seconds in the comparator's own configuration, which keeps the default
-solver. The CI run of commit 50fbe78 and its wall time are given in
+Every whole-circuit testbench is over the plan's budget. Three things set
+the figures. The extracted trim DAC carries about 7,400 small coupling
+capacitors, which fill in the default solver's matrix, so the decks that
+hold it choose KLU (``.option klu`` in the analog harness and the trim DAC
+deck); the block testbenches keep the default solver, under which the
+comparator testbench takes 6 s against 497 s under KLU before. The
+whole-circuit decks other than the collapse decks now run at reltol 1e-4
+and trtol 1, which costs 1.9 times the CPU time of the former 1e-3 and trtol
+7 and ended the stops of the testbench notes, section 3. The trim DAC's
+mismatch row runs its 20 samples on ``trim_dac_unit.sp``, the first two
+codes of the same sweep (10 s against 148 s, and the same unit current to
+the five digits printed at the typical corner and in two samples). A code period of 1 us in
+place of 2 us in the sweep was tried and left: the midscale level moved by
+0.09 mV and the vref pin current at code 16 from 75.6 nA to 50.3 nA, so the
+references had not settled. The CI run and its wall time are given in
 section 6.
 
 3. Rows of the project's own
@@ -207,8 +223,8 @@ the crossings of the specification's supply, temperature and process ranges
 listed below. vcore is 1.14 V at 3.0 V, 1.2 V at 3.3 V and 1.32 V at 3.6 V.
 The comparator and the trim DAC are simulated as schematics. The runs are made
 outside CI by ``make crossings``, which calls ``python3 benches/crossings.py``
-and rewrites this section. This table was written on 2026-12-25 19:43 UTC from
-commit bc1f178.
+and rewrites this section. This table was written on 2026-12-25 21:19 UTC from
+commit 296aec1.
 
 .. list-table::
    :header-rows: 1
@@ -463,8 +479,8 @@ their figures are given without a row.
      - function
      - 1.068 to 1.092 V
      - 1.0808
-     - no value (not measured)
-     - 1.0802
+     - 1.0794
+     - 1.0801
      - 1.0813
      - 1.0813
      - 1.0804
@@ -474,7 +490,7 @@ their figures are given without a row.
      - calibration_time
      - at most 64 cycles
      - 61
-     - no value (not measured)
+     - 61
      - 61
      - 61
      - 61
@@ -485,19 +501,14 @@ their figures are given without a row.
      -
      - no row at one run
      - 13
-     - no value
+     - 14
      - 13
      - 14
      - 14
      - 14
      - 13
 
-The monitor run at fast_cold failed: ngspice: doAnalyses: TRAN: Timestep too
-small; time = 2.16287e-06, timestep = 2.5e-20: cause unrecorded., tran
-simulation(s) aborted and 1 more; see
-build/crossings/fast_cold/spec/monitor/fast_cold/run.log.
-
-Rows not held: function at fast_cold; calibration_time at fast_cold.
+Every row held at every crossing.
 
 5. Kit-rule margins of the drawn cells
 ======================================
