@@ -573,14 +573,14 @@ M5.f), or any TopMetal2 (rule TM2.bR).
 6. CI run
 =========
 
-The whole ``.ci/run`` of commit 50fbe78 ran once on a fresh clone on this
-machine (8 cores), with an empty HOME, while one more core ran the
-testbenches of section 2. It took 66.7 minutes of wall time and 455 minutes
-of CPU time, against the aim of 30 minutes. The sign-off of the monitor's
-configuration took 61 minutes of it, and the comparator's and the trim DAC's
-own configurations about 1 and 3 minutes. Every binding row of the three
-configurations was met except reset_delay and ripple_immunity, whose disturb
-run at the slow corner stopped with "timestep too small" at 2.857 us, during
-the avdd detector's decision at power-up. Those two rows now stand in the
-list of open items, with the model, logic and flow rows that are not built
-yet. No window was shortened after this run.
+The whole ``.ci/run`` of commit 3a9cd72 ran once on a fresh clone on this
+machine (8 cores), with an empty HOME and nothing else running. It ended
+with exit 0 after 52.8 minutes of wall time and 382 minutes of CPU time,
+against the aim of 30 minutes. The monitor's configuration ended SIGNOFF
+OPEN, with 38 of 44 specification items met and the six model, logic and
+flow rows, which are not built yet, as its open items; its testbench runs
+took 47 minutes. The comparator's and the trim DAC's own configurations
+ended SIGNOFF PASS. No whole-circuit run stopped: all 60 monitor samples and
+the 27 other whole-circuit runs at the three corners gave their figures.
+The CI run of commit 50fbe78 before it took 66.7 minutes, and its disturb
+run at the slow corner stopped with "timestep too small".

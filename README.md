@@ -82,28 +82,26 @@ The IP's pins are listed below. Core-domain pins swing between 0 and vcore.
 
 ## 3. Results
 
-The figures below come from the `.ci/run` of commit 50fbe78 on a fresh clone
-on this machine. Its `signoff run signoff/fustrim.toml` ended SIGNOFF FAIL
-with 36 of 44 specification items met: six items are the model, logic bench
-and flow rows, which are not built yet, and two (reset delay and ripple
-immunity) have no figure at the slow corner because that disturb run stopped
-with "timestep too small" during power-up. Both now stand in
-`signoff/pending`, which makes the same run SIGNOFF OPEN. The comparator and
-the trim DAC are simulated as extracted (capacitance only), every other
-block as its schematic with estimated wire loads. Each row was run at the
-typical, slow and fast corners, and the threshold rows over 20 mismatch
-samples at each corner. The comparator's and the trim DAC's own
-configurations ended SIGNOFF PASS in the same run.
+The figures below come from the `.ci/run` of commit 3a9cd72 on a fresh clone
+on this machine. Its `signoff run signoff/fustrim.toml` ended SIGNOFF OPEN
+with 38 of 44 specification items met; the six that are not are the model,
+logic bench and flow rows, which are not built yet and stand in
+`signoff/pending`. The comparator and the trim DAC are simulated as
+extracted (capacitance only), every other block as its schematic with
+estimated wire loads. Each row was run at the typical, slow and fast
+corners, and the threshold rows over 20 mismatch samples at each corner.
+The comparator's and the trim DAC's own configurations ended SIGNOFF PASS in
+the same run.
 
 | Row | Limit | Result over corners and samples |
 |---|---|---|
-| Falling threshold after calibration, under mismatch | 1.068 to 1.092 V | 1.0777 to 1.0819 V (60 samples) |
+| Falling threshold after calibration, under mismatch | 1.068 to 1.092 V | 1.0776 to 1.0819 V (60 samples, extracted comparator and trim DAC) |
 | Falling threshold, stretch | 1.074 to 1.086 V | met, same figures |
 | Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0795 to 1.0812 V |
-| Hysteresis | 12 to 28 mV | 21.03 to 21.33 mV |
-| Calibration time | at most 64 cycles | 53 cycles |
-| Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.163 to 0.164 us at typ and fast, no figure at slow |
-| False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 at typ and fast, no figure at slow |
+| Hysteresis | 12 to 28 mV | 21.05 to 21.32 mV |
+| Calibration time | at most 64 cycles | 61 cycles |
+| Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.163 to 0.170 us |
+| False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 |
 | Early releases, avdd 20 us after vcore | 0 | 0 |
 | Falling threshold after that power-up | 1.068 to 1.092 V | 1.0795 to 1.0812 V |
 | avdd supply current, code 16, typical | at most 24 uA | 19.58 uA |
