@@ -222,9 +222,9 @@ or row that covers it.
        fail at the avdd detector's decision (testbench notes, section 3).
        The remaining stops came from a Newton iterate that turned to NaN at
        that decision under the loose step control of the decks; they now
-       run at reltol 1e-4 (the collapse decks at 1e-3) with ngspice's own
-       truncation tolerance for XSPICE circuits, and 1 Tohm from every node
-       to ground.
+       run at reltol 1e-4 with ngspice's own truncation tolerance for
+       XSPICE circuits (the collapse decks keep the former settings), and
+       1 Tohm from every node to ground.
      - Every whole-circuit row at the three corners, and the threshold rows
        over 20 samples at each. A screen of 60 samples cut to 3 us stopped
        3 times without the load and never with it. A screen of 240 clock

@@ -27,8 +27,8 @@ present (1 instead of 7), and with 1 Tohm from every node to ground. Under
 time, runs stopped now and then with "timestep too small" at the avdd
 detector's decision during power-up, after a Newton iterate turned to NaN;
 the testbench notes (section 3) give the screens that chose the settings.
-The three collapse decks keep 1e-3, because under 1e-4 a step was backed up
-behind the logic where the rail resets it. The buffers in front of the por
+The three collapse decks keep the former settings, because under the new
+ones a step was backed up behind the logic where the rail resets it. The buffers in front of the por
 and low bridges each drive 5 fF, the logic's input and wire load.
 
 The kit's MOS models compute junction areas and perimeters from w and ng when

@@ -24,9 +24,9 @@ module fustrim_ctrl (
     localparam int unsigned STALE_CYCLES     = 2;
     localparam int unsigned QUALIFY_CYCLES   = 4;
     localparam int unsigned BIT_CYCLES       = 8;
-    // the trim DAC's sink gate line settles about 0.8 us slower than the
-    // rest at the slow corner when avdd has only just come up, so the first
-    // decision waits two more microseconds (trim DAC notes, section 3.8)
+    // when avdd has only just come up, the trim DAC's sink gate line was
+    // still 2.5 mV low at the first decision at the slow corner, so the
+    // first bit is held 8 cycles longer (trim DAC notes, section 3.8)
     localparam int unsigned FIRST_BIT_CYCLES = 16;
     localparam int unsigned SETTLE_CYCLES    = 3;
     localparam int unsigned RELEASE_CYCLES   = 8;

@@ -193,27 +193,30 @@ reltol 1e-4 and trtol 1                     0          0     not run
 Every stop came at the avdd detector's decision just after avdd is full
 (2.16 us at fast_cold, 2.43 us at sf, 2.94 us at slow_hot), except a few at
 fast_cold near 0.68 us, while avdd was still rising (2 of the 15 in the
-first row). The whole-circuit
-decks now run at the configuration's reltol of 1e-4 and leave trtol to
-ngspice, which cuts it to 1 with XSPICE devices present, and they keep the
-shunt. On the full typical monitor deck on the extracted blocks that costs
-1.9 times the CPU time (181 s against 95 s, one run alone each), with the
+first row). The whole-circuit decks now run at the configuration's reltol
+of 1e-4 and leave trtol to ngspice, which cuts it to 1 with XSPICE devices
+present, and they keep the shunt. On the full typical monitor deck on the
+extracted blocks that costs 1.9 times the CPU time (181 s against 95 s, four
+variants run side by side), with the
 same code (14), cycle count (61) and threshold (1.08118 V). Under reltol
 1e-4 alone it was 133 s and under trtol 1 alone 127 s.
 
-The three collapse decks keep reltol 1e-3. Under 1e-4 the collapse and
-collapse_both decks stopped at the fast corner with "time reversal in Icarus
-Shim VPI" at 22.54 us and 22.47 us, where the falling rail passes core_ok's
-level and resets the logic (the other 25 whole-circuit runs at the three
-corners ran through under 1e-4, each from ``signoff sim
-signoff/fustrim.toml BENCH --corner CORNER --samples 0``). Their power-up
-decision therefore runs under the looser tolerance, with trtol 1, which
-stopped 2 runs in 240 at each crossing of the screen.
+The three collapse decks keep the former settings, reltol 1e-3 and
+xtrtol=7. Under the new ones the collapse and collapse_both decks stopped at
+the fast corner with "time reversal in Icarus Shim VPI" at 22.54 us and
+22.47 us, where the falling rail passes core_ok's level and resets the
+logic (the other 25 whole-circuit runs at the three corners ran through,
+each from ``signoff sim signoff/fustrim.toml BENCH --corner CORNER --samples
+0``). Under reltol 1e-3 with trtol 1 the collapse_both deck stopped the same
+way at the typical and fast corners. Their power-up decision therefore runs
+under the settings of the first row of the screen; all nine of their runs at
+the three corners ran through, under these settings, before the CI run of
+commit 3a9cd72 and in it.
 
 The decks used to set xtrtol=7 in their control section, which kept trtol at
 the analog default of 7 with XSPICE devices present and cut the CPU time by
 about 40 %. The screen above shows that it was the larger part of the
-stops, and it is gone.
+stops, and only the collapse decks keep it.
 
 Runs at a tolerance of 1e-4 stopped at 56 us with "time reversal in Icarus
 Shim VPI". After the threshold had been read near 39 us, the monitor deck
