@@ -487,7 +487,7 @@ reference for the shift are as above.
      - slow
      - 95.01
      - 99.01
-     - 95.01
+     - after avdd stops rising
      - 1.28
      - −4.4
      - −0.879
