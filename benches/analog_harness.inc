@@ -5,8 +5,9 @@
 .include ../spice/fustrim_analog.sp
 
 * The extracted trim DAC carries about 7,400 small coupling capacitors, which
-* fill in the default solver's matrix; a whole-circuit run under it did not
-* reach 3 us in 300 s, against 17 s under KLU.
+* fill in the default solver's matrix; a disturb run cut to 8 us had not
+* ended after 300 s under it, when it was stopped, and takes about 30 s under
+* KLU.
 .option klu
 
 * the deck drives avdd_src, vcore_src and the nine core-side inputs c_*

@@ -3,14 +3,7 @@
 .include whole_circuit.inc
 .include control_scramble.inc
 
-* The rail falls through core_ok's level here and resets the logic. Under
-* the whole-circuit settings (reltol 1e-4, trtol 1) ngspice then backed a
-* step up behind the logic, which Icarus cannot follow ("time reversal in
-* Icarus Shim VPI" in the collapse and collapse_both decks), and under
-* reltol 1e-3 with trtol 1 too. This deck keeps the former settings, reltol
-* 1e-3 here and xtrtol=7 in the control section, under which it ran
-* through at every corner (testbench notes, section 3).
-.option reltol=1e-3
+.include collapse_tolerance.inc
 
 * ============================================================================
 * Stimulus
@@ -28,6 +21,7 @@ Vscramble  scramble  0  PWL(0 0  37u 0  37.01u 1)
 
 .control
 set num_threads=1
+* the former truncation tolerance, as collapse_tolerance.inc says
 set xtrtol=7
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 +    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)

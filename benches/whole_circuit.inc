@@ -10,8 +10,10 @@
 * the decks used before, a Newton iterate now and then turned to NaN at the
 * avdd detector's regenerative decision at power-up, and the run stopped
 * with "timestep too small"; in a screen of 240 clock phases at each of
-* three crossings that was 25 stops of 720 runs, against none under these
-* settings, at 1.9 times the CPU time (testbench notes, section 3).
+* three crossings that was 25 stops of 720 runs, against none of 480 at two
+* of them under these settings, at 1.9 times the CPU time (testbench notes,
+* section 3). The collapse decks keep the former settings
+* (collapse_tolerance.inc).
 * Every node also has 1 Tohm to ground (rshunt), 1 pA a volt, far below any
 * bias current of the monitor (the smallest is the detector's 0.4 nA bleed
 * at the slow corner).

@@ -445,10 +445,12 @@ No circuit was changed for these figures.
 The logic now holds the first bit of each search for 16 clock cycles instead
 of 8, so the first decision comes 2 us later and the calibration takes 61
 cycles instead of 53, against the limit of 64. The later bits keep 8 cycles.
-The same four runs, made again with the same command on the version with
-this change (and with the whole-circuit decks' 1 Tohm shunt of the testbench
-notes, section 3), give the figures below; the settling band and the
-reference for the shift are as above.
+The same four runs, made again with the same command on the logic of
+commit bc1f178, with that commit's whole-circuit tolerances (reltol 1e-3,
+trtol 7) and 1 Tohm shunt, give the figures below; the settling band and the
+reference for the shift are as above. They were not made again under the
+tolerances of the CI run of commit 3a9cd72, which met the powerup,
+powerup_ramp and avdd_first rows at the three corners.
 
 .. list-table::
    :header-rows: 1
