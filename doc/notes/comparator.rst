@@ -183,3 +183,50 @@ away from the diode tracks and the risers 2.4 um apart brought the coupling to
 into one row beside the logic devices, which shortened the risers and the out1
 tracks. The decision now takes 0.58 us at the typical corner, and the area
 fell from 2,726 um² to 1,789 um².
+5. Noise during a search decision
+---------------------------------
+
+ngspice's devices are silent in transient, so the comparator's noise is an
+estimate from .noise (bench ``noise``). The deck holds the extracted
+comparator with the rppd divider on its sense input, fed from the rail at the
+trip level, and RS with the 1 kohm reference source on refin. This is the
+monitor's input network, whose 247 kohm Thevenin source is far noisier than
+the sense switch that connects the reference in the search. The rail is set
+to the trip by bisection of the operating point, and the comparator output
+must then sit between 0.1 and 0.9 of avdd, so the small-signal gain is that
+of the linear region (89 dB at the typical corner). The input-referred
+density comes out at the rail, because the noise input is the rail source.
+
+A lone divider unit driven by an ideal current source first shows that the
+kit's rppd makes thermal noise. Its noise power over 4kTR is 0.9999 at the
+three corners.
+
+The trim DAC is left out of the deck. Its extracted array makes each
+operating point take minutes under the default solver, and KLU breaks .noise.
+Its share is added by hand: 33 units sit on refin during the search (16
+sources, 16 sinks and the half unit), and each adds the thermal current of its
+400 kohm degeneration through RS. The degeneration's gm·R of about 3 keeps the
+transistor's own channel noise about eight times below that, and it is not
+added.
+
+The density is integrated from 1 Hz to 1/(2T), the noise bandwidth of an
+average over a window T. Only decisions whose overdrive is a few tenths of a
+millivolt can be flipped by noise of this size, so T is the comparator's
+decision time on 0.2 mV, taken at its shortest over the three corners (0.535
+us at the slow corner in the CI run of commit a089f34). The table below gives
+the estimate from ``signoff sim signoff/fustrim.toml noise --corner CORNER``.
+
+======  ===========  ========  ==========  ==============
+Corner  Comparator   DAC       Rail, rms   Rail, 3 sigma
+======  ===========  ========  ==========  ==============
+typ     0.136 mV     0.015 mV  0.137 mV    0.41 mV
+slow    0.121 mV     0.014 mV  0.122 mV    0.37 mV
+fast    0.151 mV     0.016 mV  0.152 mV    0.46 mV
+======  ===========  ========  ==========  ==============
+
+The plan's budget for this term is ±0.5 mV at the rail, and the row
+comparator_noise holds the 3 sigma figure to it. With the 1 mV decision time
+as the window (0.34 us, fast corner) the typical corner's 3 sigma figure is
+0.52 mV, so the margin depends on the choice of window. Flicker noise below
+the search's own rate (about 66 kHz) is common to all five decisions and
+acts as an offset that the search calibrates out; it is kept in the figure.
