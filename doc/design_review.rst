@@ -30,7 +30,8 @@ that covers it. Rows named in the last column are rows of
        for four samples taken after sel_div closes). A search ending at code
        0 or 31 is repeated, and the third such search raises cal_fail.
      - Bench powerup, rows startup and startup_threshold (avdd 20 us after
-       vcore). Logic bench cases are open (pending ``logic_bench``).
+       vcore). Row logic_bench (bench logic), cases low_stuck_in_qualify,
+       rail_low_in_qualify, saturated_* and retry_then_pass.
    * - R2
      - Quantisation one-sided low, and a slow comparator after a full
        decision the other way lags a 2 mV/us ramp by 2.3 to 3.0 mV. The low
@@ -75,8 +76,9 @@ that covers it. Rows named in the last column are rows of
        opens and the reverse, and the level shifter wakes with out_h low.
      - Rows shifter_powerup (bench level_shifter) and
        avdd_first_vref_current (bench avdd_first, vref pin current with
-       avdd up and vcore at 0). The logic bench check is open (pending
-       ``logic_bench``).
+       avdd up and vcore at 0). Row logic_bench (bench logic): the
+       break-before-make monitor in every case, and cases por_n_in_STATE and
+       core_ok_in_STATE in every state of the sequencer.
    * - R7
      - Two synchroniser flops leave the comparator about 1.3 us of the 2 us
        bit, and the por_n synchroniser was not counted.
@@ -286,3 +288,18 @@ or row that covers it.
      - Row calibration_time at every corner; the powerup, powerup_ramp and
        avdd_first runs of the trim DAC notes, section 3.8, with the
        references saved (shift 0.028 mV).
+   * - D7
+     - A por_n pulse in the search, released with the rail at 1.06 V, under
+       the threshold. The low synchroniser starts high and the first two
+       readings after sel_div closes are dropped, so the qualify phase
+       reads the tap only from the third edge on. In the logic testbench a
+       comparator that takes a flat 1.01 us or more to answer the tap lets
+       the phase accept low = 0 from before the reset, and calibration goes
+       on with the rail low.
+     - Minor
+     - None needed. The comparator answers a 1 mV overdrive in 0.34 to
+       0.39 us at the three corners, and the tap in this case is 11 mV
+       under the trip. The armed monitor keeps rst_n asserted while low
+       reads 1, so the rail still holds the system in reset (logic notes).
+     - Row logic_bench, cases rail_low_after_reset_in_search and its flat
+       0.9 us variant; row comparator_decision.
