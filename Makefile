@@ -14,7 +14,8 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STAMP     := $(BUILD)/requirements.stamp
 
-.PHONY: all requirements rtl layout kit-rules monitor crossings test clean
+.PHONY: all requirements rtl layout kit-rules monitor crossings test clean model model-fit model-dac model-cal \
+        drift plots
 
 all: rtl layout
 
@@ -74,10 +75,57 @@ crossings: requirements rtl layout
 	$(PYTHON) benches/crossings.py
 
 # every configuration is run, and any that fails fails the target
-test: requirements rtl layout
+test: requirements rtl layout model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory kit-rules
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+OPENVAF      ?= openvaf
+MODEL_CONFIG ?= signoff/fustrim.toml
+MODEL_FIT    ?= $(BUILD)/model/fit
+MODEL_JOBS   ?= 3
+
+model: $(BUILD)/model/fustrim_analog.osdi
+
+$(BUILD)/model/fustrim_analog.osdi: model/fustrim_analog.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
+
+# Long records outside CI. Each fits the model at the typical corner again,
+# so it never runs on parameters of an older netlist.
+model-fit: requirements rtl layout model
+	signoff sim $(MODEL_CONFIG) model --corner typ --out $(MODEL_FIT)
+
+model-dac: model-fit
+	$(PYTHON) model/records.py dac --run $(MODEL_FIT)/spec/model/typ \
+	    --work $(BUILD)/model/records/dac --jobs $(MODEL_JOBS)
+
+model-cal: model-fit
+	$(PYTHON) model/records.py cal --run $(MODEL_FIT)/spec/model/typ \
+	    --work $(BUILD)/model/records/cal --jobs $(MODEL_JOBS)
+
+# ----------------------------------------------------------------------------
+# Datasheet characterisation and plots, outside CI
+# ----------------------------------------------------------------------------
+
+DRIFT := $(BUILD)/drift
+
+# threshold at the code of 27 C and 3.3 V over temperature and avdd; every
+# sweep runs even when one point fails, and the target then fails
+drift: requirements layout
+	status=0; \
+	signoff sim $(CONFIG) drift --corner typ,slow,fast --at temp=-40,0,27,60,105 --at vdd=3.0,3.3,3.6 --out $(DRIFT)/grid -j 2 || status=1; \
+	signoff sim $(CONFIG) drift --corner typ --samples 20 --at temp=-40,27,105 --at vdd=3.3 --out $(DRIFT)/samples_temp -j 2 || status=1; \
+	signoff sim $(CONFIG) drift --corner typ --samples 20 --at temp=27 --at vdd=3.0,3.6 --out $(DRIFT)/samples_vdd -j 2 || status=1; \
+	exit $$status
+
+# datasheet figures from the last whole sign-off run and the drift runs
+plots: requirements
+	$(PYTHON) doc/plots.py $(BUILD)/signoff --drift $(DRIFT)

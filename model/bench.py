@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# bench.py    Model fit and model against transistors at a corner
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+
+import fit
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "model", "decks")
+SOURCE = os.path.join(ROOT, "model", "fustrim_analog.va")
+OSDI = os.path.join(ROOT, "build", "model", "fustrim_analog.osdi")
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+
+# lines of an ngspice log that void a run
+FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
+                     r"no such vector|cannot recover", re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ============================================================================
+# Files in the run folder
+# ============================================================================
+
+def fill(template, target, **values):
+    with open(os.path.join(DECKS, template)) as handle:
+        text = handle.read()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise BenchError(f"{template}: {', '.join(sorted(set(left)))} not filled")
+    with open(target, "w") as handle:
+        handle.write(text)
+
+
+def without_includes(path, target, first=""):
+    """A copy of a project file with its .include lines taken out."""
+    with open(path) as handle:
+        lines = handle.read().splitlines(keepends=True)
+    kept = [line for line in lines if not line.lower().startswith(".include")]
+    if len(kept) == len(lines):
+        raise BenchError(f"{path} no longer includes anything; check what the run folder needs")
+    with open(target, "w") as handle:
+        handle.write(first + "".join(kept))
+
+
+def run_deck(directory, deck):
+    name = os.path.splitext(deck)[0]
+    log_path = os.path.join(directory, name + ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=directory,
+                                stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path) as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exited with {result.returncode}, see {log_path}")
+    failure = FAILURE.search(text)
+    if failure:
+        raise BenchError(f"{deck}: '{failure.group(0).strip()}' in {log_path}")
+    return text
+
+
+def threshold(directory, name):
+    waves = measure.load(os.path.join(directory, "fine_" + name + ".dat"))
+    figures = {}
+    measure.untrimmed(waves, None, figures)
+    return figures["threshold_v"]
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def main():
+    try:
+        directory = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set; run this through signoff") from error
+    if not os.path.isfile(OSDI) or os.path.getmtime(OSDI) < os.path.getmtime(SOURCE):
+        raise BenchError(f"{OSDI} is missing or older than the model; run make model")
+
+    # block decks
+    figures = {}
+    for block in ("comparator", "dac", "divider"):
+        deck = f"fit_{block}.sp"
+        fill(f"{block}.sp", os.path.join(directory, deck), HEADER=header, NETLIST=netlist)
+        figures[block] = fit.parse_figures(run_deck(directory, deck), block, fit.FIGURES[block])
+
+    parameters = fit.fit(figures["comparator"], figures["dac"], figures["divider"])
+    fit.save(parameters, os.path.join(directory, "fustrim_model.json"))
+    with open(os.path.join(directory, "fustrim_model.sp"), "w") as handle:
+        handle.write(fit.model_card(parameters))
+
+    # The analog top includes its blocks, which the netlist already holds.
+    without_includes(os.path.join(ROOT, "spice", "fustrim_analog.sp"),
+                     os.path.join(directory, "transistors_top.sp"),
+                     first=f".include {netlist}\n")
+    without_includes(os.path.join(ROOT, "benches", "analog_harness.inc"),
+                     os.path.join(directory, "harness.inc"))
+
+    # model and transistors at code 16
+    fill("threshold.sp", os.path.join(directory, "threshold_transistors.sp"),
+         HEADER=header, CIRCUIT="transistors_top.sp", HARNESS="harness.inc",
+         PRELOAD="", DATA="threshold_transistors.dat")
+    fill("threshold.sp", os.path.join(directory, "threshold_model.sp"),
+         HEADER=header, CIRCUIT="fustrim_model.sp", HARNESS="harness.inc",
+         PRELOAD=f"pre_osdi {OSDI}", DATA="threshold_model.dat")
+    run_deck(directory, "threshold_transistors.sp")
+    run_deck(directory, "threshold_model.sp")
+    transistors = threshold(directory, "threshold_transistors")
+    model = threshold(directory, "threshold_model")
+
+    printed = fit.figures_of(parameters, figures["dac"]["ibias_ua"] * 1e-6)
+    printed["half_unit_mv"] = figures["dac"]["half_unit_mv"]
+    printed["threshold_transistors_v"] = transistors
+    printed["threshold_model_v"] = model
+    printed["threshold_error_mv"] = fit.threshold_error_mv(model, transistors)
+    for name, value in printed.items():
+        print(f"{name} = {value:.7g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

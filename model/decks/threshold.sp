@@ -1,0 +1,57 @@
+model threshold: analog part at mid-scale code, hysteresis off, DC sweep
+* ----------------------------------------------------------------------------
+* threshold.sp    Falling threshold of transistors or model at code 16
+* ----------------------------------------------------------------------------
+
+.include @HEADER@
+.include @CIRCUIT@
+.include @HARNESS@
+
+* ============================================================================
+* Stimulus
+* ============================================================================
+
+* code 16 with the divider connected, as in the untrimmed testbench
+Vavdd      avdd_src  0  {vdd}
+Vvcore     vcore_src 0  {vcore}
+Rt4        c_t4      vcore  100
+Rdiv       c_div     vcore  100
+Rt0        c_t0      0      100
+Rt1        c_t1      0      100
+Rt2        c_t2      0      100
+Rt3        c_t3      0      100
+Rref_sel   c_ref     0      100
+Rhyst      c_hyst    0      100
+Rsearch    c_search  0      100
+
+.option rshunt=1e12
+
+.control
+@PRELOAD@
+set num_threads=1
+save v(vcore) v(low)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* Coarse sweep as in the untrimmed testbench, carried on to 0.85 V so that
+* a divider tap one unit high still trips inside it.
+dc Vvcore 1.2 0.85 -0.2m
+wrdata @DATA@ v(vcore) v(low)
+
+* The low output steps within one point of the coarse sweep, so the trip is
+* read again on a 2 uV grid around it.
+let above_half = v(low) - v(vcore)/2
+let coarse = -1
+meas dc coarse when above_half=0 rise=1
+if coarse < 0
+  echo "model threshold: no falling trip in the coarse sweep"
+  quit 1
+end
+let upper = coarse + 0.4m
+let lower = coarse - 0.4m
+dc Vvcore $&upper $&lower -2u
+wrdata fine_@DATA@ v(vcore) v(low)
+.endc
+
+.end

@@ -1,0 +1,42 @@
+model transfer: thresholds of the model at one code, DC sweeps down and up
+* ----------------------------------------------------------------------------
+* transfer.sp    Model thresholds at a pinned code for the DAC record
+* ----------------------------------------------------------------------------
+
+.include @HEADER@
+.include fustrim_model.sp
+.include harness.inc
+
+* ============================================================================
+* Stimulus
+* ============================================================================
+
+* code and hysteresis pinned through the core buffers, divider connected
+Vavdd      avdd_src  0  {vdd}
+Vvcore     vcore_src 0  {vcore}
+Rt0        c_t0      @T0@      100
+Rt1        c_t1      @T1@      100
+Rt2        c_t2      @T2@      100
+Rt3        c_t3      @T3@      100
+Rt4        c_t4      @T4@      100
+Rdiv       c_div     vcore  100
+Rref_sel   c_ref     0      100
+Rhyst      c_hyst    @HYST@      100
+Rsearch    c_search  0      100
+
+.option rshunt=1e12
+
+.control
+pre_osdi @OSDI@
+set num_threads=1
+save v(vcore) v(low)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+dc Vvcore 1.25 0.95 -20u
+wrdata down.dat v(vcore) v(low)
+dc Vvcore 0.95 1.25 20u
+wrdata up.dat v(vcore) v(low)
+.endc
+
+.end

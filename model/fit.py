@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------------
+# fit.py    Model parameters from the block simulations
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import re
+
+# overdrives of the decision cases in the comparator deck, in volts
+SMALL_OVERDRIVE = 0.2e-3
+LARGE_OVERDRIVE = 44e-3
+
+# the figures that each block deck must print
+FIGURES = {
+    "comparator": ("offset_mv", "decision_fall_0p2_us", "decision_rise_0p2_us",
+                   "decision_fall_44_us", "decision_rise_44_us"),
+    "dac":        ("step_mv", "midscale_mv", "hyst_mv", "half_unit_mv", "ibias_ua", "rs_ohm"),
+    "divider":    ("divider_ratio", "divider_ohm"),
+}
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
+
+
+class FitError(Exception):
+    pass
+
+
+# ============================================================================
+# Figures printed by the decks
+# ============================================================================
+
+def parse_figures(text, source="deck", names=None):
+    """The `name = number` lines of a deck's output, as floats.
+
+    ngspice also prints every measure in this form, so a deck's figures are
+    picked by name where the measures' names could clash."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if names is not None and name not in names:
+            continue
+        try:
+            number = float(value)
+        except ValueError as error:
+            raise FitError(f"{source}: {name} is '{value}', not a number") from error
+        if not math.isfinite(number):
+            raise FitError(f"{source}: {name} is {value}")
+        if name in figures and figures[name] != number:
+            raise FitError(f"{source}: {name} printed twice with different values")
+        figures[name] = number
+    return figures
+
+
+def require(figures, name, source="deck"):
+    if name not in figures:
+        raise FitError(f"{source}: {name} is missing")
+    return figures[name]
+
+
+def slowest(*times):
+    """The worse of the two directions of a decision."""
+    if not times:
+        raise FitError("no decision time to judge")
+    for time in times:
+        if not time > 0:
+            raise FitError(f"decision time {time} is not positive")
+    return max(times)
+
+
+# ============================================================================
+# Fit
+# ============================================================================
+
+def fit(comparator, dac, divider):
+    """Model parameters, in SI units, from the three decks' figures."""
+    ratio = require(divider, "divider_ratio", "divider")
+    resistance = require(divider, "divider_ohm", "divider")
+    if not 0 < ratio < 1:
+        raise FitError(f"divider: ratio {ratio} is outside 0 to 1")
+    if resistance <= 0:
+        raise FitError(f"divider: resistance {resistance} is not positive")
+
+    offset = require(comparator, "offset_mv", "comparator") * 1e-3
+    small = slowest(require(comparator, "decision_fall_0p2_us", "comparator"),
+                    require(comparator, "decision_rise_0p2_us", "comparator")) * 1e-6
+    large = slowest(require(comparator, "decision_fall_44_us", "comparator"),
+                    require(comparator, "decision_rise_44_us", "comparator")) * 1e-6
+
+    # t(vod) = integration / vod + output_delay through the two cases
+    integration = (small - large) / (1 / SMALL_OVERDRIVE - 1 / LARGE_OVERDRIVE)
+    output_delay = large - integration / LARGE_OVERDRIVE
+    if integration <= 0:
+        raise FitError("comparator: the small overdrive decided no slower than the large one")
+    if output_delay <= 0:
+        raise FitError("comparator: the decision times leave no output delay")
+
+    step = require(dac, "step_mv", "dac") * 1e-3
+    rs = require(dac, "rs_ohm", "dac")
+    bias = require(dac, "ibias_ua", "dac") * 1e-6
+    if step <= 0 or rs <= 0 or bias <= 0:
+        raise FitError("dac: step, RS and ibias must be positive")
+    unit = step / rs
+
+    return {
+        "divider_ratio":  ratio,
+        "divider_r":      resistance,
+        "offset":         offset,
+        "integration":    integration,
+        "output_delay":   output_delay,
+        "rs":             rs,
+        "unit_ratio":     unit / bias,
+        "midscale_units": require(dac, "midscale_mv", "dac") * 1e-3 / step,
+        "hyst_units":     require(dac, "hyst_mv", "dac") * 1e-3 / step,
+        "half_units":     -require(dac, "half_unit_mv", "dac") * 1e-3 / step,
+    }
+
+
+def figures_of(parameters, bias_current):
+    """The fitted parameters as printed figures, in the decks' units."""
+    unit = parameters["unit_ratio"] * bias_current
+    return {
+        "divider_ratio":      parameters["divider_ratio"],
+        "divider_mohm":       parameters["divider_r"] * 1e-6,
+        "offset_mv":          parameters["offset"] * 1e3,
+        "integration_mv_us":  parameters["integration"] * 1e9,
+        "output_delay_us":    parameters["output_delay"] * 1e6,
+        "rs_kohm":            parameters["rs"] * 1e-3,
+        "unit_ratio":         parameters["unit_ratio"],
+        "unit_ua":            unit * 1e6,
+        "step_mv":            unit * parameters["rs"] * 1e3,
+        "midscale_units":     parameters["midscale_units"],
+        "hyst_units":         parameters["hyst_units"],
+        "half_units":         parameters["half_units"],
+    }
+
+
+# ============================================================================
+# Model card
+# ============================================================================
+
+def model_card(parameters, card="fustrim_card"):
+    """A wrapper subcircuit with the analog top's pins, and its model card."""
+    values = "\n".join(f"+ {name:<15} = {value:.9g}" for name, value in sorted(parameters.items()))
+    return (
+        ".subckt fustrim_analog avdd avss vcore vref ibias\n"
+        "+ trim0 trim1 trim2 trim3 trim4 sel_div sel_ref hyst_en search low core_ok\n"
+        "Nmodel avdd avss vcore vref ibias trim0 trim1 trim2 trim3 trim4\n"
+        f"+ sel_div sel_ref hyst_en search low core_ok {card}\n"
+        ".ends fustrim_analog\n\n"
+        f".model {card} fustrim_analog\n{values}\n"
+    )
+
+
+def save(parameters, path):
+    with open(path, "w") as handle:
+        json.dump(parameters, handle, indent=2, sort_keys=True)
+        handle.write("\n")
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            parameters = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise FitError(f"cannot read parameters from {path}: {error}") from error
+    for name, value in parameters.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"{path}: {name} is not a finite number")
+    return parameters
+
+
+def threshold_error_mv(model_v, transistor_v):
+    """Size of the model's falling-threshold error against the transistors."""
+    return abs(model_v - transistor_v) * 1e3
