@@ -231,3 +231,18 @@ The disturb deck keeps its step to 1.0 V, which the specification sets and
 which crosses core_ok's level inside the measurement, and the collapse decks
 cross it on purpose. The disturb deck runs at 1e-4 and ran through at the
 three corners; the collapse decks keep 1e-3, as said above.
+
+4. Drift operating point at ff, −40 °C and 3.6 V
+================================================
+
+The drift testbench (datasheet, section 6.1) gave no threshold at ff with
+bcs passives, −40 °C and an avdd of 3.6 V. Its operating point at a 1.2 V
+rail met a singular matrix at an internal node of a DAC unit resistor, and
+gmin stepping, source stepping and the transient start all failed. The
+untrimmed testbench, at code 16 on the same harness, converges there after
+gmin stepping. The cause was not found beyond the singular node. A gmin of
+1e-10 did not help. A shunt of 100 Gohm on every node in
+place of 1 Tohm converged, but moved four other points of the grid by 0.04
+to 0.05 mV, so the deck keeps the untrimmed testbench's shunt and the point
+stays a failed run in the table. It is a characterisation run outside CI,
+and no row depends on it.
