@@ -183,7 +183,7 @@ fast     ff       3.6 V  105 °C   bcs       1.32 V
 4. Electrical characteristics
 =============================
 
-Every figure of this section comes from the CI run of commit a089f34, a
+Every figure of this section comes from the CI run of commit 910376b, a
 whole ``signoff run`` of each configuration on a fresh clone. The
 whole-circuit and analog-part testbenches simulate the extracted comparator
 and trim DAC (capacitance only) with every other block as its schematic and
@@ -248,22 +248,24 @@ below.
      - reported
      - 1.0804 to 1.0963 / 1.0793 to 1.0950 / 1.0823 to 1.0981 V
      - untrimmed, as above
-   * - Model against transistors, code 16
+   * - Model against transistors, falling threshold at code 16, no
+       mismatch
      - at most 3 mV
-     - not in this run
-     - model
+     - 0.012 / 0.022 / 0.059 mV
+     - model, Verilog-A model against extracted comparator and trim DAC,
+       other blocks schematic
    * - Logic testbench failures and unknown outputs after reset
      - 0 and 0
-     - not in this run
-     - logic, RTL
+     - 0 and 0
+     - logic, RTL in Icarus
    * - Routing violations, setup and hold slack
      - 0, at least 0 ns
-     - not in this run
-     - flow
+     - 0, 96.141 ns and 0.134 ns
+     - flow, routed logic with OpenRCX parasitics
 
-The model, logic and flow rows were not part of that run, because their
-benches were not built at commit a089f34. Section 8 gives the logic and
-flow figures from runs of their benches on a later commit.
+The logic and flow rows have no process corner. The logic runs as RTL, and
+the flow bench times the kit's slow and fast Liberty corners itself. Section 8
+gives more of their figures.
 
 The block figures that the project's own rows judge are listed in the table
 below, from the same run. The comparator decision and DAC step rows were
@@ -334,7 +336,7 @@ Three kinds of storage can wake in an unknown state: the nine level
 shifters, the avdd detector of the supply check, whose output stage holds
 itself through a feedback device, and the flip-flops of the logic. The table
 below names the testbench and the row that show the state of each, and the
-figures of the CI run of commit a089f34 at the three corners.
+figures of the CI run of commit 910376b at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +397,8 @@ divider connected and hysteresis off, and sweeps vcore down at DC through
 the trip in 10 uV steps. It reads the trip on low at half the rail, as the
 untrimmed testbench does. The runs simulate the extracted comparator and
 trim DAC with every other block as its schematic. They were made by the
-commands below, on the circuits of commit a089f34, with the drift
+commands below, on the circuits of commit a089f34, which are those of
+commit 910376b, with the drift
 testbench in a configuration that includes ``signoff/fustrim.toml`` and
 adds only that testbench. ``make drift`` runs the same commands.
 
@@ -518,7 +521,7 @@ failed in the same way.
 
 The untrimmed testbench holds code 16, and the monitor testbench calibrates
 first. Both were run over the same 20 mismatch samples at each corner in the
-CI run of commit a089f34, on the extracted comparator and trim DAC with
+CI run of commit 910376b, on the extracted comparator and trim DAC with
 every other block as its schematic. The spread is given in the table below.
 
 .. list-table::
@@ -565,19 +568,17 @@ close to that of a uniform error over one step of 3.43 mV at the rail
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise of the search decision is an estimate from
 ``.noise``. The noise testbench runs ``.noise`` on the extracted comparator
-with the rppd divider and RS at its inputs, integrates the output noise over
-one decision window of 0.535 us (the shortest 0.2 mV decision at the three
-corners), and refers it to the rail. The 33 DAC units on refin during the
-search (16 sources, 16 sinks and the half unit) are added from the thermal
-noise of their degeneration resistors. A check run gives the noise power of
-an rppd resistor over 4kTR as 0.9999, which shows that the kit's resistors
-make thermal noise in ``.noise``. The estimate is given in the table below,
-from the command below on commit 9d380e4 (extracted comparator, divider and
-RS schematic).
-
-::
-
-    signoff sim signoff/fustrim.toml noise --corner typ,slow,fast -j 2
+with the rppd divider and RS at its inputs, with the rail as the noise input,
+so the input-referred density comes out at the rail. It integrates that
+density from 1 Hz to 1/(2T), the noise bandwidth of an average over one
+decision window T of 0.535 us (the shortest 0.2 mV decision at the three
+corners). The 33 DAC units on refin during the search (16 sources, 16 sinks
+and the half unit) are added from the thermal noise of their degeneration
+resistors. A check in the same run gives the noise power of an rppd resistor
+over 4kTR as 0.9999, which shows that the kit's resistors make thermal noise
+in ``.noise``. The estimate is given in the table below, from the CI run of
+commit 910376b (extracted comparator, divider and RS schematic). Comparator
+design notes, section 5, give the method in full.
 
 .. list-table::
    :header-rows: 1
@@ -620,7 +621,7 @@ in their titles.
 
    Falling threshold of every mismatch sample before trim (untrimmed
    testbench, code 16) and after calibration (monitor testbench), and
-   without mismatch, at each corner. CI run of commit a089f34, extracted
+   without mismatch, at each corner. CI run of commit 910376b, extracted
    comparator and trim DAC, other blocks schematic.
 
 .. figure:: calibration.png
@@ -629,14 +630,14 @@ in their titles.
    Power-up, calibration and falling trip at the typical corner (monitor
    testbench). por_n is released at 4 us, ready rises 61 cycles later with
    code 14, and rst_n is asserted when the rail falls through 1.0812 V.
-   CI run of commit a089f34, extracted comparator and trim DAC, other blocks
+   CI run of commit 910376b, extracted comparator and trim DAC, other blocks
    schematic.
 
 .. figure:: hysteresis.png
    :width: 100%
 
    low against vcore after calibration, with the rail falling and rising at
-   1 mV/us (hysteresis testbench). CI run of commit a089f34, extracted
+   1 mV/us (hysteresis testbench). CI run of commit 910376b, extracted
    comparator and trim DAC, other blocks schematic.
 
 .. figure:: dac_transfer.png
@@ -645,8 +646,8 @@ in their titles.
    refin against vref at every code, hysteresis and search off, with 2 us
    a code (trim_dac testbench). The deviation at codes 8, 16 and 24 comes
    from bias nets that have not settled within 2 us after the large code
-   changes, as trim_dac design notes, section 3.6, describe. With 8 us a
-   code it falls to 0.0002 LSB. CI run of commit a089f34, extracted trim
+   changes, as the trim DAC design notes, section 3.6, describe. With 8 us a
+   code it falls to 0.0002 LSB. CI run of commit 910376b, extracted trim
    DAC, bias tree and RS schematic.
 
 .. figure:: drift.png
@@ -659,16 +660,8 @@ in their titles.
 8. Logic, model and flow
 ========================
 
-The logic, model and flow rows were not part of the CI run of commit
-a089f34. The logic and flow benches were run alone on commit 9d380e4, whose
-logic is that of commit a089f34, by the commands below.
-
-::
-
-    signoff sim signoff/fustrim.toml logic --corner typ -j 1
-    signoff sim signoff/fustrim.toml flow --corner typ -j 2
-
-Their figures are given in the table below.
+The logic, the model and the flow have benches of their own in the sign-off.
+Their figures from the CI run of commit 910376b are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -700,17 +693,37 @@ Their figures are given in the table below.
      - flow
    * - Model against transistors, falling threshold at code 16
      - at most 3 mV
-     - not run, the model bench is not in the configuration yet
+     - 0.012 / 0.022 / 0.059 mV (typ / slow / fast)
+     - model
+   * - Divider ratio fitted for the model
+     - 5/9 within 0.1 %
+     - 0.555555 at every corner
      - model
 
 The logic testbench runs the RTL against a behavioural model of the analog
 part and checks the calibration time, the code found for comparator offsets
-from −26.5 to +27.5 mV, saturated searches and cal_fail, and rst_n after a
-brown-out with the clock stopped (113 ns). The reset test starts two copies
-of the logic with every flip-flop and input unknown, resets one through
-por_n and one through core_ok, and counts unknown output bits at four
-points. The routed logic takes 3,560 um² of cells in a 120 um by 120 um
-die, with 219 cells after routing (control logic flow notes, section 4).
+from −26.5 to +27.5 mV, saturated searches and cal_fail, reset in every state
+of the sequencer, and rst_n after a brown-out with the clock stopped
+(113 ns). The reset test starts two copies of the logic with every flip-flop
+and input unknown, resets one through por_n and one through core_ok, and
+counts unknown output bits at four points. The routed logic takes 3,560 um²
+of cells in a 120 um by 120 um die, with 219 cells after routing (control
+logic flow notes, section 4).
+
+The model bench simulates the blocks at each corner (comparator trip and
+decision time, DAC step, unit and half unit, divider ratio), fits the
+Verilog-A model's parameters to them, and then sweeps the rail through the
+trip with the model and with the transistors at code 16. The transistor
+threshold is 1.0883 / 1.0872 / 1.0901 V. Two records too long for CI run the
+model alone on the typical corner's fit (model design notes, section 4). Over
+all 32 codes the falling threshold runs from 1.0334 V to 1.1398 V in steps of
+3.42 to 3.44 mV, with a hysteresis of 20.58 to 20.60 mV. Over 1,001
+comparator offsets from −50 to +50 mV, with the logic as RTL through
+d_cosim, every run ended with a trip. The threshold error within the trim
+range was −2.37 to +1.19 mV, and offsets beyond it ended at code 0 or 31
+with cal_fail raised. Twenty offsets inside the range also ended at code 0
+or 31 and raised cal_fail, because the logic treats an end code as a
+saturated search.
 
 9. Layout
 =========
@@ -762,4 +775,4 @@ substrate tie in the comparator and 18.1 um in the trim DAC, against the
 .. figure:: layout_logic.png
    :width: 80%
 
-   Control logic after routing, flow bench of commit 9d380e4.
+   Control logic after routing, flow bench in the CI run of commit 910376b.

@@ -190,6 +190,26 @@ where it gives one.
      - 2
      -
      -
+   * - model
+     - blocks, analog part, Verilog-A model
+     - 41
+     -
+     - 60
+   * - noise
+     - comparator, divider, RS
+     - 3
+     -
+     -
+   * - logic
+     - RTL in Icarus
+     - 3
+     -
+     - 60
+   * - flow
+     - logic, stock flow and STA
+     - 75 (wall, 2 cores)
+     -
+     - 360
 
 Every whole-circuit testbench is over the plan's budget. Three things set
 the figures. The extracted trim DAC carries about 7,400 small coupling
@@ -205,8 +225,11 @@ codes of the same sweep (10 s against 148 s, and the same unit current to
 the five digits printed at the typical corner and in two samples). A code period of 1 us in
 place of 2 us in the sweep was tried and left: the midscale level moved by
 0.09 mV and the vref pin current at code 16 from 75.6 nA to 50.3 nA, so the
-references had not settled. The CI run and its wall time are given in
-section 6.
+references had not settled. The model, noise, logic and flow benches were
+timed once each on the decks of commit 910376b, with the same command and
+other work on the machine; the flow bench's figure is the wall time of its
+two-core run, and the logic's is its user time. The CI run and its wall time
+are given in section 6.
 
 3. Rows of the project's own
 ============================
@@ -584,3 +607,16 @@ ended SIGNOFF PASS. No whole-circuit run stopped: all 60 monitor samples and
 the 27 other whole-circuit runs at the three corners gave their figures.
 The CI run of commit 50fbe78 before it took 66.7 minutes, and its disturb
 run at the slow corner stopped with "timestep too small".
+
+The whole ``.ci/run`` of commit 910376b, the first with the model, logic,
+flow and noise benches, ran once on a fresh clone on this machine, with an
+empty HOME and nothing else running. It ended with exit 0 after 48.0
+minutes of wall time (2,877 s), against the aim of 30 minutes. All three
+configurations ended SIGNOFF PASS. The monitor's specification check met
+all 47 of its items in 2,450 s, and its fault check caught the three
+planted faults of its configuration (wrong RS length, divider tap one unit
+off, search bit set instead of cleared) in 259 s; the comparator's
+configuration caught its own. Every figure of the rows that the earlier run
+of commit a089f34 also held was the same to the digits printed. That run
+took 53.6 minutes with the same whole-circuit decks; the cause of the
+difference was not looked into. The CPU time of this run was not recorded.

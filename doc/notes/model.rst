@@ -1,4 +1,4 @@
-model design notes
+Model design notes
 ==================
 
 1. Model

@@ -1,4 +1,4 @@
-trim_dac design notes
+Trim DAC design notes
 =====================
 
 1. Source and sink mismatch from the PMOS reference

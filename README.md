@@ -45,6 +45,14 @@ resistor is folded into ten series segments. The DAC takes 93,993 um², which
 is more than twice the plan's 40,000 um². Pictures of both layouts are in
 `doc/`.
 
+The analog part has a continuous-time Verilog-A model for OpenVAF with the
+pins of its SPICE top. Its parameters are fitted at each corner to block
+simulations of the transistors, and it runs the records that are too long
+for CI. The logic is verified by a self-checking testbench in Icarus around
+a behavioural model with the same equations, and by a reset test that starts
+every input and flip-flop unknown. It goes through the kit's stock OpenROAD
+flow with STA at the slow and fast Liberty corners.
+
 ```
  vcore ──┬──────────────────────────────────────────────────┐ (logic supply)
       divider (4R over 5R) ── tap                           │
@@ -82,23 +90,22 @@ The IP's pins are listed below. Core-domain pins swing between 0 and vcore.
 
 ## 3. Results
 
-The figures below come from the `.ci/run` of commit 3a9cd72 on a fresh clone
-on this machine. Its `signoff run signoff/fustrim.toml` ended SIGNOFF OPEN
-with 38 of 44 specification items met; the six that are not are the model,
-logic bench and flow rows, which are not built yet and stand in
-`signoff/pending`. The comparator and the trim DAC are simulated as
-extracted (capacitance only), every other block as its schematic with
-estimated wire loads. Each row was run at the typical, slow and fast
-corners, and the threshold rows over 20 mismatch samples at each corner.
-The comparator's and the trim DAC's own configurations ended SIGNOFF PASS in
-the same run.
+The figures below come from the `.ci/run` of commit 910376b on a fresh clone
+on this machine. All three configurations ended SIGNOFF PASS: the monitor's
+with all 47 items of its specification check met, and the comparator's and
+the trim DAC's, which add DRC, LVS and extraction of each drawn block. The comparator
+and the trim DAC are simulated as extracted (capacitance only), every other
+block as its schematic with estimated wire loads, and the logic as RTL. Each
+row was run at the typical, slow and fast corners, and the threshold rows
+over 20 mismatch samples at each corner. The datasheet gives every figure
+by corner.
 
 | Row | Limit | Result over corners and samples |
 |---|---|---|
 | Falling threshold after calibration, under mismatch | 1.068 to 1.092 V | 1.0776 to 1.0819 V (60 samples, extracted comparator and trim DAC) |
 | Falling threshold, stretch | 1.074 to 1.086 V | met, same figures |
-| Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0795 to 1.0812 V |
-| Hysteresis | 12 to 28 mV | 21.05 to 21.32 mV |
+| Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0795 to 1.0812 V (extracted comparator and trim DAC) |
+| Hysteresis | 12 to 28 mV | 21.05 to 21.32 mV (extracted comparator and trim DAC) |
 | Calibration time | at most 64 cycles | 61 cycles |
 | Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.163 to 0.170 us |
 | False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 |
@@ -106,24 +113,31 @@ the same run.
 | Falling threshold after that power-up | 1.068 to 1.092 V | 1.0795 to 1.0812 V |
 | avdd supply current, code 16, typical | at most 24 uA | 19.58 uA |
 | Threshold before trim, mean ± 3 sigma of 20 samples | reported | 1.079 to 1.098 V (the bands at the three corners) |
-| Model against transistors | at most 3 mV | not built |
-| Logic bench and reset test | 0 failures, 0 unknowns | not built |
-| Flow routing and slack | 0 violations, slack at least 0 | not built |
+| Model against transistors, code 16, no mismatch | at most 3 mV | 0.012 to 0.059 mV (Verilog-A model against extracted comparator and trim DAC) |
+| Logic bench and reset test | 0 failures, 0 unknowns | 0 failures in 56 cases, 0 unknown outputs (RTL in Icarus) |
+| Flow routing and slack, slow and fast, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 96.141 ns, hold 0.134 ns |
 
-The project's own rows (block budgets, the review's findings and the supply
-faults) were all met in the same run, and the planted fault of each
-configuration was caught. `doc/design_review.rst` names the row that covers
-each finding, and `doc/verification.rst` gives the CPU times, the crossings
+The project's own rows (block budgets, the review's findings, the supply
+faults, the fitted divider ratio and the comparator noise estimate of 0.37
+to 0.46 mV at the rail, 3 sigma, from .noise) were all met in the same run,
+and all four planted faults were caught: a wrong RS length, a comparator
+dummy on a signal net, the divider tap one unit off (caught on the model's
+fitted ratio) and the search bit set instead of cleared (caught by the logic
+bench). Two aims of the plan are not met and stand in `signoff/pending`: the
+CI run took 48 minutes against 30, and the trim DAC is drawn in 93,993 um²
+against 40,000 um². The design review names the row that covers each
+finding, and the verification document gives the CPU times, the crossings
 of the specification's ranges and the kit-rule margins of the drawn cells.
 
 ## 4. Building and testing
 
 The project needs the `signoff` sign-off tool installed on the machine, with
-ngspice (d_cosim and Icarus support), Icarus Verilog, Magic, KLayout, Yosys
-and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
-in `signoff/pending`. The Python packages are listed in `requirements.txt`,
-and every make target below installs them first.
+ngspice (d_cosim and Icarus support), Icarus Verilog, OpenVAF, Magic,
+KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and
+the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failing item stands in
+`signoff/pending`. The Python packages are listed in `requirements.txt`, and
+every make target below installs them first.
 
 The main job, the monitor bench at the typical corner on the extracted
 comparator and trim DAC, is run with:
@@ -132,19 +146,25 @@ comparator and trim DAC, is run with:
 make monitor
 ```
 
-The tests, pytest for the measurement and layout scripts, the kit-rule
-margins of the drawn cells, and then the whole sign-off of every
-configuration in `signoff/`, are run with:
+The tests, pytest for the measurement, fitting, noise and layout scripts,
+the kit-rule margins of the drawn cells, and then the whole sign-off of
+every configuration in `signoff/`, are run with:
 
 ```
 make test
 ```
 
 `make layout` draws the comparator and the trim DAC into `build/layout/`,
-`make kit-rules` prints their LU.b and wide-metal spacing margins, and
-`make crossings` runs the block benches at the crossings of the
-specification's ranges and rewrites that table in `doc/verification.rst`.
-`.ci/run` installs what it needs, builds the logic and the layouts from
+`make model` compiles the Verilog-A model, `make kit-rules` prints the drawn
+cells' LU.b and wide-metal spacing margins, and `make crossings` runs the
+block benches at the crossings of the specification's ranges and rewrites
+that table in the verification document. The records too long for CI are make
+targets whose results are written into the documents: `make model-dac` and
+`make model-cal` (the model's DAC transfer and its calibration over 1,001
+comparator offsets, model design notes) and `make drift` (the threshold at a
+fixed code over temperature and avdd, datasheet section 6). `make plots`
+draws the datasheet's figures from the last sign-off run. `.ci/run`
+installs what it needs, builds the logic, the model and the layouts from
 source, runs `make test` and prints `signoff/pending`.
 
 ## 5. Layout of the repository
@@ -154,7 +174,9 @@ source, runs `make test` and prints `signoff/pending`.
 | spice/ | One hand-written subcircuit a block, and the analog top `fustrim_analog.sp` |
 | layout/ | Magic Tcl layouts of the comparator and trim DAC, and the kit-rule and picture scripts |
 | rtl/ | Control logic and its d_cosim wrapper |
-| benches/ | ngspice testbenches, their harnesses and `measure.py` |
+| model/ | Verilog-A model of the analog part, its fitting code, the model bench and the long records |
+| flow/ | Stock OpenROAD flow settings, constraints and STA of the logic |
+| benches/ | ngspice testbenches, their harnesses and `measure.py`, and the logic testbenches |
 | signoff/ | Sign-off configurations (the monitor, and each drawn block alone), locked limits and the open items |
-| tests/ | Tests of the measurement and layout scripts, and the planted faults |
-| doc/ | Design review table and design notes |
+| tests/ | Tests of the measurement, fitting, noise and layout scripts, and the planted faults |
+| doc/ | Datasheet and its figures, design review table, verification and design notes |
