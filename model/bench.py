@@ -36,7 +36,7 @@ def fill(template, target, **values):
         text = handle.read()
     for key, value in values.items():
         text = text.replace(f"@{key}@", value)
-    left = re.findall(r"@[A-Z]+@", text)
+    left = re.findall(r"@[A-Z0-9]+@", text)
     if left:
         raise BenchError(f"{template}: {', '.join(sorted(set(left)))} not filled")
     with open(target, "w") as handle:

@@ -14,6 +14,7 @@ import sys
 import numpy as np
 
 import fit
+from bench import BenchError, fill
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
@@ -44,18 +45,6 @@ class RecordError(Exception):
 # ============================================================================
 # Run folders
 # ============================================================================
-
-def fill(template, target, **values):
-    with open(os.path.join(DECKS, template)) as handle:
-        text = handle.read()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", value)
-    left = re.findall(r"@[A-Z0-9]+@", text)
-    if left:
-        raise RecordError(f"{template}: {', '.join(sorted(set(left)))} not filled")
-    with open(target, "w") as handle:
-        handle.write(text)
-
 
 def without_includes(path):
     with open(path) as handle:
@@ -119,7 +108,7 @@ def run_all(jobs, work, items):
             item = futures[future]
             try:
                 results[item] = future.result()
-            except (RecordError, measure.MeasureError, OSError) as error:
+            except (RecordError, BenchError, measure.MeasureError, OSError) as error:
                 results[item] = {"failure": str(error)}
     return results
 
@@ -383,7 +372,7 @@ def main(argv=None):
                 text += "\n\nThe runs below failed and are counted above.\n\n" + "\n".join(failures)
             write_section("cal", text)
             failed = sum(1 for row in rows if "failure" in row)
-    except (RecordError, fit.FitError) as error:
+    except (RecordError, BenchError, fit.FitError) as error:
         print(f"model records: {error}", file=sys.stderr)
         return 1
     print(f"model records: {options.record} written to {os.path.relpath(NOTES, ROOT)}, "
