@@ -238,6 +238,15 @@ The block testbenches hold the review's findings and the block budgets as
 rows of ``signoff/fustrim.toml``. The design review table names the row
 that covers each finding.
 
+Three more rows guard the model and the noise estimate. model_divider_ratio
+holds the divider ratio that the model bench fits to within 0.1 % of 5/9,
+so a divider wired one unit off fails it (the planted divider-tap fault).
+rppd_thermal_noise holds the noise power of a lone rppd resistor in
+``.noise`` to within 10 % of 4kTR, the check that the estimate sees the
+resistors' thermal noise. comparator_noise holds the 3 sigma estimate at
+the rail to the plan's budget of 0.5 mV (comparator design notes, section
+5).
+
 4. Corner crossings
 ===================
 

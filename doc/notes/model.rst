@@ -140,7 +140,8 @@ the other blocks were simulated as schematics. The three corners took 108 s
 on one core, about 36 s a corner. The run was made before the ibias pin got
 its capacitance (section 5.5), which has no effect on these DC figures. The
 typical corner was run again after it, for the calibration record, and gave
-the same figures. The table gives the falling threshold at code 16 and the
+the same figures, and so did the CI run of commit 910376b at the three
+corners (threshold errors of 0.0121, 0.0220 and 0.0585 mV). The table gives the falling threshold at code 16 and the
 fitted parameters at each corner.
 
 .. list-table::
