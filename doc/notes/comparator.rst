@@ -214,7 +214,9 @@ average over a window T. Only decisions whose overdrive is a few tenths of a
 millivolt can be flipped by noise of this size, so T is the comparator's
 decision time on 0.2 mV, taken at its shortest over the three corners (0.535
 us at the slow corner in the CI run of commit a089f34). The table below gives
-the estimate from ``signoff sim signoff/fustrim.toml noise --corner CORNER``.
+the estimate from ``signoff sim signoff/fustrim.toml noise --corner CORNER``
+on the deck of commit b704dc8, and the CI run of commit 910376b gave the
+same figures.
 
 ======  ===========  ========  ==========  ==============
 Corner  Comparator   DAC       Rail, rms   Rail, 3 sigma

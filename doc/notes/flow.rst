@@ -111,6 +111,10 @@ command below.
 
     signoff sim build/work/flow/config.toml flow --corner typ --out build/work/flow/sim
 
+These runs were made on the flow files of commit b704dc8, which have not
+changed since, and the CI run of commit 910376b gave the same violation
+count and slacks.
+
 The routed design is summarised in the table below.
 
 ================================  ==========================================

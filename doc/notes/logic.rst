@@ -186,7 +186,8 @@ parsing and of these exits.
 The figures below come from ``signoff sim`` of the ``logic`` bench on a
 configuration that includes ``signoff/fustrim.toml`` and adds the bench and
 fault entries of section 5, on the RTL of commit a089f34. The same figures
-come from ``python3 benches/logic.py`` run alone. The run takes about 3 s of
+come from ``python3 benches/logic.py`` run alone, and from the CI run of
+commit 910376b, on the testbenches as committed. The run takes about 3 s of
 CPU.
 
 ==================================  ===========================================
