@@ -14,7 +14,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STAMP     := $(BUILD)/requirements.stamp
 
-.PHONY: all requirements rtl layout kit-rules monitor crossings test clean model model-fit model-dac model-cal \
+.PHONY: all requirements rtl layout kit-rules monitor monitor-mismatch crossings test clean model model-fit model-dac model-cal \
         drift plots
 
 all: rtl layout
@@ -67,8 +67,13 @@ kit-rules: requirements layout
 # Main job, corner crossings and tests
 # ----------------------------------------------------------------------------
 
+# one calibration and trip at the typical corner, without mismatch
 monitor: requirements rtl layout
-	signoff sim $(CONFIG) monitor --corner typ
+	signoff sim $(CONFIG) monitor --corner typ --samples 0
+
+# the threshold row's 20 mismatch samples at every corner
+monitor-mismatch: requirements rtl layout
+	signoff sim $(CONFIG) monitor --corner typ,slow,fast --samples 20
 
 # block benches at the crossings of the specification's ranges, outside CI
 crossings: requirements rtl layout

@@ -3,8 +3,6 @@
 .include whole_circuit.inc
 .include control_scramble.inc
 
-.include collapse_tolerance.inc
-
 * ============================================================================
 * Stimulus
 * ============================================================================
@@ -21,8 +19,6 @@ Vscramble  scramble  0  PWL(0 0  37u 0  37.01u 1)
 
 .control
 set num_threads=1
-* the former truncation tolerance, as collapse_tolerance.inc says
-set xtrtol=7
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 +    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
 tran 5n 99u 0 20n

@@ -3,8 +3,6 @@
 .include whole_circuit.inc
 .include control.inc
 
-.include collapse_tolerance.inc
-
 * ============================================================================
 * Stimulus
 * ============================================================================
@@ -19,8 +17,6 @@ Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore}  11u {vcore}  11.5u 0.2  17
 
 .control
 set num_threads=1
-* the former truncation tolerance, as collapse_tolerance.inc says
-set xtrtol=7
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 +    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
 tran 5n 107u 0 20n

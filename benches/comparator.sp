@@ -5,6 +5,7 @@ comparator testbench: trip point, decision time after saturation, supply current
 
 .include ../spice/comparator.sp
 .include ../spice/down_shifter.sp
+.include ../spice/rs.sp
 
 .option method=gear reltol=1e-4
 
@@ -26,7 +27,7 @@ Ibias     vbp  0    2u
 * reference through its 1 kohm source and RS
 Vref      vref_src   0     0.6
 Rsource   vref_src   vref  1k
-Rrs       vref       refin 7.4k
+Xrs       vref       refin 0  rs
 
 * Sense is the trip level (Vtrip, set by the DC search) plus relative steps,
 * through the divider tap and switch resistance. Each case saturates the

@@ -7,18 +7,21 @@
 * Stimulus
 * ============================================================================
 
-* 30 mV peak at 10 MHz on 1.15 V from 24 us to 29 us, then the rail
-* returns to 1.2 V and steps to 1.0 V in 10 ns at 36 us
-Vavdd      avdd_src  0  PWL(0 0  2u {vdd})
-Vvcore     vcore_rip 0  PWL(0 0  2u {vcore}  20u {vcore}  22u 1.15  31u 1.15  33u 1.2
-+                           36u 1.2  36.01u 1.0)
-Bripple    vcore_src vcore_rip  V = (time >= 24u && time < 29u) ? 0.03 * sin(2 * pi * 10e6 * (time - 24u)) : 0
-Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore})
+* Both supplies are up from the operating point and reset releases at 1 us.
+* 30 mV peak at 10 MHz on 1.15 V from 21 us to 26 us, then the rail returns
+* to 1.2 V and steps to 1.0 V in 10 ns at 33 us.
+Vavdd      avdd_src  0  DC {vdd}
+Vvcore     vcore_rip 0  PWL(0 {vcore}  17u {vcore}  19u 1.15  28u 1.15  30u 1.2
++                           33u 1.2  33.01u 1.0)
+Bripple    vcore_src vcore_rip  V = (time >= 21u && time < 26u) ? 0.03 * sin(2 * pi * 10e6 * (time - 21u)) : 0
+Vpor       por_src   0  PWL(0 0  1u 0  1.01u {vcore})
 
 .control
 set num_threads=1
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-tran 2n 40u 0 5n
+* The truncation error holds the step near 8 ns through the ripple, so the
+* run needs no tighter maximum step than the other decks.
+tran 5n 36u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -10,35 +10,34 @@
 * testbench finds at the typical corner, 27 C and 3.3 V
 Vavdd      avdd_src  0  {vdd}
 Vvcore     vcore_src 0  {vcore}
-Rt0        c_t0      0      100
-Rt1        c_t1      vcore  100
-Rt2        c_t2      vcore  100
-Rt3        c_t3      vcore  100
-Rt4        c_t4      0      100
-Rdiv       c_div     vcore  100
-Rref_sel   c_ref     0      100
-Rhyst      c_hyst    0      100
-Rsearch    c_search  0      100
+.param code=14
+.include static_code.inc
 
-* same shunt as the untrimmed testbench, for the operating point
+* same shunt and sweep floor as the untrimmed testbench
 .option rshunt=1e12
 
 .control
 set num_threads=1
 save v(vcore) v(low)
++    v(avdd) v(xdut.t0_h) v(xdut.t1_h) v(xdut.t2_h) v(xdut.t3_h) v(xdut.t4_h)
++    v(xdut.sel_div_h) v(xdut.sel_ref_h) v(xdut.hyst_en_h) v(xdut.search_h) v(xdut.avdd_ok_h)
 
-* coarse sweep, then 10 uV steps from 5 mV above the trip it finds
-dc Vvcore 1.2 0.95 -1m
+* Coarse sweep in the untrimmed testbench's steps, then 10 uV steps from
+* 1 mV above the trip it finds. With 1 mV steps the sweep point next to the
+* trip failed to converge at tt, -40 C and 3.0 V.
+dc Vvcore 1.2 1.03 -0.2m
 let coarse = -1
 meas dc coarse when v(low)=v(vcore)/2 rise=1
 if coarse > 0
-  let start = coarse + 5m
-  let stop = coarse - 5m
+  let start = coarse + 1m
+  let stop = coarse - 1m
   dc Vvcore $&start $&stop -10u
   set wr_singlescale
   set wr_vecnames
   option numdgt=7
   wrdata drift.dat v(vcore) v(low)
++    v(avdd) v(xdut.t0_h) v(xdut.t1_h) v(xdut.t2_h) v(xdut.t3_h) v(xdut.t4_h)
++    v(xdut.sel_div_h) v(xdut.sel_ref_h) v(xdut.hyst_en_h) v(xdut.search_h) v(xdut.avdd_ok_h)
 end
 .endc
 

@@ -7,17 +7,31 @@
 * Stimulus
 * ============================================================================
 
-* each trip is read on a 1 mV/us ramp within 15 mV either side of its
-* expected rail, 1.080 V falling and 1.100 V rising
-Vavdd      avdd_src  0  PWL(0 0  2u {vdd})
-Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  20u {vcore}  24u 1.095  54u 1.065
-+                           56u 1.085  86u 1.115  88u 1.2)
-Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore})
+* Both supplies are up from the operating point and reset releases at 1 us.
+* Each trip is read on a 1 mV/us ramp within 15 mV either side of its
+* expected rail, 1.080 V falling and 1.100 V rising.
+Vavdd      avdd_src  0  DC {vdd}
+Vvcore     vcore_src 0  PWL(0 {vcore}  17u {vcore}  19u 1.095  49u 1.065
++                           51u 1.085  81u 1.115  83u 1.2)
+Vpor       por_src   0  PWL(0 0  1u 0  1.01u {vcore})
 
 .control
 set num_threads=1
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-tran 5n 89u 0 20n
+
+* The run ends 1 us after low clears on the rising ramp, or at 84 us. The
+* analysis is resumed only when the trip stopped it, because resume after an
+* analysis that ended or failed starts it again.
+stop when v(low) < 0.6 when time > 50u
+tran 5n 84u 0 20n
+let trip_end = time[length(time) - 1] + 1u
+let low_end = v(low)[length(time) - 1]
+if trip_end > 51u and trip_end < 84u and low_end < 0.6
+  delete all
+  stop when time > $&trip_end
+  resume
+end
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -137,7 +137,35 @@ def ramp_rate(waves, time, span=1e-6):
 # Benches
 # ============================================================================
 
+# a latch output closer than this fraction of avdd to mid-rail is half-way
+LATCH_MARGIN = 0.4
+
+
+def latches_at_rails(waves, rows, required=True):
+    """Every avdd-domain latch output saved (a name ending in _h) stays at a
+    rail over the rows given."""
+    latches = sorted(name for name in waves if name.endswith("_h"))
+    if not latches:
+        if required:
+            raise MeasureError("no latch output is saved")
+        return
+    avdd = signal(waves, "avdd")[rows]
+    for name in latches:
+        margin = np.min(np.abs(waves[name][rows] - avdd / 2) / avdd)
+        if margin < LATCH_MARGIN:
+            raise MeasureError(f"{name} comes within {margin:.2f} of avdd of mid-rail")
+
+
+def settled_start(waves):
+    """The operating point of a deck that starts with both supplies up: every
+    avdd-domain latch output saved at a rail, and core_ok high."""
+    latches_at_rails(waves, slice(0, 1))
+    if signal(waves, "core_ok")[0] < 0.5 * signal(waves, "vcore")[0]:
+        raise MeasureError("core_ok is low at the operating point")
+
+
 def monitor(waves, options, figures):
+    settled_start(waves)
     release, ready, figures["cal_cycles"] = calibration(waves)
     figures["code"] = code_at(waves, ready + 0.5e-6)
     figures["cal_fail"] = int(level_at(waves, "cal_fail", ready + 0.5e-6) > 0.5 * level_at(waves, "vcore", ready))
@@ -171,6 +199,37 @@ def powerup(waves, options, figures):
     trip, figures["threshold_fall_v"] = falling_trip(waves, ready)
 
 
+# The logic judges the first bit at the 16th clock edge after search rises,
+# on low sampled into its synchroniser two edges earlier.
+FIRST_SAMPLE_EDGES = 14
+
+
+def first_decision_error(waves, figures):
+    """refin against vref when low is sampled for the first decision, less the
+    same reading in a later calibration with every bias settled."""
+    searches = edges(waves, "c_search", rising=True)
+    if searches.size < 2:
+        raise MeasureError("no second calibration to give the settled reference")
+    clock = edges(waves, "clk", rising=True)
+    levels = []
+    for start in (searches[0], searches[-1]):
+        before = np.nonzero(clock <= start)[0]
+        if before.size == 0 or before[-1] + FIRST_SAMPLE_EDGES >= clock.size:
+            raise MeasureError(f"no clock edges around the search at {start * 1e6:.3f} us")
+        sample = clock[before[-1] + FIRST_SAMPLE_EDGES]
+        if code_at(waves, sample) != 16:
+            raise MeasureError(f"the code at {sample * 1e6:.3f} us is not 16")
+        if level_at(waves, "c_search", sample) < 0.5 * level_at(waves, "vcore", sample):
+            raise MeasureError(f"search is off at {sample * 1e6:.3f} us")
+        levels.append(level_at(waves, "xdut.refin", sample) - level_at(waves, "vref", sample))
+    figures["refin_first_error_mv"] = (levels[0] - levels[1]) * 1e3
+
+
+def powerup_settled(waves, options, figures):
+    powerup(waves, options, figures)
+    first_decision_error(waves, figures)
+
+
 def powerup_ramp(waves, options, figures):
     powerup(waves, options, figures)
     figures["code"] = code_at(waves, first_after(edges(waves, "ready", rising=True), -np.inf, "ready"))
@@ -188,6 +247,26 @@ def avdd_first(waves, options, figures):
     pin = signal(waves, "i(vref_pin)")[quiet]
     figures["ivref_low_na"] = float(pin[np.argmax(np.abs(pin))]) * 1e9
     powerup(waves, options, figures)
+
+
+def fall(waves, options, figures):
+    """Reset after a fast fall of the armed rail, and whether it holds."""
+    release, ready, figures["cal_cycles"] = calibration(waves)
+    start = options.fall
+    releases = edges(waves, "rst_n", rising=True)
+    if not np.any((releases > ready) & (releases < start)):
+        raise MeasureError("reset was not released before the fall")
+    if level_at(waves, "rst_n", start) < 0.5 * level_at(waves, "vcore", start):
+        raise MeasureError("reset was asserted when the fall started")
+
+    resets = edges(waves, "rst_n", rising=False)
+    resets = resets[resets > start]
+    end = waves["scale"][-1]
+    held = level_at(waves, "rst_n", end) < 0.5 * level_at(waves, "vcore", end)
+    asserted = resets.size > 0 and not np.any(releases > resets[0]) and held
+    figures["reset_asserted"] = int(asserted)
+    if asserted:
+        figures["reset_delay_us"] = (resets[0] - start) * 1e6
 
 
 def collapse(waves, options, figures):
@@ -216,6 +295,9 @@ def untrimmed(waves, options, figures):
     scale = waves["scale"]
     if scale[0] < scale[-1]:
         raise MeasureError("the sweep must run from a high rail down")
+
+    # the testbench saves its latches; the model bench's sweeps have none
+    latches_at_rails(waves, slice(None), required=options is not None)
     trips = edges(waves, "low", rising=True)
     if trips.size != 1:
         raise MeasureError(f"low rose {trips.size} times in the sweep, once expected")
@@ -226,12 +308,14 @@ BENCHES = {
     "monitor": monitor,
     "hysteresis": hysteresis,
     "disturb": disturb,
-    "powerup": powerup,
+    "powerup": powerup_settled,
     "powerup_ramp": powerup_ramp,
     "collapse": collapse,
     "collapse_both": collapse,
     "collapse_search": collapse,
     "avdd_first": avdd_first,
+    "fall": fall,
+    "fall_stopped": fall,
     "untrimmed": untrimmed,
 }
 
@@ -247,11 +331,14 @@ def main(argv=None):
     parser.add_argument("--ripple", nargs=2, type=float, metavar=("START", "STOP"))
     parser.add_argument("--step", type=float)
     parser.add_argument("--window", nargs=2, type=float, metavar=("START", "STOP"))
+    parser.add_argument("--fall", type=float, metavar="START")
     options = parser.parse_args(argv)
     if options.bench == "disturb" and (options.ripple is None or options.step is None):
         parser.error("disturb needs --ripple and --step")
     if options.bench == "avdd_first" and options.window is None:
         parser.error("avdd_first needs --window")
+    if options.bench.startswith("fall") and options.fall is None:
+        parser.error(f"{options.bench} needs --fall")
 
     path = options.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{options.bench}.dat")
     figures = {}

@@ -56,8 +56,9 @@ XRtest     rtest      0         0  rppd w=1u l=430u
 
 Irs        0          rs_top    1u
 Xrs_alone  rs_top     0 0                                       rs
+* one degeneration segment of the trim DAC; a unit resistor is 16 of them
 Idegen     0          degen     1u
-XRdegen    degen      0         0  rppd w=0.5u l=787.3u
+XRdegen    degen      0         0  rppd w=0.5u l=78.73u
 
 .control
 set num_threads=1
@@ -71,7 +72,7 @@ op
 let thermal = 4*1.380649e-23*(273.15 + $temp)*v(rtest)/1u
 set thermal = $&thermal
 let rs_ohm = v(rs_top)/1u
-let degeneration_ohm = v(degen)/1u
+let degeneration_ohm = 16*v(degen)/1u
 let temp_k = 273.15 + $temp
 echo "rs_ohm = $&rs_ohm"
 echo "degeneration_ohm = $&degeneration_ohm"

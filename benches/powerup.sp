@@ -10,18 +10,23 @@
 * the logic leaves reset at 4 us with avdd absent and must wait in qualify;
 * avdd then rises in 5 us from 22 us, and the rail falls at 1 mV/us
 * through the threshold once the monitor is armed
+* The rail then returns and a power-on reset pulse at 83 us starts a second
+* calibration with every bias long settled. Its first decision is the
+* reference for refin at the first decision after the power-up.
 Vavdd      avdd_src  0  PWL(0 0  22u 0  27u {vdd})
-Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  46u {vcore}  50u 1.095  80u 1.065)
-Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore})
+Vvcore     vcore_src 0  PWL(0 0  2u {vcore}  46u {vcore}  50u 1.095  80u 1.065  82u {vcore})
+Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore}  83u {vcore}  83.01u 0  84u 0  84.01u {vcore})
 
 .control
 set num_threads=1
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-tran 5n 81u 0 20n
++    v(c_search) v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(xdut.refin) v(vref)
+tran 5n 91u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata powerup.dat v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
++    v(c_search) v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(xdut.refin) v(vref)
 .endc
 
 .end

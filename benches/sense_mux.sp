@@ -53,11 +53,20 @@ Vtail tail 0 1.6
 XPQ tail sense_q tail avdd sg13_hv_pmos w=4u l=4u
 XCQ sense_q 0 cap_cmim w=7u l=7u
 
+* With both switches open sense_q has no DC path, and the operating point fell
+* back to ngspice's transient start. 1 Tohm gives it one. It moves sense_q by
+* under 2 uV in the 0.25 us injection windows and is not on sense_l, whose
+* leakage is measured.
+Rq_rest sense_q 0 1T
+
 .option method=gear reltol=1e-4
 .save v(sense_q) i(Vtap_r) i(Vvref_r) i(Vsns_l)
 
 .control
 set num_threads=1
+
+* The run starts from rest, as at power-up, because sense_q has no DC path
+* with both switches open and the operating point would not converge.
 tran 2n 50u 0 20n
 
 * on resistance of each switch

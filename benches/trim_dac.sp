@@ -1,109 +1,130 @@
-trim_dac testbench: code sweep, hysteresis, search and vref pin current
+trim_dac testbench: code sweep, hysteresis, search, vref pin current and settling
 * ----------------------------------------------------------------------------
 * trim_dac.sp    Trim DAC, bias tree and RS block testbench
 * ----------------------------------------------------------------------------
 
 .include trim_dac_circuit.inc
 
+* sweep marker
+Vmark    mark 0 DC 0
+Rmark    mark 0 1k
+
 .control
 set num_threads=1
-save v(refin) v(vref) i(Vref_i) i(VDD)
-tran 10n 166u
-
-let period = 2u
-let start = 4u
 let missing = 1e9
-let dref = v(refin) - v(vref)
-
-* ============================================================================
-* Refin against vref at every code, hysteresis and search off
-* ============================================================================
-
-let level = vector(32)
-let ivref_code = vector(32)
+let level = vector(32) * 0 + missing
+let ivref = vector(32) * 0 + missing
+let hyst_level = vector(32) * 0 + missing
+let hyst_ivref = vector(32) * 0 + missing
+let search_level = missing
+let search_ivref = missing
+let idd_a = missing
+let lsb = missing
+let dnl = 0
+let settle = 0
+let settle_code = missing
+let sequence = vector(7)
+let points = 0
 let failed = 0
-let code = 0
-while code < 32
-  let tmeas = start + (code + 1) * period - 100n
-  let dv = missing
-  let ii = missing
-  meas tran dv find dref at=$&tmeas
-  meas tran ii find i(Vref_i) at=$&tmeas
-  if dv = missing
-    let failed = failed + 1
-  end
-  if ii = missing
-    let failed = failed + 1
-  end
-  let level[code] = dv
-  let ivref_code[code] = ii
-  let code = code + 1
+
+* ============================================================================
+* Operating points: every code, then with hysteresis, then search
+* ============================================================================
+
+* Each sweep sets the marker source to its own number and reads it back, so a
+* sweep that did not run cannot leave the figures of the one before.
+alter vmark dc = 1
+dc vcode 0 31 1
+let points = 0
+if v(mark)[0] = 1
+  let points = length(v(refin))
 end
+if points = 32
+  let level = v(refin) - v(vref)
+  let ivref = i(Vref_i)
+  let idd_a = i(VDD)[16]
+else
+  let failed = failed + 1
+end
+
+alter vlhy dc = 1
+alter vmark dc = 2
+dc vcode 0 31 1
+let points = 0
+if v(mark)[0] = 2
+  let points = length(v(refin))
+end
+if points = 32
+  let hyst_level = v(refin) - v(vref)
+  let hyst_ivref = i(Vref_i)
+else
+  let failed = failed + 1
+end
+
+alter vlhy dc = 0
+alter vlse dc = 1
+alter vmark dc = 3
+dc vcode 15 16 1
+let points = 0
+if v(mark)[0] = 3
+  let points = length(v(refin))
+end
+if points = 2
+  let search_level = v(refin)[1] - v(vref)[1]
+  let search_ivref = i(Vref_i)[1]
+else
+  let failed = failed + 1
+end
+alter vlse dc = 0
+
+* ============================================================================
+* Step and non-linearity
+* ============================================================================
 
 let lsb = (level[31] - level[0]) / 31
 let dnl = 0
-let code = 1
-while code < 32
-  let deviation = abs(level[code] - level[code - 1] - lsb) / lsb
-  if deviation > dnl
+let index = 1
+while index < 32
+  let deviation = (level[index] - level[index - 1] - lsb) / lsb
+  if abs(deviation) > abs(dnl)
     let dnl = deviation
-  end
-  let code = code + 1
-end
-
-* ============================================================================
-* Hysteresis and search states
-* ============================================================================
-
-let hon0 = missing
-let hon16 = missing
-let hon31 = missing
-let ion0 = missing
-let ion16 = missing
-let ion31 = missing
-let search16 = missing
-let isearch = missing
-
-let tmeas = start + 33 * period - 100n
-meas tran hon0 find dref at=$&tmeas
-meas tran ion0 find i(Vref_i) at=$&tmeas
-let tmeas = start + 49 * period - 100n
-meas tran hon16 find dref at=$&tmeas
-meas tran ion16 find i(Vref_i) at=$&tmeas
-let tmeas = start + 64 * period - 100n
-meas tran hon31 find dref at=$&tmeas
-meas tran ion31 find i(Vref_i) at=$&tmeas
-let tmeas = start + 81 * period - 100n
-meas tran search16 find dref at=$&tmeas
-meas tran isearch find i(Vref_i) at=$&tmeas
-
-let states = vector(8)
-let states[0] = hon0
-let states[1] = hon16
-let states[2] = hon31
-let states[3] = ion0
-let states[4] = ion16
-let states[5] = ion31
-let states[6] = search16
-let states[7] = isearch
-let index = 0
-while index < 8
-  if states[index] = missing
-    let failed = failed + 1
   end
   let index = index + 1
 end
 
 * ============================================================================
-* Supply current at code 16
+* Settling at the bit time
 * ============================================================================
 
-let iavg = missing
-let tfrom = start + 16 * period + 200n
-let tto = start + 17 * period - 100n
-meas tran iavg avg i(VDD) from=$&tfrom to=$&tto
-if iavg = missing
-  let failed = failed + 1
+* The PWL of the controls starts from code 16 and changes the code every
+* 2 us from 1 us on. Each level is read 10 ns before the next change and held
+* against the operating point of its code, in steps.
+tran 10n 15u 0 50n
+
+let sequence[0] = 15
+let sequence[1] = 16
+let sequence[2] = 8
+let sequence[3] = 24
+let sequence[4] = 0
+let sequence[5] = 31
+let sequence[6] = 16
+let dref = v(refin) - v(vref)
+let change = 0
+while change < 7
+  let tsample = 1u + 2u * change + 1.99u
+  let reached = missing
+  meas tran reached find dref at=$&tsample
+  if reached = missing
+    let failed = failed + 1
+  else
+    let target = sequence[change]
+    let error = (reached - level[target]) / lsb
+    if abs(error) > abs(settle)
+      let settle = error
+      let settle_code = target
+    end
+  end
+  let change = change + 1
 end
 
 * ============================================================================
@@ -113,15 +134,15 @@ end
 if failed = 0
   let step_mv = lsb * 1e3
   let midscale_mv = level[16] * 1e3
-  let half_unit_mv = (search16 - level[16]) * 1e3
-  let hyst_mv = (hon16 - level[16]) * 1e3
-  let code0_hoff = ivref_code[0] * 1e9
-  let code0_hon = ion0 * 1e9
-  let code16_hoff = ivref_code[16] * 1e9
-  let code16_hon = ion16 * 1e9
-  let code31_hoff = ivref_code[31] * 1e9
-  let code31_hon = ion31 * 1e9
-  let search_on = isearch * 1e9
+  let half_unit_mv = (search_level - level[16]) * 1e3
+  let hyst_mv = (hyst_level[16] - level[16]) * 1e3
+  let code0_hoff = ivref[0] * 1e9
+  let code0_hon = hyst_ivref[0] * 1e9
+  let code16_hoff = ivref[16] * 1e9
+  let code16_hon = hyst_ivref[16] * 1e9
+  let code31_hoff = ivref[31] * 1e9
+  let code31_hon = hyst_ivref[31] * 1e9
+  let search_on = search_ivref * 1e9
   let currents = vector(7)
   let currents[0] = code0_hoff
   let currents[1] = code0_hon
@@ -131,8 +152,8 @@ if failed = 0
   let currents[5] = code31_hon
   let currents[6] = search_on
   let ivref_max = vecmax(abs(currents))
-  let idd_ua = -iavg * 1e6
-  let unit_ua = (level[1] - level[0]) / 7.4k * 1e6
+  let idd_ua = -idd_a * 1e6
+  let unit_ua = (level[1] - level[0]) / 14.8k * 1e6
   echo "step_mv = $&step_mv"
   echo "dnl_lsb = $&dnl"
   echo "midscale_mv = $&midscale_mv"
@@ -148,8 +169,10 @@ if failed = 0
   echo "ivref_max_na = $&ivref_max"
   echo "idd_ua = $&idd_ua"
   echo "unit_ua = $&unit_ua"
+  echo "settle_lsb = $&settle"
+  echo "settle_code = $&settle_code"
 else
-  echo "trim_dac bench: $&failed measurements did not run"
+  echo "trim_dac bench: $&failed sweeps or measurements did not run"
 end
 .endc
 

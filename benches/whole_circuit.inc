@@ -6,14 +6,12 @@
 
 * Whole-circuit runs keep the configuration's reltol of 1e-4 and ngspice's
 * own truncation tolerance, which it cuts from 7 to 1 for every analog node
-* when an XSPICE device is present. Under the looser 1e-3 and trtol 7 that
-* the decks used before, a Newton iterate now and then turned to NaN at the
-* avdd detector's regenerative decision at power-up, and the run stopped
-* with "timestep too small"; in a screen of 240 clock phases at each of
-* three crossings that was 25 stops of 720 runs, against none of 480 at two
-* of them under these settings, at 1.9 times the CPU time (testbench notes,
-* section 3). The collapse decks keep the former settings
-* (collapse_tolerance.inc).
+* when an XSPICE device is present. Under reltol 1e-3 and trtol 7 a Newton
+* iterate now and then turns to NaN at the avdd detector's regenerative
+* decision at power-up, and the run stops with "timestep too small"
+* (testbench notes, sections 3 and 9). Decks that start settled keep 1e-4
+* too, because under 1e-3 the comparator's decision at the trip stopped one
+* of 60 monitor runs the same way (section 8).
 * Every node also has 1 Tohm to ground (rshunt), 1 pA a volt, far below any
 * bias current of the monitor (the smallest is the detector's 0.4 nA bleed
 * at the slow corner).
@@ -23,9 +21,15 @@
 * Clock and power-on reset, real edges from the core domain
 * ============================================================================
 
-Vclk       clk_src   0         PULSE(0 {vcore} 0 5n 5n 120n 250n)
+* 4 MHz with edges of about 5 ns, from a smooth source. The corners of a
+* pulse source restarted the time step at every edge, and a capacitor on clk
+* held the steps short through each edge, which together took about half of
+* a monitor run's CPU time. A deck stops the clock, in a low phase, by
+* setting clock_stop.
+.param clock_stop = 1
+Bclk       clk_src   0         V = time < {clock_stop} ?
++                              0.5 * {vcore} * (1 + tanh(17.5 * sin(2 * pi * 4e6 * (time - 2.5n)))) : 0
 Rclk       clk_src   clk       200
-Cclk       clk       0         20f
 
 * Both buffers drive 5 fF, the input and wire load of the logic. Unloaded,
 * low_b switched on little more than the buffer's own drain junctions, and a
@@ -50,7 +54,12 @@ Bclk_r     clk_r     0         V = v(clk) / max(v(vcore), 0.05)
 Bpor_r     por_r     0         V = v(por_b) / max(v(vcore), 0.05) + 0.1 * (v(por_fb) - 0.5)
 Bok_r      ok_r      0         V = v(core_ok) / max(v(vcore), 0.05)
 Blow_r     low_r     0         V = v(low_b) / max(v(vcore), 0.05) + 0.1 * (v(low_fb) - 0.5)
-.model to_logic adc_bridge in_low=0.5 in_high=0.5
+* The bridges pass each crossing on after 1 ps, one tick of the logic,
+* rather than the default 1 ns. ngspice runs the logic up to an event before
+* it solves the analog step that holds it, and a step rejected inside that
+* delay left Icarus ahead of the analog time ("time reversal in Icarus Shim
+* VPI"), which it cannot undo.
+.model to_logic adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 Aadc       [clk_r por_r ok_r low_r] [d_clk d_por d_ok d_low] to_logic
 
 .model to_margin dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n

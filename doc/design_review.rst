@@ -54,8 +54,8 @@ that covers it. Rows named in the last column are rows of
      - Six units of 2.0 mV give 21.6 mV at the rail before ramp lag, and
        reading at rst_n adds the release delay.
      - Major
-     - Step of 1.85 mV (RS of 7.4 kohm), both trips read on low with the
-       slow ramp.
+     - Step of 1.85 mV (RS of 7.4 kohm, 14.8 kohm since the second
+       revision), both trips read on low with the slow ramp.
      - Row hysteresis (bench hysteresis, every corner), row dac_step.
    * - R5
      - Trim current through the 1 kohm source of vref is not calibrated out
@@ -303,3 +303,70 @@ or row that covers it.
        reads 1, so the rail still holds the system in reset (logic notes).
      - Row logic_bench, cases rail_low_after_reset_in_search and its flat
        0.9 us variant; row comparator_decision.
+
+5. Review of the second revision
+================================
+
+The second revision of the plan (the trim DAC at half the current on
+ratioed segments, drawn compact, and the over-voltage channel from the same
+cells) was reviewed in the same way, from the specification, the revised
+plan and the first revision's netlists, logic and notes. Nothing was
+simulated in the review. The table gives the findings that concern the
+under-voltage channel and the DAC built here. R9, the over-voltage
+channel's bias at power-up with avdd first, concerns a channel that is not
+built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - vcore and por_n up first and avdd last, slow corner. At half the
+       unit current the sink gate line vgn charges at half the rate, so
+       refin would be about 0.8 of a step off when low is sampled for the
+       first decision, and the most significant bit would be cleared
+       wrongly.
+     - Critical
+     - Every NMOS on vgn has a quarter of the first revision's gate area
+       at the same W/L, and the first bit keeps its 16-cycle hold. With an
+       8-cycle hold the first row below read 0.26 to 0.28 mV at the slow
+       corner over 5 samples on the schematics, so the hold stays.
+     - Row dac_first_decision (bench powerup, slow corner, 5 samples:
+       refin against the same reading in a second calibration with every
+       bias settled, within 0.2 mV). Row dac_settle (bench trim_dac, refin
+       within 0.1 step of its operating point at the bit time after a
+       code change, every corner).
+   * - R10
+     - The first revision's CI took about 380 CPU-minutes, 300 of them in
+       whole-circuit runs on the extracted DAC, past the 120 minutes that a
+       2-core machine allows.
+     - Major
+     - The compact DAC has 1,294 extracted coupling capacitors against
+       about 7,400. The monitor runs start with both supplies settled, so
+       the avdd detector's power-up decision is not in them, and the rail
+       moves slowly only within 15 mV of the trip.
+     - The CPU time that ``.ci/run`` prints, and the table of each
+       testbench's CPU time in the verification document, section 2.
+   * - R11
+     - The plan's area budget counted only the resistors and its 0.05 V of
+       degeneration left gm·Rdeg under its own bound.
+     - Major
+     - Degeneration of 0.08 V (16 segments of 157 squares a unit), one
+       n-well for every PMOS unit, the smaller vgn devices of R8, and a
+       floorplan drawn before the devices were placed.
+     - Row trim_dac_area of the trim DAC's configuration (bounding box at
+       most 25,000 um²). Rows dac_unit_mismatch and dac_dnl (20 samples,
+       the latter at every corner).
+   * - R12
+     - The plan counted a 1 uA second stage in the comparator, which the
+       drawn cell does not have, and halving it would slow the decision.
+     - Minor
+     - The comparator keeps its 2 uA second stage and is not redrawn. The
+       supply budget counts 4 uA for it with the rail in range.
+     - Rows supply_current (bench supply, typical corner) and
+       comparator_decision (every corner).

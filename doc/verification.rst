@@ -9,27 +9,40 @@ Every testbench is a plain ngspice deck under ``benches/``. Whole-circuit
 decks include ``whole_circuit.inc``, which runs the control logic as its RTL
 through d_cosim and Icarus. The reference reaches the monitor through 1 kohm,
 the bias current is 0.6 V over an rppd resistor of 300 kohm, and the clock
-and power-on reset come through 200 ohm with 5 ns and 10 ns edges. Kit
+and power-on reset come through 200 ohm. The clock is a smooth 4 MHz source
+with edges of about 5 ns, and power-on reset has 10 ns edges. Kit
 sg13g2_buf_1 cells on vcore drive the level shifters and read low. Decks of
 the analog part alone include ``analog_harness.inc`` and tie the control
 inputs. ``measure.py`` reads the waveforms of the whole-circuit decks and
 prints a figure only when the sequence that it needs has happened.
 
 The logic reads each core-domain input at half the rail through an XSPICE
-adc bridge. The por and low bridges feed their output back to their input as
-0.05 of the rail, so these inputs change at 0.55 of the rail when rising and
-0.45 when falling. Their buffers sit near half the rail while unpowered, and
-now hold the last level there instead of toggling the logic at every time
-step. Whole-circuit decks run at the configuration's relative tolerance of
-1e-4, with the truncation tolerance that ngspice sets when XSPICE devices are
-present (1 instead of 7), and with 1 Tohm from every node to ground. Under
-1e-3 and a truncation tolerance of 7, which they used before to save CPU
-time, runs stopped now and then with "timestep too small" at the avdd
-detector's decision during power-up, after a Newton iterate turned to NaN;
-the testbench notes (section 3) give the screens that chose the settings.
-The three collapse decks keep the former settings, because under the new
-ones a step was backed up behind the logic where the rail resets it. The buffers in front of the por
-and low bridges each drive 5 fF, the logic's input and wire load.
+adc bridge, which passes a crossing on after 1 ps. With the bridge's default
+of 1 ns a rejected analog step could fall inside that delay after Icarus had
+already moved, and the run stopped with "time reversal in Icarus Shim VPI"
+(testbench notes, section 5). The por and low bridges feed their output
+back to their input as 0.05 of the rail, so these inputs change at 0.55 of
+the rail when rising and 0.45 when falling. Their buffers sit near half the
+rail while unpowered, and hold the last level there instead of toggling the
+logic at every time step. The buffers in front of the por and low bridges
+each drive 5 fF, the logic's input and wire load.
+
+Every whole-circuit deck, the collapse decks included, runs at the
+configuration's relative tolerance of 1e-4, with the truncation tolerance
+that ngspice sets when XSPICE devices are present (1 instead of 7), and with
+1 Tohm from every node to ground. Under 1e-3 and a truncation tolerance of
+7 runs stopped now and then with "timestep too small" at the avdd
+detector's decision during power-up, after a Newton iterate turned to NaN,
+and a monitor run that starts settled stopped once in 60 under 1e-3 at the
+comparator's decision on the ramp. The testbench notes (sections 3, 8 and 9)
+give the screens.
+
+The monitor, hysteresis, disturb and fall testbenches start with both
+supplies settled and power-on reset low at the operating point, because the
+power-up orders have testbenches of their own (powerup, powerup_ramp and
+avdd_first). The monitor measurement fails unless every level shifter
+output and the supply check's latches start at their rails with core_ok high.
+The monitor and hysteresis decks end 1 us after the trip that they measure.
 
 The kit's MOS models compute junction areas and perimeters from w and ng when
 they are left at zero, as in every hand-written block here. An operating
@@ -47,25 +60,37 @@ at code 3 and trips at 1.0364 V at the typical corner.
 The avdd_first testbench reads the vref pin current from 10 us to 19 us,
 with avdd up and vcore at 0. During the first 8 us after avdd rises the pin
 sinks up to 8.7 uA while the trim DAC's references and the level shifters
-settle, and the current falls under 10 nA by 10 us (typical corner).
+settle, and the current falls under 10 nA by 10 us (typical corner, first
+revision's DAC).
 
-Two decks start from full supplies rather than from zero, and their
-operating point can need ngspice's transient start, which the sign-off run
-notes. The untrimmed deck carries a 1 Tohm shunt on every node, which left
-its figure unchanged and brought the transient starts from 3 of 60 samples
-to 1 of 60 in the runs tried. Every latch in that deck has its inputs driven,
-so a transient start settles to the state that the inputs set. The
-sense_mux deck starts with both switches open, so sense has no DC path. A
-shunt there would add more current than the leakage that it measures, so
-that deck keeps the transient start and measures only after the switches
-have been driven.
+The powerup testbench brings the rail back after its falling trip and
+pulses power-on reset at 83 us, so a second calibration runs with every bias
+long settled. refin against vref when low is sampled for the first decision
+(the 14th clock edge after search rises, two synchroniser edges before the
+bit is judged) is compared with the same reading in that second calibration,
+which gives the row dac_first_decision.
+
+The untrimmed and drift decks sweep the rail from 1.2 V down to 1.03 V, above
+core_ok's fall near 1.01 V. Their sweeps once went on to 0.95 V, where the
+supply check's latch has no solution left on its former branch, and that
+sweep point fell back to ngspice's transient start. Their operating points
+now converge by gmin stepping, and the untrimmed measurement fails unless
+every avdd-domain latch output sits within 10 % of avdd of a rail over the
+whole sweep. The sense_mux deck starts with both switches open, so one
+comparator input node has no DC path, and its operating point fell back to
+the transient start. A 1 Tohm resistor on that node alone gives it one. It
+moves the node by under 2 uV in the 0.25 us injection windows and does not
+touch the node whose leakage is measured.
 
 Thresholds are read on low, the logic's input, at half the rail. The rail
 falls at 1 mV/us from 1.095 V to 1.065 V for a falling trip, and rises at
 1 mV/us from 1.085 V to 1.115 V for a rising one. A deck that ends on the
 falling ramp stops 1 us after it with the rail held at 1.065 V, so the rail
 never reaches core_ok's level of about 1.007 V after the measurement. A
-falling trip below 1.065 V is then a failed measurement.
+falling trip below 1.065 V is then a failed measurement. The fall and
+fall_stopped testbenches instead take the armed rail from 1.095 V to 0.95 V
+in 1 us, through the trip and core_ok's level, with the clock running and
+stopped, and read that reset is asserted and stays asserted.
 
 The supply_check testbench ramps avdd up and down over 1 ms, returns it from
 0 in 10 us, and dips it to 1.0 V over 100 us with a 2 us return. It then
@@ -75,161 +100,270 @@ ramps vcore over 1 ms with avdd present.
 ===========
 
 The table below gives the CPU time of one run of each testbench at the
-typical corner on the extracted comparator and trim DAC, as the user time of
-``signoff sim signoff/fustrim.toml BENCH --corner typ --samples 0 -j 1``,
-which includes the measurement script. The six whole-circuit decks that run
-at reltol 1e-4 were timed with the settings of commit 296aec1, eight runs at
-a time on the eight cores; the collapse decks and the block testbenches, whose
-decks are the same at that commit, on commit bc1f178, four runs at a time.
-Runs that share the machine take longer: the typical monitor deck took
-181 s with three other runs beside it against 203 s here. The schematic
-column is the earlier figure on the schematics with the estimated wire loads
-removed, under the former reltol 1e-3 and trtol 7. The budget is the plan's
-where it gives one.
+typical corner, as the user time of ``signoff sim signoff/fustrim.toml BENCH
+--corner typ --schematic --samples 0 -j 1``, which includes the measurement
+script. Three such commands ran at a time on the eight-core machine, with
+other work on it, on the schematics of the compact trim DAC before its
+layout. The whole-circuit decks run with the smooth clock and the 1 ps
+bridges of the testbench notes (sections 5 and 7), all at the
+configuration's reltol of 1e-4 and with ngspice's trtol of 1. The flow was
+not run again. Runs in CI counts the corners and mismatch samples that the
+rows of the configuration call for, with the fall testbenches added. The
+extracted column is the user and system time of the same command without
+``--schematic``, on the drawn compact DAC of this version, three at a time
+while four more cores ran the model records and the drift grid. The CI
+column is the wall time of the typical run of each testbench in the CI run
+of section 6, from the times of its run folder's first and last files. Each
+run is one ngspice thread on a core of its own there, so its wall time is
+its CPU time to within a few per cent. The first revision's column
+holds the earlier figures on its extracted comparator and trim DAC, with the
+decks and settings of commits 296aec1 and bc1f178 (910376b for the model,
+noise, logic and flow benches, the flow as the wall time of its two-core
+run). The budget is the plan's where it gives one.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Circuit
-     - Extracted (s)
+     - Runs in CI
      - Schematic (s)
+     - Extracted (s)
+     - CI run (s)
+     - First revision, extracted (s)
      - Budget (s)
    * - monitor
      - whole circuit
+     - 63
+     - 27.1
+     - 41.5
+     -
      - 203
-     - 36
      - 60
    * - hysteresis
      - whole circuit
+     - 3
+     - 35.7
+     - 57.4
+     -
      - 282
-     - 62
      - 100
    * - disturb
      - whole circuit
+     - 3
+     - 34.6
+     - 49.7
+     -
      - 211
-     - 48
      - 60
    * - powerup
      - whole circuit
+     - 8
+     - 48.1
+     - 72.1
+     -
      - 255
-     - 58
      - 100
    * - powerup_ramp
      - whole circuit
+     - 3
+     - 51.3
+     - 81.9
+     -
      - 413
-     - 120
      -
    * - avdd_first
      - whole circuit
+     - 3
+     - 40.5
+     - 60.0
+     -
      - 255
-     - 66
      -
    * - collapse
      - whole circuit
+     - 3
+     - 57.7
+     - 87.3
+     -
      - 146
-     - 70
      -
    * - collapse_both
      - whole circuit
+     - 3
+     - 66.9
+     - 99.2
+     -
      - 167
-     - 92
      -
    * - collapse_search
      - whole circuit
+     - 3
+     - 56.8
+     - 85.7
+     -
      - 176
-     - 87
+     -
+   * - fall
+     - whole circuit
+     - 3
+     - 25.4
+     - 42.2
+     -
+     -
+     -
+   * - fall_stopped
+     - whole circuit
+     - 3
+     - 25.7
+     - 41.6
+     -
+     -
      -
    * - untrimmed
      - analog part
+     - 60
+     - 4.8
+     - 9.1
+     -
      - 15
-     - 7
      - 10
    * - supply
      - analog part
+     - 1
+     - 6.0
+     - 10.1
+     -
      - 19
-     - 6
      - 30
    * - trim_dac
      - bias tree, trim DAC, RS
+     - 3
+     - 5.5
+     - 9.4
+     -
      - 148
-     - 42
      -
    * - trim_dac_unit
      - bias tree, trim DAC, RS
-     - 10
+     - 60
+     - 1.6
+     - 3.3
      -
+     - 10
      -
    * - supply_check
      - supply check
-     - 10
+     - 3
+     - 11.4
+     - 12.3
+     -
      - 10
      -
    * - comparator
      - comparator, down shifter
+     - 23
+     - 4.4
+     - 7.8
+     -
      - 6
-     - 5
      -
    * - level_shifter
      - level shifter
      - 3
+     - 3.5
+     - 3.7
      -
+     - 3
      -
    * - sense_mux
      - sense switches
      - 3
+     - 2.2
+     - 2.2
      -
+     - 3
      -
    * - divider
      - divider
-     - 1
+     - 20
+     - 1.1
+     - 1.1
      -
+     - 1
      -
    * - down_shifter
      - down shifter
-     - 2
+     - 3
+     - 1.7
+     - 1.7
      -
+     - 2
      -
    * - model
      - blocks, analog part, Verilog-A model
-     - 41
+     - 3
+     - 16.8
+     - 25.5
      -
+     - 41
      - 60
    * - noise
      - comparator, divider, RS
      - 3
+     - 2.3
+     - 3.4
      -
+     - 3
      -
    * - logic
      - RTL in Icarus
-     - 3
+     - 1
+     - 4.4
+     - 4.7
      -
+     - 3
      - 60
    * - flow
      - logic, stock flow and STA
-     - 75 (wall, 2 cores)
+     - 1
      -
+     -
+     -
+     - 75 (wall, 2 cores)
      - 360
 
-Every whole-circuit testbench is over the plan's budget. Three things set
-the figures. The extracted trim DAC carries about 7,400 small coupling
-capacitors, which fill in the default solver's matrix, so the decks that
-hold it choose KLU (``.option klu`` in the analog harness and the trim DAC
-deck); the block testbenches keep the default solver, under which the
-comparator testbench takes 6 s against 497 s under KLU before. The
-whole-circuit decks other than the collapse decks now run at reltol 1e-4
-and trtol 1, which costs 1.9 times the CPU time of the former 1e-3 and trtol
-7 and ended the stops of the testbench notes, section 3. The trim DAC's
-mismatch row runs its 20 samples on ``trim_dac_unit.sp``, the first two
-codes of the same sweep (10 s against 148 s, and the same unit current to
-the five digits printed at the typical corner and in two samples). A code period of 1 us in
-place of 2 us in the sweep was tried and left: the midscale level moved by
-0.09 mV and the vref pin current at code 16 from 75.6 nA to 50.3 nA, so the
-references had not settled. The model, noise, logic and flow benches were
-timed once each on the decks of commit 910376b, with the same command and
-other work on the machine; the flow bench's figure is the wall time of its
-two-core run, and the logic's is its user time. The CI run and its wall time
-are given in section 6.
+On these figures, with the flow at twice its wall time, the runs of the
+configuration take about 68 CPU-minutes on the schematics, 55 of them in the
+whole-circuit decks and 28 in the 63 monitor runs. A full round of the 63
+monitor runs took 29.6 CPU-minutes and 10 minutes of wall time at three runs
+at a time. The extracted DAC will add to every deck that holds it. Runs that
+share the machine vary by about 15 % (the collapse_search deck took 66.7 s
+and 56.8 s in two rounds). Four changes set the whole-circuit figures. The
+monitor, hysteresis, disturb and fall decks start with both supplies settled
+and release the power-on reset at 1 us, and the monitor and hysteresis decks
+end 1 us after their last trip. The clock no longer restarts or holds short
+the time step at each edge, which took 49.9 s down to 26.0 s on the settled
+monitor deck. The disturb deck takes the 20 ns maximum step of the other
+decks in place of 5 ns (47.3 s to 34.6 s, the same reset delay to 0.02 ns).
+The collapse decks now run at the whole-circuit settings, 1.6 to 1.9 times
+their former CPU time, because the former settings stopped the collapse deck
+at the typical corner (testbench notes, section 5). Looser tolerances were
+screened and left (testbench notes, section 8).
+
+The decks that hold the extracted trim DAC choose KLU (``.option klu`` in
+the analog harness and the trim DAC deck), because its coupling capacitors
+fill in the default solver's matrix. The block testbenches keep the default
+solver, under which the comparator testbench took 6 s against 497 s under
+KLU. The CI run and its wall time are given in section 6.
+
+Three earlier attempts on the first revision's CI time are kept here. KLU in
+the decks that hold the extracted DAC took the CI run from 67 to 53 minutes
+and was kept. A code period of 1 us in place of 2 us in the trim DAC sweep
+was tried and left, because the midscale level moved by 0.09 mV and the vref
+pin current at code 16 from 75.6 nA to 50.3 nA, so the references had not
+settled. The former tolerances, reltol 1e-3 and trtol 7, took 1.9 times less
+CPU time but stopped 25 of 720 screen runs (testbench notes, section 3).
 
 3. Rows of the project's own
 ============================

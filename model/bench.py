@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
 SOURCE = os.path.join(ROOT, "model", "fustrim_analog.va")
 OSDI = os.path.join(ROOT, "build", "model", "fustrim_analog.osdi")
+STATIC_CODE = os.path.join(ROOT, "benches", "static_code.inc")
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
@@ -21,6 +22,11 @@ import measure  # noqa: E402
 # lines of an ngspice log that void a run
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|cannot recover", re.IGNORECASE | re.MULTILINE)
+
+
+# passes of the decision fit through the model deck, and the error that ends them
+DECISION_PASSES = 6
+DECISION_TOLERANCE = 10e-9
 
 
 class BenchError(Exception):
@@ -70,6 +76,12 @@ def run_deck(directory, deck):
     return text
 
 
+def write_card(directory, parameters):
+    fit.save(parameters, os.path.join(directory, "fustrim_model.json"))
+    with open(os.path.join(directory, "fustrim_model.sp"), "w") as handle:
+        handle.write(fit.model_card(parameters))
+
+
 def threshold(directory, name):
     waves = measure.load(os.path.join(directory, "fine_" + name + ".dat"))
     figures = {}
@@ -99,9 +111,7 @@ def main():
         figures[block] = fit.parse_figures(run_deck(directory, deck), block, fit.FIGURES[block])
 
     parameters = fit.fit(figures["comparator"], figures["dac"], figures["divider"])
-    fit.save(parameters, os.path.join(directory, "fustrim_model.json"))
-    with open(os.path.join(directory, "fustrim_model.sp"), "w") as handle:
-        handle.write(fit.model_card(parameters))
+    write_card(directory, parameters)
 
     # The analog top includes its blocks, which the netlist already holds.
     without_includes(os.path.join(ROOT, "spice", "fustrim_analog.sp"),
@@ -112,17 +122,45 @@ def main():
 
     # model and transistors at code 16
     fill("threshold.sp", os.path.join(directory, "threshold_transistors.sp"),
-         HEADER=header, CIRCUIT="transistors_top.sp", HARNESS="harness.inc",
+         HEADER=header, CIRCUIT="transistors_top.sp", HARNESS="harness.inc", CODE=STATIC_CODE,
          PRELOAD="", DATA="threshold_transistors.dat")
     fill("threshold.sp", os.path.join(directory, "threshold_model.sp"),
-         HEADER=header, CIRCUIT="fustrim_model.sp", HARNESS="harness.inc",
+         HEADER=header, CIRCUIT="fustrim_model.sp", HARNESS="harness.inc", CODE=STATIC_CODE,
          PRELOAD=f"pre_osdi {OSDI}", DATA="threshold_model.dat")
     run_deck(directory, "threshold_transistors.sp")
     run_deck(directory, "threshold_model.sp")
     transistors = threshold(directory, "threshold_transistors")
     model = threshold(directory, "threshold_model")
 
+    # The model's decisions run through its divider and clamp, which the
+    # closed-form fit leaves out, so the targets are corrected by the error of
+    # each pass. The DC threshold does not depend on these parameters.
+    targets = [fit.slowest(fit.require(figures["comparator"], f"decision_fall_{name}_us"),
+                           fit.require(figures["comparator"], f"decision_rise_{name}_us")) * 1e-6
+               for name in fit.OVERDRIVES]
+    goals = list(targets)
+    fill("decision.sp", os.path.join(directory, "decision_model.sp"),
+         HEADER=header, CIRCUIT="fustrim_model.sp", CODE=STATIC_CODE, PRELOAD=f"pre_osdi {OSDI}",
+         TRIP=f"{model:.9g}", RATIO=f"{parameters['divider_ratio']:.9g}")
+    for attempt in range(DECISION_PASSES):
+        decisions = fit.parse_figures(run_deck(directory, "decision_model.sp"), "decision",
+                                      fit.FIGURES["comparator"][1:])
+        times = [fit.slowest(fit.require(decisions, f"decision_fall_{name}_us", "decision"),
+                             fit.require(decisions, f"decision_rise_{name}_us", "decision")) * 1e-6
+                 for name in fit.OVERDRIVES]
+        errors = [time - target for time, target in zip(times, targets)]
+        if max(abs(error) for error in errors) <= DECISION_TOLERANCE or attempt == DECISION_PASSES - 1:
+            break
+        goals = [goal - error for goal, error in zip(goals, errors)]
+        decision = fit.decision_stage(list(fit.OVERDRIVES.values()), goals)
+        parameters.update(zip(("integration", "stage_gain", "output_delay"), decision))
+        write_card(directory, parameters)
+
     printed = fit.figures_of(parameters, figures["dac"]["ibias_ua"] * 1e-6)
+    for name, target, time in zip(fit.OVERDRIVES, targets, times):
+        printed[f"decision_{name}_us"] = target * 1e6
+        printed[f"decision_{name}_model_us"] = time * 1e6
+    printed["decision_error_us"] = max(abs(error) for error in errors) * 1e6
     printed["half_unit_mv"] = figures["dac"]["half_unit_mv"]
     printed["threshold_transistors_v"] = transistors
     printed["threshold_model_v"] = model

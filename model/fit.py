@@ -6,13 +6,19 @@ import json
 import math
 import re
 
-# overdrives of the decision cases in the comparator deck, in volts
-SMALL_OVERDRIVE = 0.2e-3
-LARGE_OVERDRIVE = 44e-3
+# overdrives of the decision cases in the comparator deck, in volts, and the
+# names of their figures
+OVERDRIVES = {"0p2": 0.2e-3, "1": 1e-3, "44": 44e-3}
+
+# the model's first stage, as written into every card
+SWING = 0.1
+INPUT_LINEAR = 0.1
+CLAMP_WIDTH = 5e-3
 
 # the figures that each block deck must print
 FIGURES = {
     "comparator": ("offset_mv", "decision_fall_0p2_us", "decision_rise_0p2_us",
+                   "decision_fall_1_us", "decision_rise_1_us",
                    "decision_fall_44_us", "decision_rise_44_us"),
     "dac":        ("step_mv", "midscale_mv", "hyst_mv", "half_unit_mv", "ibias_ua", "rs_ohm"),
     "divider":    ("divider_ratio", "divider_ohm"),
@@ -71,6 +77,63 @@ def slowest(*times):
 
 
 # ============================================================================
+# Decision stage
+# ============================================================================
+
+# After a full decision the other way the stage rests beyond its swing, where
+# the soft clamp carries the whole drive (softplus = 1).
+START = SWING + CLAMP_WIDTH * math.log(math.e - 1)
+
+
+def crossing_time(overdrive, integration, stage_gain):
+    """Time for the model's first stage to come from its clamp to zero.
+
+    The stage is a capacitor charged by gm * vin against an output conductance
+    of gm / stage_gain, so it crosses zero after tau * ln(1 + start / (A vin)),
+    with tau = A * integration / swing."""
+    drive = INPUT_LINEAR * math.tanh(overdrive / INPUT_LINEAR)
+    tau = stage_gain * integration / SWING
+    return tau * math.log(1 + START / (stage_gain * drive))
+
+
+def decision_stage(overdrives, times):
+    """integration, stage_gain and output_delay that pass through three times.
+
+    The stage gain sets the shape between the 1/vod law of a pure integrator
+    and a logarithmic one. It is found by bisection on the ratio of the time
+    differences, which falls as the gain falls."""
+    if len(overdrives) != 3 or len(times) != 3:
+        raise FitError("comparator: three decision cases are needed")
+    small, middle, large = times
+    if not small > middle > large:
+        raise FitError("comparator: the decisions do not slow down as the overdrive falls")
+    target = (small - large) / (middle - large)
+
+    def shape(gain):
+        spans = [crossing_time(overdrive, 1.0, gain) for overdrive in overdrives]
+        return (spans[0] - spans[2]) / (spans[1] - spans[2])
+
+    low, high = 1.0, 1e9
+    if not shape(low) < target < shape(high):
+        raise FitError(f"comparator: the decision times' shape {target:.3g} is outside "
+                       f"the model's {shape(low):.3g} to {shape(high):.3g}")
+    for _ in range(200):
+        gain = math.sqrt(low * high)
+        if shape(gain) < target:
+            low = gain
+        else:
+            high = gain
+    gain = math.sqrt(low * high)
+
+    integration = (small - large) / (crossing_time(overdrives[0], 1.0, gain)
+                                     - crossing_time(overdrives[2], 1.0, gain))
+    output_delay = large - crossing_time(overdrives[2], integration, gain)
+    if output_delay <= 0:
+        raise FitError("comparator: the decision times leave no output delay")
+    return integration, gain, output_delay
+
+
+# ============================================================================
 # Fit
 # ============================================================================
 
@@ -84,18 +147,10 @@ def fit(comparator, dac, divider):
         raise FitError(f"divider: resistance {resistance} is not positive")
 
     offset = require(comparator, "offset_mv", "comparator") * 1e-3
-    small = slowest(require(comparator, "decision_fall_0p2_us", "comparator"),
-                    require(comparator, "decision_rise_0p2_us", "comparator")) * 1e-6
-    large = slowest(require(comparator, "decision_fall_44_us", "comparator"),
-                    require(comparator, "decision_rise_44_us", "comparator")) * 1e-6
-
-    # t(vod) = integration / vod + output_delay through the two cases
-    integration = (small - large) / (1 / SMALL_OVERDRIVE - 1 / LARGE_OVERDRIVE)
-    output_delay = large - integration / LARGE_OVERDRIVE
-    if integration <= 0:
-        raise FitError("comparator: the small overdrive decided no slower than the large one")
-    if output_delay <= 0:
-        raise FitError("comparator: the decision times leave no output delay")
+    times = [slowest(require(comparator, f"decision_fall_{name}_us", "comparator"),
+                     require(comparator, f"decision_rise_{name}_us", "comparator")) * 1e-6
+             for name in OVERDRIVES]
+    integration, stage_gain, output_delay = decision_stage(list(OVERDRIVES.values()), times)
 
     step = require(dac, "step_mv", "dac") * 1e-3
     rs = require(dac, "rs_ohm", "dac")
@@ -109,7 +164,11 @@ def fit(comparator, dac, divider):
         "divider_r":      resistance,
         "offset":         offset,
         "integration":    integration,
+        "stage_gain":     stage_gain,
         "output_delay":   output_delay,
+        "swing":          SWING,
+        "input_linear":   INPUT_LINEAR,
+        "clamp_width":    CLAMP_WIDTH,
         "rs":             rs,
         "unit_ratio":     unit / bias,
         "midscale_units": require(dac, "midscale_mv", "dac") * 1e-3 / step,
@@ -126,6 +185,7 @@ def figures_of(parameters, bias_current):
         "divider_mohm":       parameters["divider_r"] * 1e-6,
         "offset_mv":          parameters["offset"] * 1e3,
         "integration_mv_us":  parameters["integration"] * 1e9,
+        "stage_gain":         parameters["stage_gain"],
         "output_delay_us":    parameters["output_delay"] * 1e6,
         "rs_kohm":            parameters["rs"] * 1e-3,
         "unit_ratio":         parameters["unit_ratio"],

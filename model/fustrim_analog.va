@@ -150,7 +150,7 @@ module fustrim_analog(avdd, avss, vcore, vref, ibias,
         I(stage, avss) <+ -drive + clamp + V(stage, avss) * gm / stage_gain;
         I(stage, avss) <+ ddt(stage_c * V(stage, avss));
 
-        ok = `STEP(V(stage, avss), 0.0, 1e-3);
+        ok = `STEP(V(stage, avss), 0.0, 0.1e-3);
 
         // second stage and down shifter as a first-order lag, crossing half
         // way after output_delay

@@ -46,12 +46,12 @@ XMokn     ok_h   out2   avss   avss  sg13_hv_nmos w=1u   l=0.5u     ; light load
 * ============================================================================
 
 * hyst_h = NOR(ok_h, hyst_en_b_h)
-XMnorp1   nor_mid ok_h        avdd    avdd  sg13_hv_pmos w=2u l=0.5u  ; series pair, drives six switch gates
-XMnorp2   hyst_h  hyst_en_b_h nor_mid avdd  sg13_hv_pmos w=2u l=0.5u  ; series pair, drives six switch gates
-XMnorn1   hyst_h  ok_h        avss    avss  sg13_hv_nmos w=1u l=0.5u  ; drives six switch gates
-XMnorn2   hyst_h  hyst_en_b_h avss    avss  sg13_hv_nmos w=1u l=0.5u  ; drives six switch gates
+XMnorp1   nor_mid ok_h        avdd    avdd  sg13_hv_pmos w=2u l=0.5u  ; series pair, drives the hysteresis switch gate
+XMnorp2   hyst_h  hyst_en_b_h nor_mid avdd  sg13_hv_pmos w=2u l=0.5u  ; series pair, drives the hysteresis switch gate
+XMnorn1   hyst_h  ok_h        avss    avss  sg13_hv_nmos w=1u l=0.5u  ; drives a hysteresis switch gate
+XMnorn2   hyst_h  hyst_en_b_h avss    avss  sg13_hv_nmos w=1u l=0.5u  ; drives a hysteresis switch gate
 
-XMhbp     hyst_b_h hyst_h     avdd    avdd  sg13_hv_pmos w=2u l=0.5u  ; drives six switch gates
-XMhbn     hyst_b_h hyst_h     avss    avss  sg13_hv_nmos w=1u l=0.5u  ; drives six switch gates
+XMhbp     hyst_b_h hyst_h     avdd    avdd  sg13_hv_pmos w=2u l=0.5u  ; drives a hysteresis switch gate
+XMhbn     hyst_b_h hyst_h     avss    avss  sg13_hv_nmos w=1u l=0.5u  ; drives a hysteresis switch gate
 
 .ends comparator

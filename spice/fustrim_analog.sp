@@ -30,7 +30,7 @@ Xrs        vref refin avss                                rs
 Xbias      avdd avss ibias dac_vbn                      bias_tree
 Xdac       avdd avss vref refin dac_vbn
 +          t0_h t0_b_h t1_h t1_b_h t2_h t2_b_h t3_h t3_b_h t4_h t4_b_h
-+          hyst_h hyst_b_h search_h search_b_h            trim_dac
++          hyst_h hyst_b_h search_h search_b_h avss       trim_dac
 
 * ============================================================================
 * Decision

@@ -2,6 +2,7 @@
 # test_measure.py    Known-answer tests of the bench measurements
 # ----------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -82,6 +83,10 @@ def monitor_waves(time, rail, trip_times, release=6.0e-6, ready=19.1025e-6):
         "c_t2": np.full_like(time, RAIL),
         "c_t1": np.zeros_like(time),
         "c_t0": np.full_like(time, RAIL),
+        "avdd": np.full_like(time, 3.3),
+        "core_ok": np.full_like(time, RAIL),
+        "xdut.t0_h": np.zeros_like(time),
+        "xdut.avdd_ok_h": np.full_like(time, 3.3),
     }
 
 
@@ -153,6 +158,21 @@ def test_monitor_without_ready_prints_no_threshold(tmp_path, capsys):
     assert status == 1
     assert "threshold_fall_v" not in figures
     assert "ready never happened" in error
+
+
+@pytest.mark.parametrize("name, value", [("xdut.t0_h", 1.5), ("xdut.avdd_ok_h", 1.9), ("core_ok", 0.1)])
+def test_monitor_refuses_an_unsettled_start(tmp_path, capsys, name, value):
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.08)
+    waves = monitor_waves(time, rail, [time_at(time, rail, 1.08)])
+    waves[name] = np.where(time < 1e-6, value, waves[name])
+    path = write(tmp_path / "monitor.dat", waves)
+
+    status, figures, error = run(capsys, "monitor", path)
+
+    assert status == 1
+    assert figures == {}
+    assert name in error
 
 
 def test_monitor_without_trip_fails(tmp_path, capsys):
@@ -228,11 +248,28 @@ def test_disturb_needs_its_times():
 # Power-up
 # ============================================================================
 
-@pytest.mark.parametrize("early", [False, True])
-def test_powerup_counts_releases_before_ready(tmp_path, capsys, early):
+def with_two_searches(waves, first_error, searches=(10.004e-6, 62.004e-6)):
+    """Searches at code 16 with refin first_error off in the first one only."""
+    time = waves["time"]
+    waves["c_search"] = level(time, [searches[0], searches[0] + 5e-6, searches[1]])
+    for bit in range(4):
+        waves[f"c_t{bit}"] = np.zeros_like(time)
+    waves["c_t4"] = np.full_like(time, RAIL)
+    waves["vref"] = np.full_like(time, 0.6)
+    waves["xdut.refin"] = 0.6 - 0.9e-3 + np.where(time < searches[0] + 5e-6, first_error, 0.0)
+    return waves
+
+
+def powerup_waves(first_error):
+    """A power-up that trips at 1.08 V, with its two searches."""
     time = timeline(66e-6)
     rail = armed_rail(time, 1.08)
-    waves = monitor_waves(time, rail, [time_at(time, rail, 1.08)])
+    return time, rail, with_two_searches(monitor_waves(time, rail, [time_at(time, rail, 1.08)]), first_error)
+
+
+@pytest.mark.parametrize("early", [False, True])
+def test_powerup_counts_releases_before_ready(tmp_path, capsys, early):
+    time, rail, waves = powerup_waves(0.0)
     if early:
         waves["rst_n"] = level(time, [8e-6, 9e-6, 21.1e-6, time_at(time, rail, 1.08)])
     path = write(tmp_path / "powerup.dat", waves)
@@ -242,6 +279,52 @@ def test_powerup_counts_releases_before_ready(tmp_path, capsys, early):
     assert status == 0
     assert figures["early_releases"] == (1 if early else 0)
     assert figures["threshold_fall_v"] == pytest.approx(1.08, abs=0.1e-3)
+
+
+@pytest.mark.parametrize("error", [0.31e-3, -0.12e-3])
+def test_powerup_reads_refin_at_the_first_sample_against_the_settled_one(tmp_path, capsys, error):
+    # refin is off until just after the sampling instant, 14 clock edges after search
+    time, _, waves = powerup_waves(0.0)
+    late = (time >= 10.004e-6) & (time < 10.0025e-6 + 14 * 250e-9 + 20e-9)
+    waves["xdut.refin"] = np.where(late, waves["xdut.refin"] + error, waves["xdut.refin"])
+    path = write(tmp_path / "powerup.dat", waves)
+
+    status, figures, _ = run(capsys, "powerup", path)
+
+    assert status == 0
+    assert figures["refin_first_error_mv"] == pytest.approx(error * 1e3, abs=1e-6)
+
+
+def test_first_sample_follows_the_logic():
+    # low is judged at the last edge of the first bit, two synchroniser edges
+    # after it was sampled
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "fustrim_ctrl.sv").read_text()
+    match = re.search(r"FIRST_BIT_CYCLES\s*=\s*(\d+)", text)
+    assert match is not None
+    assert measure.FIRST_SAMPLE_EDGES == int(match.group(1)) - 2
+
+
+def test_powerup_without_a_second_calibration_fails(tmp_path, capsys):
+    time, _, waves = powerup_waves(0.2e-3)
+    waves["c_search"] = level(time, [10.004e-6, 15.004e-6])
+    path = write(tmp_path / "powerup.dat", waves)
+
+    status, figures, error = run(capsys, "powerup", path)
+
+    assert status == 1
+    assert "refin_first_error_mv" not in figures
+    assert "second calibration" in error
+
+
+def test_powerup_at_another_code_fails(tmp_path, capsys):
+    time, _, waves = powerup_waves(0.2e-3)
+    waves["c_t0"] = np.full_like(time, RAIL)
+    path = write(tmp_path / "powerup.dat", waves)
+
+    status, figures, error = run(capsys, "powerup", path)
+
+    assert status == 1
+    assert "not 16" in error
 
 
 # ============================================================================
@@ -255,15 +338,25 @@ def sweep(direction):
     return {"v-sweep": rail, "vcore": rail, "low": np.where(rail < 1.0712, rail, 0.0)}
 
 
-def test_untrimmed_reads_the_trip_of_a_falling_sweep(tmp_path, capsys):
+def test_untrimmed_without_its_latches_fails(tmp_path, capsys):
     columns = sweep("down")
     path = tmp_path / "untrimmed.dat"
     table = np.column_stack(list(columns.values()))
     np.savetxt(path, table, header="v-sweep v(vcore) v(low)", comments="", fmt="%.9e")
 
-    status, figures, _ = run(capsys, "untrimmed", path)
+    status, figures, error = run(capsys, "untrimmed", path)
 
-    assert status == 0
+    assert status == 1
+    assert figures == {}
+    assert "no latch output" in error
+
+
+def test_model_sweep_reads_the_trip_without_latches():
+    # the model bench calls the measurement directly on sweeps with no latches
+    columns = sweep("down")
+    waves = {"scale": columns["v-sweep"], "vcore": columns["vcore"], "low": columns["low"]}
+    figures = {}
+    measure.untrimmed(waves, None, figures)
     assert figures["threshold_v"] == pytest.approx(1.0712, abs=0.2e-3)
 
 
@@ -277,6 +370,32 @@ def test_untrimmed_refuses_a_rising_sweep(tmp_path, capsys):
 
     assert status == 1
     assert figures == {}
+
+
+def untrimmed_with_latches(tmp_path, t4_h):
+    columns = sweep("down")
+    avdd = np.full_like(columns["vcore"], 3.3)
+    names = "v-sweep v(vcore) v(low) v(avdd) v(xdut.t0_h) v(xdut.t4_h)"
+    table = np.column_stack([*columns.values(), avdd, np.zeros_like(avdd), t4_h])
+    path = tmp_path / "untrimmed.dat"
+    np.savetxt(path, table, header=names, comments="", fmt="%.9e")
+    return path
+
+
+def test_untrimmed_accepts_latches_at_their_rails(tmp_path, capsys):
+    path = untrimmed_with_latches(tmp_path, np.full(sweep("down")["vcore"].size, 3.28))
+    status, figures, _ = run(capsys, "untrimmed", path)
+    assert status == 0
+    assert figures["threshold_v"] == pytest.approx(1.0712, abs=0.2e-3)
+
+
+def test_untrimmed_refuses_a_latch_left_half_way(tmp_path, capsys):
+    t4_h = np.full(sweep("down")["vcore"].size, 3.28)
+    t4_h[10] = 1.9
+    status, figures, error = run(capsys, "untrimmed", untrimmed_with_latches(tmp_path, t4_h))
+    assert status == 1
+    assert figures == {}
+    assert "xdut.t4_h" in error
 
 
 # ============================================================================
@@ -481,3 +600,57 @@ def test_collapse_before_ready_is_measured(tmp_path, capsys):
     assert status == 0
     assert figures["recalibrated"] == 1
     assert figures["threshold_fall_v"] == pytest.approx(1.0790, abs=0.1e-3)
+
+
+# ============================================================================
+# Fast fall of the armed rail
+# ============================================================================
+
+FALL = 20e-6
+
+
+def fall_waves(time, changes):
+    """Armed at 18.25 us, then the rail falls from 1.095 V to 0.95 V in 1 us."""
+    rail = np.interp(time, [0, 17e-6, 19e-6, FALL, FALL + 1e-6], [RAIL, RAIL, 1.095, 1.095, 0.95])
+    waves = monitor_waves(time, rail, [], release=1.0e-6, ready=16.25e-6)
+    waves["rst_n"] = level(time, [18.25e-6] + changes)
+    return waves
+
+
+def test_fall_reads_the_reset_after_the_fall(tmp_path, capsys):
+    time = timeline(23e-6)
+    path = write(tmp_path / "fall.dat", fall_waves(time, [FALL + 0.27e-6]))
+
+    status, figures, _ = run(capsys, "fall", path, "--fall", "20e-6")
+
+    assert status == 0
+    assert figures["reset_asserted"] == 1
+    assert figures["reset_delay_us"] == pytest.approx(0.27, abs=0.01)
+
+
+@pytest.mark.parametrize("changes", [[], [FALL + 0.3e-6, FALL + 1.5e-6]])
+def test_fall_without_a_held_reset_reports_it(tmp_path, capsys, changes):
+    time = timeline(23e-6)
+    path = write(tmp_path / "fall_stopped.dat", fall_waves(time, changes))
+
+    status, figures, _ = run(capsys, "fall_stopped", path, "--fall", "20e-6")
+
+    assert status == 0
+    assert figures["reset_asserted"] == 0
+    assert "reset_delay_us" not in figures
+
+
+def test_fall_before_the_release_fails(tmp_path, capsys):
+    time = timeline(23e-6)
+    path = write(tmp_path / "fall.dat", fall_waves(time, [FALL + 0.27e-6]))
+
+    status, figures, error = run(capsys, "fall", path, "--fall", "18e-6")
+
+    assert status == 1
+    assert "reset_asserted" not in figures
+    assert "not released" in error
+
+
+def test_fall_needs_its_start():
+    with pytest.raises(SystemExit):
+        measure.main(["fall", "nothing.dat"])

@@ -2,6 +2,7 @@
 # test_model_fit.py    Known-answer tests of the model fit
 # ----------------------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -52,10 +53,11 @@ def comparator_figures():
 def test_known_answer():
     parameters = fit.fit(comparator_figures(), DAC_FIGURES, DIVIDER_FIGURES)
 
-    # slower direction of each case: 0.60 us at 0.2 mV, 0.12 us at 44 mV
-    integration = (0.60e-6 - 0.12e-6) / (1 / 0.2e-3 - 1 / 44e-3)
-    assert parameters["integration"] == pytest.approx(integration)
-    assert parameters["output_delay"] == pytest.approx(0.12e-6 - integration / 44e-3)
+    # slower direction of each case: 0.60 us at 0.2 mV, 0.35 us at 1 mV and
+    # 0.12 us at 44 mV, each passed exactly by the fitted stage
+    for overdrive, time in zip(fit.OVERDRIVES.values(), (0.60e-6, 0.35e-6, 0.12e-6)):
+        model = fit.crossing_time(overdrive, parameters["integration"], parameters["stage_gain"])
+        assert model + parameters["output_delay"] == pytest.approx(time, rel=1e-6)
     assert parameters["offset"] == pytest.approx(5e-3)
     assert parameters["divider_ratio"] == pytest.approx(5 / 9)
     assert parameters["rs"] == pytest.approx(7400.0)
@@ -67,6 +69,29 @@ def test_known_answer():
     printed = fit.figures_of(parameters, 2e-6)
     assert printed["step_mv"] == pytest.approx(1.85)
     assert printed["unit_ua"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("integration, gain, delay", [(1e-9, 9.0, 0.09e-6), (0.2e-9, 300.0, 0.05e-6)])
+def test_decision_stage_recovers_a_known_stage(integration, gain, delay):
+    overdrives = list(fit.OVERDRIVES.values())
+    times = [fit.crossing_time(overdrive, integration, gain) + delay for overdrive in overdrives]
+    found = fit.decision_stage(overdrives, times)
+    assert found == pytest.approx((integration, gain, delay), rel=1e-4)
+
+
+def test_pure_integrator_limit():
+    # a large gain gives back integration / vod for a small overdrive
+    time = fit.crossing_time(1e-3, 1e-9, 1e8)
+    assert time == pytest.approx(1e-9 * fit.START / fit.SWING / (0.1 * math.tanh(1e-3 / 0.1)), rel=1e-3)
+
+
+def test_decision_shape_outside_the_model_fails():
+    # 1 mV no faster than 0.2 mV
+    with pytest.raises(fit.FitError, match="slow down"):
+        fit.decision_stage(list(fit.OVERDRIVES.values()), [0.5e-6, 0.5e-6, 0.1e-6])
+    # 0.2 mV far slower than any stage of the model allows
+    with pytest.raises(fit.FitError, match="shape"):
+        fit.decision_stage(list(fit.OVERDRIVES.values()), [5.0e-6, 0.2e-6, 0.1e-6])
 
 
 def test_model_card_names_every_parameter():

@@ -201,22 +201,23 @@ variants run side by side), with the
 same code (14), cycle count (61) and threshold (1.08118 V). Under reltol
 1e-4 alone it was 133 s and under trtol 1 alone 127 s.
 
-The three collapse decks keep the former settings, reltol 1e-3 and
-xtrtol=7. Under the new ones the collapse and collapse_both decks stopped at
-the fast corner with "time reversal in Icarus Shim VPI" at 22.54 us and
-22.47 us, where the falling rail passes core_ok's level and resets the
-logic (the other 25 whole-circuit runs at the three corners ran through,
-each from ``signoff sim signoff/fustrim.toml BENCH --corner CORNER --samples
-0``). Under reltol 1e-3 with trtol 1 the collapse_both deck stopped the same
-way at the typical and fast corners. Their power-up decision therefore runs
-under the settings of the first row of the screen; all nine of their runs at
-the three corners ran through, under these settings, before the CI run of
-commit 3a9cd72 and in it.
+The three collapse decks then kept the former settings, reltol 1e-3 and
+xtrtol=7 (section 5 returns them to the new ones). Under the new ones the
+collapse and collapse_both decks stopped at the fast corner with "time
+reversal in Icarus Shim VPI" at 22.54 us and 22.47 us, where the falling
+rail passes core_ok's level and resets the logic (the other 25 whole-circuit
+runs at the three corners ran through, each from ``signoff sim
+signoff/fustrim.toml BENCH --corner CORNER --samples 0``). Under reltol 1e-3
+with trtol 1 the collapse_both deck stopped the same way at the typical and
+fast corners. Their power-up decision therefore runs under the settings of
+the first row of the screen; all nine of their runs at the three corners ran
+through, under these settings, before the CI run of commit 3a9cd72 and in
+it.
 
 The decks used to set xtrtol=7 in their control section, which kept trtol at
 the analog default of 7 with XSPICE devices present and cut the CPU time by
 about 40 %. The screen above shows that it was the larger part of the
-stops, and only the collapse decks keep it.
+stops, and no deck keeps it now.
 
 Runs at a tolerance of 1e-4 stopped at 56 us with "time reversal in Icarus
 Shim VPI". After the threshold had been read near 39 us, the monitor deck
@@ -230,7 +231,9 @@ The hysteresis deck ends on a rising rail and never reaches core_ok's level.
 The disturb deck keeps its step to 1.0 V, which the specification sets and
 which crosses core_ok's level inside the measurement, and the collapse decks
 cross it on purpose. The disturb deck runs at 1e-4 and ran through at the
-three corners; the collapse decks keep 1e-3, as said above.
+three corners; the collapse decks kept 1e-3, as said above. Section 5 gives
+the cause of these stops, and the fall testbenches now hold the fast fall
+after the trip.
 
 4. Drift operating point at ff, −40 °C and 3.6 V
 ================================================
@@ -243,6 +246,210 @@ untrimmed testbench, at code 16 on the same harness, converges there after
 gmin stepping. The cause was not found beyond the singular node. A gmin of
 1e-10 did not help. A shunt of 100 Gohm on every node in
 place of 1 Tohm converged, but moved four other points of the grid by 0.04
-to 0.05 mV, so the deck keeps the untrimmed testbench's shunt and the point
-stays a failed run in the table. It is a characterisation run outside CI,
-and no row depends on it.
+to 0.05 mV, so the deck kept the untrimmed testbench's shunt and the point
+stayed a failed run.
+
+The singular node lay inside a unit resistor of the first revision's DAC,
+whose extracted array held 71 unit resistors of ten folded segments. With
+the second revision's DAC the same point converges after gmin stepping, on
+the schematic and on the extracted block (threshold 1.0796 V,
+``signoff sim signoff/fustrim.toml drift --corner fast --at temp=-40 --at
+vdd=3.6``). The drift sweep also stops at 1.03 V now, above core_ok's fall,
+where its last points used to fall back to the transient start. The whole
+grid was run again with this version (datasheet, section 6.1).
+
+5. Time reversal after a fast fall
+==================================
+
+A rail that fell from the trip to 0.95 V within 1 us at the end of a
+monitor-like run stopped every such run at reltol 1e-4 with "time reversal
+in Icarus Shim VPI", with the clock running or stopped. ngspice takes every
+event that falls inside its next analog step and runs the logic up to it
+before it solves that step. The adc bridges posted each crossing after their
+default delay of 1 ns, so a logic input event could lie up to 1 ns beyond
+the last accepted time point. When the step that held the event was
+rejected, ngspice cut it by 8 and restored its own event queue, but Icarus
+had already run to the event and cannot go back. The fall of core_ok resets
+the logic, whose outputs then switch the kit buffers and level shifters, and
+that is where ngspice rejects steps.
+
+In a monitor-like run at the typical corner, with the rail falling from
+1.081 V at 17.5 us to 0.95 V at 18.5 us, ``eprint`` showed d_ok falling at
+18.521231 us, the time that Icarus gave in the message, while the analog
+time had been cut back to 18.520501 us, 0.73 ns before it.
+
+The bridges into the logic now post a crossing after 1 ps, one tick of the
+logic's time precision. An event then lies within a tick of an accepted time
+point, and the shim accepts a request up to one tick behind its own time.
+The screen below ran the fall and fall_stopped decks (section 6) at the
+three corners with the fall moved by k times 23.7 ns for k from 0 to 7, at
+reltol 1e-4, each deck as written by ``signoff sim`` on the schematics and
+run as ``ngspice -b run.sp`` in its own folder, three at a time. The table
+gives the runs of 8 that printed the message.
+
+==============  =======  =========  ======  =========  ======  =========
+Bridge delay    typical  typical,   slow    slow,      fast    fast,
+                         no clock           no clock           no clock
+==============  =======  =========  ======  =========  ======  =========
+1 ns            1        0          5       7          8       8
+1 ps            0        0          0       0          0       0
+==============  =======  =========  ======  =========  ======  =========
+
+Every run of the screen, those with the message included, asserted reset
+after the fall and held it, because the shim only prints the message and
+carries on. Sign-off voids a run that prints it. With the former pulse clock
+and its 20 fF, the monitor-like run above and one with the fall at 33 us
+printed the message with 1 ns bridges and ran through with 1 ps. At the
+typical corner the 1 ps bridges left the monitor deck's code (14), cycle
+count (61) and threshold (1.08109 V) unchanged.
+
+The fall and fall_stopped testbenches hold this case in CI at every corner.
+The rail of an armed monitor falls 145 mV in 1 us, from 1.095 V to 0.95 V,
+through the trip and core_ok's falling level, and reset must be asserted and
+still held 2 us later (figure reset_asserted). fall_stopped stops the clock
+in its low phase 0.31 us before the fall, so only low, which clears the
+release chain at once, and core_ok can reset the logic. Reset fell 0.254 us
+to 0.271 us after the fall began at the three corners, the same in both
+decks, because low resets the logic without the clock.
+
+With the 1 ps bridges the three collapse decks run at the whole-circuit
+settings, and all nine of their runs at the three corners ran through
+(``signoff sim`` with ``--corner typ,slow,fast --schematic``), with the
+thresholds of the other decks at each corner (1.0782 V, 1.0805 V and
+1.0798 V). Under the former settings, with the clock of section 7, the
+collapse deck stopped at the typical corner with "timestep too small" at
+22.24 us, as the rail collapsed. The collapse decks take 1.6 to 1.9 times
+their former CPU time.
+
+6. Settled start and early end
+==============================
+
+The monitor, hysteresis, disturb and fall decks start with both supplies at
+their corner values from the operating point, where por_n holds the logic in
+reset, and release it at 1 us. The power-up orders have their own
+testbenches (powerup, powerup_ramp and avdd_first), so these runs never meet
+the avdd detector's regenerative decision. The operating point needs
+ngspice's dynamic gmin stepping, which completes, and the run never falls
+back to the transient start. At the typical corner every level shifter
+output, ok_b_h, avdd_ok_h and core_ok sat within 2 mV of its rail from 0 to
+1 us, and rst_n, ready and the code were at their reset values. The monitor
+deck saves these nodes, and its measurement fails unless every latch output
+starts within a tenth of avdd of a rail and core_ok starts high. At the
+three corners they started within 0.4 mV of their rails. The kit's rppd
+model prints vmax warnings during the gmin steps, as it does in the
+untrimmed testbench, and none in the transient.
+
+The monitor deck ends 1 us after low trips. ngspice's ``stop when`` halts
+the run when low passes 0.6 V with the rail below 1.0951 V, and a second
+stop 1 us later ends it. A run whose low never trips goes on to 50 us, 1 us
+after the ramp ends at 1.065 V. The analysis is resumed only when the trip
+stopped it, because ``resume`` after an analysis that ended or failed starts
+it again, as it did once after a stop on an error. The stop prints "Too many
+iterations without convergence" and "simulation interrupted", which is how
+ngspice reports a requested stop, and sign-off does not void the run. The
+hysteresis deck ends the same way, 1 us after low clears on the rising ramp.
+On the same netlist at the typical corner the settled monitor deck gave the
+code (14), cycle count (61) and threshold (1.08109 V) of the former 55 us
+deck.
+
+The disturb deck runs its sequence 3 us earlier. The ripple runs from 21 us
+to 26 us and the step comes at 33 us, so its measurement takes ``--ripple
+21e-6 27e-6 --step 33e-6``. It also takes the 20 ns maximum step of the
+other decks in place of 5 ns, because the truncation error holds the step
+near 8 ns through the ripple. At the typical corner the rail still reached
+1.1200 V and 1.1800 V in the ripple, the reset delay moved from 0.14983 us
+to 0.14981 us, and the CPU time fell from 47.3 s to 34.6 s.
+
+7. Clock source
+===============
+
+Most time steps of a whole-circuit run came from the clock. The pulse
+source's corners restarted the step at every edge, and the 20 fF on clk,
+4 ps with its 200 ohm, held the steps short through each edge. A settled
+monitor run took 250 to 400 time points a microsecond whether the logic
+moved or not. The clock is now a smooth 4 MHz wave with edges of about 5 ns
+from a behavioural source, through the same 200 ohm and without the
+capacitor, which stood for the logic's clock input and shaped nothing at
+5 ns. The table below gives the settled monitor deck at the typical corner
+(schematics of the compact trim DAC, reltol 1e-4, 1 ns bridges, one or two
+runs at a time).
+
+======================  ===========  ============
+Clock                   CPU (s)      Time points
+======================  ===========  ============
+pulse, 20 fF            49.9         10,513
+pulse, no capacitor     35.1         6,251
+smooth, 20 fF           81.4         15,401
+smooth, no capacitor    26.0         4,012
+======================  ===========  ============
+
+All four gave code 14, 61 cycles and 1.08109 V. The bridge sees a smooth
+edge at the time point after its crossing, up to 20 ns late, far inside the
+125 ns half period. A deck stops the clock in a low phase by setting the
+parameter clock_stop.
+
+8. Tolerance of the settled decks
+=================================
+
+With the settled start the monitor and hysteresis decks no longer meet the
+detector's decision that called for reltol 1e-4. Five mismatch samples at
+the slow and fast corners ran both decks at reltol 1e-4, at 1e-3, and at
+1e-3 with trtol 7 (``signoff sim`` with ``--corner slow,fast --samples 5
+--schematic``, three runs at a time, schematics of the compact trim DAC).
+Every variant calibrated each sample to the same code (13 to 15 at the slow
+corner, 12 to 14 at the fast one). The table gives the largest difference
+from reltol 1e-4 over the ten samples, and the CPU time of one run at the
+typical corner.
+
+=========================  ==============  ==============  =================
+Tolerances                 Threshold (mV)  Hysteresis      CPU, monitor and
+                                           (mV)            hysteresis (s)
+=========================  ==============  ==============  =================
+reltol 1e-4, trtol 1       reference       reference       29.7, 36.7
+reltol 1e-3, trtol 1       0.0010          0.0016          21.3, 29.3
+reltol 1e-3, trtol 7       0.038           0.043           16.1, 25.3
+=========================  ==============  ==============  =================
+
+Both looser variants meet the bar of 0.05 mV of threshold and 0.1 mV of
+hysteresis, but reltol 1e-3 did not let every run finish. In the full round
+of the monitor deck at reltol 1e-3 and trtol 1, 20 samples at each corner,
+slow sample 7 stopped at 33.59 us with "timestep too small", on the ramp at
+1.0804 V, where the comparator decides. The same deck at reltol 1e-4 ran
+through and read 1.08037 V. The settled decks therefore keep the
+configuration's reltol of 1e-4, and the comparator's decision at the trip
+joins the detector's at power-up (section 9) as a place where the looser
+tolerance stops runs.
+
+9. The detector's NaN under looser tolerances
+=============================================
+
+The stop of section 3, a Newton iterate that turns to NaN at the avdd
+detector's decision, was looked for again in a bounded attempt. The deck is
+the former monitor power-up, avdd and vcore from 0 to full in 2 us, cut to
+3 us at fast_cold (ff, 3.6 V, -40 C, bcs passives), reltol 1e-3 and trtol 7,
+schematics, 60 runs of each variant, each as ``ngspice -b run.sp`` in its
+own folder. The table gives the runs that stopped with "timestep too small",
+all between 0.68 us and 0.93 us while avdd rises, or between 1.94 us and
+2.21 us around the detector's decision.
+
+===============================================  ===============  =====
+Variant                                          Varied by        Stops
+===============================================  ===============  =====
+pulse clock, 20 fF, 1 ns bridges (as before)     clock delay      6
+pulse clock, 20 fF, 1 ps bridges                 clock delay      7
+pulse clock, no capacitor, 1 ps bridges          clock delay      5
+smooth clock, 20 fF, 1 ps bridges                clock delay      9
+smooth clock, no capacitor, 1 ps bridges         avdd ramp start  7
+pulse clock, 20 fF, 1 ps bridges                 avdd ramp start  4
+smooth clock, no capacitor, linear resistors     avdd ramp start  2
+===============================================  ===============  =====
+
+The clock delay was k times 0.113 ns and the avdd ramp start k times
+1.13 ns, for k from 0 to 59. With the smooth clock and no capacitor, a clock
+delay varies nothing in the analog part before por_n releases, and those 60
+runs were one run repeated (no stop), so that variant was screened by the
+avdd ramp instead. The linear resistors stand in for every rppd (r3_cmc)
+with its sheet resistance, heads and area capacitance. Neither the clock,
+the bridge delay nor the rppd model is the cause, although the rppd model
+may add to it, and the device that returns the NaN was not found. Every
+whole-circuit deck keeps reltol 1e-4.

@@ -201,13 +201,16 @@ A lone divider unit driven by an ideal current source first shows that the
 kit's rppd makes thermal noise. Its noise power over 4kTR is 0.9999 at the
 three corners.
 
-The trim DAC is left out of the deck. Its extracted array makes each
-operating point take minutes under the default solver, and KLU breaks .noise.
-Its share is added by hand: 33 units sit on refin during the search (16
-sources, 16 sinks and the half unit), and each adds the thermal current of its
-400 kohm degeneration through RS. The degeneration's gm·R of about 3 keeps the
-transistor's own channel noise about eight times below that, and it is not
-added.
+The trim DAC is left out of the deck. The first revision's extracted array
+made each operating point take minutes under the default solver, and KLU
+breaks .noise. Its share is added by hand: 33 units sit on refin during the
+search (16 sources, 16 sinks and the half unit), and each adds the thermal
+current of its degeneration through RS. A group of k units over a resistor
+of 16/k segments carries k times a unit's noise current, so the count holds
+for the second revision's groups. The deck measures one segment and takes
+16 of them as the unit's degeneration (642 kohm at the typical corner, 400
+kohm in the first revision). The degeneration's gm·R of 1.6 to 2.6 keeps
+the transistor's own channel noise below that, and it is not added.
 
 The density is integrated from 1 Hz to 1/(2T), the noise bandwidth of an
 average over a window T. Only decisions whose overdrive is a few tenths of a

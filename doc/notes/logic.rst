@@ -42,7 +42,7 @@ in the table below.
 ================  ==================  ==========================================
 Constant          Value               Origin
 ================  ==================  ==========================================
-RS * Iu           1.85 mV             7.4 kohm and 0.25 uA, 3.33 mV at the rail
+RS * Iu           1.85 mV             14.8 kohm and 0.125 uA, 3.33 mV at the rail
 K                 0.2 mV us           fustrim architecture, section 3
 Output delay      0.1 us              Second stage and down shifter
 avdd_ok           2.75 V up, 2.64 V   Supply check

@@ -1,30 +1,337 @@
 Trim DAC design notes
 =====================
 
-1. Source and sink mismatch from the PMOS reference
----------------------------------------------------
+1. Second revision
+------------------
 
-In the first cut the fixed sinks on refin and the balancing sink copied the
-NMOS reference diodes (dac_vbn) directly, and the source units copied a PMOS
-diode fed by NMOS units from dac_vbn. Those NMOS units work at about 2.6 V of
-drain voltage against 0.6 V in their diodes, and the source units at 2.6 V
-against 0.7 V in theirs, so every source carried about 4 % more than a sink.
-At the typical corner the vref pin then carried 350 nA at every code and the
-mid-scale error was 1.26 mV. The sinks now copy an NMOS diode that is fed by
-four source units (the feeders). The feeders see the same drain voltage as the
-steered units and the sink diodes the same as the sinks, which brought the pin
-current under 7 nA and the mid-scale error to 0.03 mV. The remaining 3 %
-gain error (the step is 1.91 mV, not 1.85 mV) comes from the same drain
-voltage differences in the PMOS reference and from the stacked 1 uA copy in
-bias_tree. It moves the hysteresis by the same fraction.
+The trim DAC steers 37 PMOS units of Iu = 0.125 uA (ibias/16) between refin
+and vref. 31 of them form the binary groups b0 to b4 (1, 2, 4, 8 and 16
+units) under trim_h, and 6 form the hysteresis groups h4 and h2 under
+hyst_h. 16 fixed sinks on refin, a half-unit sink that is steered to refin
+during the search, and a balancing sink of 20.5 unit widths on vref return
+the same current, so the vref pin carries no net current. A group of k units
+is k unit transistors over one rppd resistor of 16/k identical segments, so
+every binary weight is a ratio of identical segments and unit transistors.
+off_h pulls vgn to avss, which turns every sink off in a DAC that is not
+used.
 
-2. RB length in the testbench
------------------------------
+The references are copies of the units themselves. bias_tree copies
+2 uA/4.25 into four NMOS diodes (NR) on dac_vbn. Two NMOS units (NP) feed two
+PMOS diodes (PR), which set vgp for every PMOS unit, and four PMOS feeders (PF)
+feed four NMOS diodes (NF), which set vgn for every sink. The feeders work at
+the drain voltage of the steered units and the sink diodes at that of the
+sinks, so sources and sinks match (section 2.1).
 
-An rppd of w=2u and l=2270u measures 293 kohm at the typical corner, not
-300 kohm, because the effective width is 2.006 um and the model adds the
-contact resistance. ibias was 2.045 uA with it. The testbench uses
-l=2321u, which gives 2.000 uA.
+``spice/gen_trim_dac.py`` writes ``spice/trim_dac.sp`` with one instance for
+every transistor and every segment, so that each device draws its own
+mismatch. The reason for each size is given beside it in the generator.
+
+1.1 Sizes
+~~~~~~~~~
+
+The sizes and their reasons are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - PMOS unit (steered groups, PR, PF)
+     - sg13_hv_pmos w=20u l=1u ng=2
+     - 20 um² of gate for a unit sigma near 1 %. Weak inversion (gm/I 19 to
+       31) with at least 2.2 V of Vds over Vdsat
+   * - NMOS unit (NR, NP, NF, fixed sinks, half-unit stack)
+     - sg13_hv_nmos w=8u l=2u
+     - The first revision's W/L of 4 on a quarter of its gate area, so vgn
+       charges no slower at half the current
+   * - Resistor segment
+     - rppd w=0.5u l=78.73u
+     - About 40.6 kΩ. 16 segments drop 0.080 V at Iu, which gives gm·Rdeg of
+       1.6 to 2.6
+   * - Steering switches, off_h switch
+     - sg13_hv_nmos w=1u l=0.5u
+     - At most 5.1 mV across the switches of b4 (16 units)
+   * - Half-unit stack
+     - two NMOS units in series over 32 segments
+     - Half the W/L and twice the degeneration of a unit
+   * - Balancing sink
+     - sg13_hv_nmos w=164u l=2u ng=20 over rppd w=0.5u l=61.25u
+     - 20.5 unit widths. The resistor is trimmed for zero vref pin current at
+       mid-scale and the typical corner (0.15 nA)
+   * - DAC reference copy in bias_tree
+     - four vbp units in series and a fifth stage of four in parallel
+     - Copies 1/4.25 of the 2 uA diode, which takes back the gain of the
+       DAC's own mirrors (section 2.2)
+   * - RS
+     - rppd w=2u l=114.3u
+     - 14.8 kΩ, so Iu·RS = 1.85 mV. w=2u as RB, so the step tracks RS/RB
+
+1.2 Operating points
+~~~~~~~~~~~~~~~~~~~~
+
+The runs of this section use ``build/work/dac/fustrim.toml``, a working copy
+of the DAC's benches and rows with the three corners of the specification
+and no layout key, and ``build/work/dac/ext.toml``, the same with the
+layout key (section 1.3). Neither is part of the repository. The operating points below are from
+``signoff sim build/work/dac/fustrim.toml trim_dac_op --corner CORNER
+--schematic`` and from a working script that runs ngspice operating points of
+the same schematic netlist at codes 0, 15, 16 and 31, with hysteresis at
+codes 0 and 31 and search at code 16. The margin is the least Vds − Vdsat
+over these states. The lower device of the half-unit stack works in triode by
+design and is left out, as are the upper four stages of the reference copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Current (uA), typ / slow / fast
+     - Margin (V), typ / slow / fast
+   * - Steered PMOS unit
+     - 0.1249 / 0.1133 / 0.1390
+     - 2.47 / 2.20 / 2.75
+   * - PMOS diode PR
+     - 0.1236 / 0.1123 / 0.1372
+     - 0.48 / 0.65 / 0.28
+   * - PMOS feeder PF
+     - 0.1249 / 0.1132 / 0.1391
+     - 2.48 / 2.10 / 2.89
+   * - NMOS diode NR
+     - 0.1190 / 0.1091 / 0.1304
+     - 0.45 / 0.58 / 0.28
+   * - NMOS unit NP
+     - 0.1233 / 0.1123 / 0.1360
+     - 2.45 / 2.03 / 2.90
+   * - Sink diode NF
+     - 0.1249 / 0.1132 / 0.1392
+     - 0.45 / 0.58 / 0.29
+   * - Fixed sink
+     - 0.1248 / 0.1129 / 0.1395
+     - 0.39 / 0.41 / 0.36
+   * - Half-unit stack, upper device
+     - 0.0622 / 0.0561 / 0.0696
+     - 0.40 / 0.42 / 0.36
+   * - Balancing sink
+     - 2.563 / 2.318 / 2.864
+     - 0.42 / 0.44 / 0.39
+   * - Reference copy, fifth stage (each of four)
+     - 0.1190 / 0.1091 / 0.1304
+     - 2.24 / 1.90 / 2.59
+
+The degeneration and the switches are given in the next table, from the same
+runs. gm·Rdeg is gm/I of one unit times its degeneration voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - PMOS degeneration (mV)
+     - 80.2
+     - 79.2
+     - 81.6
+   * - PMOS gm·Rdeg
+     - 1.97
+     - 2.50
+     - 1.57
+   * - Sink degeneration (mV)
+     - 80.1
+     - 78.9
+     - 81.9
+   * - Sink gm·Rdeg
+     - 2.08
+     - 2.56
+     - 1.69
+   * - Drop across an on switch of b4 (mV)
+     - 4.0
+     - 3.2
+     - 5.1
+
+The switches are on with 2.4 V or more of gate drive, so they work in triode
+with a few millivolts across them, and the units behind them keep the
+margins above.
+
+1.3 Step, half unit, pin current and settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block testbench ``benches/trim_dac.sp`` sweeps the code through ngspice
+operating points (a DC sweep of a code source whose bits drive the level
+shifter outputs), then with hysteresis, then with search at code 16. It
+prints the step, the differential non-linearity, the half unit, the
+hysteresis at the comparator and the vref pin current. A transient then
+holds the codes 16, 15, 16, 8, 24, 0, 31 and 16 for one bit time of 2 us
+each, and reads refin − vref 10 ns before each change against the operating
+point of its code. The worst of the seven errors, in steps, is the settling
+figure (settle_lsb). The figures below come from ``signoff run
+build/work/dac/fustrim.toml --only spec,faults -j 2`` (schematic) and from
+the same rows with the layout key on a GDS built from the working tree's
+layout script in progress, which passed DRC and LVS (extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, typ / slow / fast
+     - Extracted, typ / slow / fast
+   * - Step (mV)
+     - 1.848 / 1.826 / 1.882
+     - 1.848 / 1.826 / 1.881
+   * - Half unit (mV)
+     - −0.920 / −0.904 / −0.941
+     - −0.920 / −0.904 / −0.941
+   * - Hysteresis at the comparator (mV)
+     - 11.09 / 10.96 / 11.29
+     - 11.09 / 10.96 / 11.29
+   * - Mid-scale error (mV)
+     - 0.025 / 0.119 / −0.078
+     - 0.025 / 0.119 / −0.076
+   * - Largest vref pin current (nA)
+     - 2.7 / 14.6 / 20.6
+     - 2.7 / 14.6 / 20.1
+   * - Settling error at the bit time (steps)
+     - −0.014 / −0.014 / −0.014
+     - −0.008 / −0.008 / −0.007
+   * - avdd current of the DAC and bias tree, ibias diode included (uA)
+     - 7.84 / 7.14 / 8.69
+     - 7.84 / 7.14 / 8.69
+
+With these steps the hysteresis is 19.7 to 20.3 mV at the rail on the UV
+channel and 24.6 to 25.4 mV on the OV channel. The settling error is largest
+after the changes to code 0 and to code 31, when most groups switch. It
+comes from the kicks that the switch edges give vgp and vgn, which recover
+with a time constant of about 0.6 us. On the schematic at the typical corner
+the error after the change to code 31 is 0.08 of a step 0.8 us after the
+change, and 0.025 at 1.5 us, where the synchroniser samples low (0.017
+extracted). With 0.4 pF on vgp, 0.6 pF on vgn, 0.5 pF on refin and vref and
+30 fF from every control to vgp and vgn added to the schematic, the error at
+the bit time grows to 0.024 of a step at the slow corner.
+
+1.4 Mismatch and non-linearity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mismatch testbench ``benches/trim_dac_unit.sp`` runs the same DC sweep
+alone and prints the unit current, the step and the differential
+non-linearity of largest magnitude over the 31 transitions, signed, in
+steps. Each sample takes about 1 s of CPU (0.75 s on the schematic, 1.1 to
+1.3 s extracted), and the block testbench 4.7 s (schematic) and 6.8 to 7.8 s
+(extracted) at each corner. The figures below are from the same two runs,
+20 samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, typ / slow / fast
+     - Extracted, typ / slow / fast
+   * - Unit current, sigma over mean (typ)
+     - 1.51 %
+     - 1.59 %
+   * - Worst non-linearity over 20 samples (steps)
+     - 0.094 / 0.102 / 0.085
+     - 0.153 / 0.163 / 0.142
+   * - Sigma of the non-linearity at code 16 (steps)
+     - 0.048 / 0.052 / 0.045
+     - 0.060 / 0.064 / 0.056
+
+The unit current's spread includes the mismatch of the reference chain,
+which moves every unit together and so only the gain. The non-linearity at
+the mid-scale transition, where 31 units change sides, puts the unit's own
+sigma near 0.9 % on the schematic and 1.1 % extracted. The mid-scale
+transition is the worst one
+at every corner, with 3 sigma at 0.19 of a step against the 0.5 of the row.
+
+1.5 Planted fault
+~~~~~~~~~~~~~~~~~
+
+``tests/faults/dac_segment.patch`` gives group b3 three segments instead of
+two, in the generator, in the netlist it writes and in the chain table of
+the layout script. Its eight units then carry about a quarter less current,
+the step from code 7 to code 8 turns negative and the step from 15 to 16
+grows to 3.3 steps. The fault entry rebuilds the layout in signoff's copy
+(``build = "make build/layout/trim_dac.gds"``), so the extracted DAC has the
+extra segment. In a ``signoff run --only faults`` of the monitor's
+configuration all 60 samples fell outside the non-linearity row, at 2.14 to
+2.59 steps.
+
+A first version of the patch changed the schematic only. The monitor's
+configuration simulates the extracted DAC, so it did not see it, and LVS in
+the trim DAC's configuration reported the mismatch instead (XRb3_0 is rppd
+L=236.19 in the schematic and L=157.46 in the layout). The bank drawing then
+split every chain into equal halves and could not draw three segments. It
+now gives the odd share of an odd chain to the half on the shield side,
+whose outer end goes up to the shield, so any count can be drawn, and the
+product layout is unchanged (an XOR of the two GDS files is empty).
+
+2. Design failures
+------------------
+
+2.1 Source and sink mismatch from the PMOS reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first revision's first cut the fixed sinks on refin and the balancing
+sink copied the NMOS reference diodes (dac_vbn) directly, and the source
+units copied a PMOS diode fed by NMOS units from dac_vbn. Those NMOS units
+work at about 2.6 V of drain voltage against 0.6 V in their diodes, and the
+source units at 2.6 V against 0.7 V in theirs, so every source carried about
+4 % more than a sink. The vref pin then carried 350 nA at every code and the
+mid-scale error was 1.26 mV. The sinks now copy the NF diodes, which four
+source units feed, and the pin current fell under 7 nA. The second revision
+keeps this.
+
+2.2 Step 5.7 % high
+~~~~~~~~~~~~~~~~~~~
+
+With a reference copy of four vbp units in series (2 uA/4) the second
+revision's first run gave a step of 1.956 mV against 1.85 mV at the typical
+corner. The unit carried 0.1322 uA, 5.8 % over ibias/16, and 4.6 % and 7.6 %
+at the slow and fast corners. The operating points put 1.0 % of it in the
+stacked copy, 3.5 % in NP, whose drain sits near 2.5 V against 0.55 V in the
+NR diodes, and 1.0 % in the steered units, whose drains sit near 2.6 V
+against 0.6 V in the PR diodes. The step row held (1.991 mV at the fast
+corner against 2.04), but with 2.5 % of margin, and the hysteresis was 20.9
+to 21.5 mV at the rail. A fifth stage of four parallel vbp units under the
+four in series copies 1/4.25 instead of 1/4, which brings the unit to
+ibias/16 within −1.3 % and +1.7 % over the corners without touching the
+drawn DAC.
+
+2.3 vref pin current after the gain correction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the smaller copy the balancing resistor of 61.0 um left 7.8 nA on the
+vref pin at mid-scale and the typical corner, near the 10 nA that review R9
+asks of the vref pin with ov_en low, when this channel runs alone. 61.25 um brings it to
+0.15 nA. The pin current moves by about −30 nA for each micrometre, and from
+−13 nA (slow) to +18 nA (fast) at mid-scale over the corners, which a length
+cannot centre at the same time.
+
+2.4 RB length in the testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An rppd of w=2u and l=2270u measures 293 kΩ at the typical corner, not
+300 kΩ, because the effective width is 2.006 um and the model adds the
+contact resistance. ibias was 2.045 uA with it. The testbench uses l=2321u,
+which gives 2.000 uA.
+
+2.5 Slow testbenches
+~~~~~~~~~~~~~~~~~~~~
+
+The first revision's testbench held each code for 2 us in a 166 us
+transient, which took 148 s a corner on the extracted DAC, and its mismatch
+samples ran the first two codes of the same sweep in 10 s. Three changes
+brought the block testbench to under 8 s and a mismatch sample to about 1 s
+(extracted). The codes are swept as operating points, because 32 separate
+operating points each started again with gmin stepping and took about 8 s
+against 0.6 s for the sweep. Each control is one POLY source, which ngspice
+turns into an XSPICE device, because the same sum written as a B source or
+as two linear sources took about ten times the transient iterations.
+Finally, the extracted DAC has coupling capacitors of 10 aF and less, some
+of them on floating metal, and Newton took about 25 iterations a time point
+with them, so a first extracted run took 150 s. 100 TΩ from every node to
+ground (rshunt) brings that to about five. 1 TΩ did better still, but its
+leakage from the segment nodes near avdd moved the step by 0.1 % and made
+the sweep and the transient disagree by 0.015 of a step at code 0.
 
 3. Layout
 ---------
@@ -33,126 +340,208 @@ The DAC is drawn by ``layout/trim_dac.tcl`` in Magic from the kit's device
 generators and built with ``make build/layout/trim_dac.gds``. It is signed off
 alone with ``signoff run signoff/trim_dac.toml``, which has the three corners
 of the specification, the block bench (with the RS resistor and the bias tree
-as schematics) and the dac_step row. The schematic has lost its estimated wire
-loads and is otherwise unchanged. The generator still types one instance per
-unit, and the dummies are not in it.
+as schematics) and the dac_step row. The schematic is ``spice/trim_dac.sp`` as
+generated, with one instance per transistor and per resistor segment, and
+the dummies are not in it. This section describes the second revision's
+compact layout, which replaced the first revision's array of one column a
+unit (93,993 um²).
 
 3.1 Floorplan
 ~~~~~~~~~~~~~
 
-Every unit (one transistor and its degeneration resistor) has a column of its
-own, 10.2 um wide and 105.9 um tall, and the columns abut in three rows at a
-pitch of 107 um. A column is built as follows, from the bottom up.
+The floorplan was drawn before any device was placed, and it heads the Tcl
+script. Rows of devices alternate with routing channels, and the two
+resistor banks sit side by side on top, as in the map below.
+
+.. code-block:: text
+
+   +-------------------------------+-------------------------------+
+   | P bank, 59 segments           | N bank, 53 segments, and RB   |
+   | Metal2 shield on avdd         | Metal2 shield on avss         |
+   +-------------------------------+-------------------------------+
+   | C1: bridges, avdd, sp_*       | bridges, avss, sn*, sb        |
+   +--+---------------------------------------------------------+--+
+   | s| ring tie, row B: 47 PMOS fingers, flipped               | s|
+   | p| C2: sp_*, dp_*, vgp, vgn                (one n-well)    | p|
+   | i| ring tie, row A: 47 PMOS fingers                        | i|
+   | n|                                                         | n|
+   | e| substrate tie, row C: 32 NMOS units, flipped            | e|
+   | s| C3: NMOS and switch nets                                | s|
+   |  | row D: 15 switches, balancing sink of 20 fingers        |  |
+   |  | substrate tie, control ports on the bottom edge         |  |
+   +--+---------------------------------------------------------+--+
+
+The bands are listed from the bottom up in the table below, in the block's
+own coordinates.
 
 .. list-table::
    :header-rows: 1
 
    * - Band
-     - Height
+     - y (um)
      - Contents
-   * - Substrate tie
-     - 0.2 to 0.8 um
-     - hv P+ tie and its Metal1 rail on avss, continuous along the row
-   * - Devices
-     - 2 to 24 um
-     - Unit transistor (PMOS in its own NWell with an N+ well tie, or NMOS),
-       and for a steered unit its two switches
-   * - Resistor
-     - 26 to 106 um
-     - Ten rppd segments, 24 Metal3 straps over a Metal2 shield
+   * - Ports and tie
+     - 0 to 0.9
+     - Metal2 stubs of the 15 control ports, hv P+ tie on avss
+   * - Row D
+     - 1.2 to 10.0
+     - 14 switches of w = 1 um, XNOFF, a gap for the tie's riser and the
+       balancing sink (20 fingers of 8.2 um by 2 um), all upside down
+   * - C3
+     - 10.2 to 20.0
+     - 15 tracks
+   * - Row C
+     - 20.5 to 30.1
+     - 28 NMOS units of 8 um by 2 um and 4 dummies, upside down, with their
+       substrate tie above
+   * - NWell
+     - 31.0 to 67.8
+     - Rows A and B of PMOS fingers (10 um by 1 um), C2 between them with
+       17 tracks, and an N+ tie ring around all of it
+   * - C1
+     - 67.6 to 73.9
+     - 10 tracks
+   * - Banks
+     - 74.2 to 155.2
+     - rppd segments of 0.5 um by 78.73 um at a pitch of 0.98 um, Metal2
+       shields
 
-A unit is drawn once for each variant (steered PMOS, plain PMOS, plain NMOS,
-and two NMOS variants whose source and resistor ends are brought out
-separately for the half-unit stack and the dummies). The top cell places the
-variants by one loop over the map of section 3.2 and connects each column by
-vias only.
+Every net goes by the same three layers. A terminal of the row under a
+channel rises on Metal2, a terminal of the row over it drops on Metal4, and
+each net of the channel has one horizontal Metal3 strap from its first
+terminal to its last, or on to its spine. Two wires of different nets
+therefore never meet, whatever the order of the straps. The script checks
+that the terminals of one side of a channel are at least 0.62 um apart, and
+packs the straps into tracks by the left-edge method, so straps that do not
+overlap share a track. A net used in
+two channels (sp_* between C1 and C2, dp_*, vgp and vgn between C2 and C3,
+and sn*, sb and avss between C1 and C3) has a vertical Metal4 spine on the
+side of its terminals. The longest spines are placed first, each at the
+first position from the edge of the core where no other Metal4 comes within
+0.62 um over its height, and the straps reach out to it. The straps of nets
+that continue downwards take the low tracks of a channel, so that spines
+which do not overlap in height can share a position. All 24 spines fit in
+the margins beside the device rows, under the banks, and add nothing to the
+width.
 
-Every terminal of a unit is carried on its own vertical Metal4 track of the
-column through a short Metal3 jog at a height of its own. The local nets (the
-steered drain dp and the source-to-resistor node) stay in the device band.
-The other tracks stop at the foot of the resistor band, where 24 horizontal
-Metal3 straps cross the row, and the top cell carries each track on to its
-own strap only. A strap spans only the columns that use it. The gate track
-lies next to the rail track and away from the switch gate tracks. Each strap
-net has one vertical Metal4 spine on a spare track of the middle columns,
-which joins the three rows and carries the port label. A Metal2 shield on the
-rail of the column (avdd or avss) covers each resistor under the straps. The
-balancing sink (20 fingers of 16.4 um by 4 um) lies under the array with its
-rppd resistor turned on its side and its own substrate tie. The internal
-nets of the half-unit stack and of the balancing sink (mh, sh, rh and sb)
-have no ports.
+The flipped rows (B, C and D) face their channel with the gate contacts. In
+row D the switch gates instead drop on Metal2 to the bottom edge, where the
+control ports are labelled. avdd, avss, vref, refin and dac_vbn are labelled
+on their Metal3 straps.
 
-3.2 Unit order and dummies
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+3.2 Transistor order
+~~~~~~~~~~~~~~~~~~~~
 
-The array is 3 rows of 27 columns. The map below is the order of the units,
-top row first. The codes are b0 to b4 and hy for the steered sources, pr and
-np for the PMOS-reference pairs, pf and nf for the feeder pairs, nr for the
-NMOS reference, ns for the fixed sinks, nh for the half-unit stack and dm for
-a dummy.
+Each PMOS unit (w = 20 um, ng = 2) is drawn as two single fingers of
+w = 10 um, one in each row, at positions that are point-symmetric about the
+centre of the two rows. Every group, b0 included, then has its centroid at
+that centre. The pair positions were dealt to the groups in order of their
+distance from the centre, each group spread evenly over that order, and the
+two positions at each distance alternate sides from one distance to the next.
+All fingers have the drain on the left. The map below gives the fingers of
+row B (top) over row A, with two dummies at each end of each row.
 
 .. code-block:: text
 
-   dm dm b4 ns nr ns ns np b1 b3 b4 nf ns b3 b4 b2 pf ns ns nh b4 b4 nf b4 b3 dm dm
-   dm ns hy pf b2 b3 pr hy b4 nr hy ns b4 b0 b4 ns hy nr b4 hy pr b3 b2 pf hy ns dm
-   dm dm b3 b4 nf b4 b4 nh ns ns pf b2 b4 b3 ns nf b4 b3 b1 np ns ns nr ns b4 dm dm
+   B: dm dm b3 b4 b2 b4 pr h2 b3 b4 b2 b4 b4 b3 h4 b2 b4 pr b4 b3 h4 b2 b4 b0 b3 b4 pf b4 b1 h2 b3 b4 pf b4 b4 b3 h4 pf b4 b1 b4 b3 h4 pf b4 dm dm
+   A: dm dm b4 pf h4 b3 b4 b1 b4 pf h4 b3 b4 b4 pf b4 b3 h2 b1 b4 pf b4 b3 b0 b4 b2 h4 b3 b4 pr b4 b2 h4 b3 b4 b4 b2 b4 b3 h2 pr b4 b2 b4 b3 dm dm
 
-b0 sits in the middle column of the middle row. Every other group is placed
-in pairs that are point-symmetric about b0, so the centroid of each group is
-at the centre of the array and a linear gradient in any direction moves every
-group by the same amount. The pairs were dealt to the groups in order of their
-distance from the centre, each group spread evenly over that order, so no
-group sits only near the centre or only near the edge. The two remaining
-pairs of the inner 3 by 25 array and the two end columns of every row are
-dummies, so every unit has a resistor on each side.
+The NMOS units of row C are placed in pairs mirrored about the centre of the
+row, with the half-unit stack (nh, its upper device on the left) at the ends
+and two dummies beyond it, as below.
 
-A dummy is the open NMOS variant with gate, drain, source and both resistor
-ends on avss. LVS drops it as a shorted device.
+.. code-block:: text
 
-3.3 Resistor folding and EXTBlock
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   C: dm dm nh ns ns nr nf ns ns np ns ns nr nf ns ns ns ns nf nr ns ns np ns ns nf nr ns ns nh dm dm
 
-Each 787.3 um resistor is drawn by the rppd generator with nx = 10 as ten
-parallel segments of w = 0.5 um and l = 78.73 um, 0.98 um apart. Metal1 bars
-join the segments in series at alternate ends, so both ends of the unit
-resistor lie at the foot of the column, next to the transistor. LVS merges the
-ten segments into one rppd of l = 787.3 um. No resistor is bent. Magic writes
-rppd without the EXTBlock layer that the KLayout deck needs, so the Tcl script
-runs ``layout/extblock.py`` on the GDS, which adds an EXTBlock box equal to
-the pSD box of every resistor cell (0.18 um over the poly).
+Both maps are written out in the script, which checks their symmetry and
+the unit count of every group before it draws anything.
+
+A PMOS dummy has its gate, drain and source on the ring tie (avdd), and an
+NMOS dummy has them on the substrate tie (avss). LVS drops both as shorted
+devices. The switches, XNOFF and the balancing sink need no matching and are
+not dummied.
+
+3.3 Resistor banks
+~~~~~~~~~~~~~~~~~~
+
+Each bank is one rppd generator cell with nx segments. Every chain of 16/k
+segments is split into two halves that mirror each other about the bank
+centre, so each chain has its centroid there. The single segments (b4 in the
+P bank and ns in the N bank) take the centre, and the other chains follow
+outwards in the order below. Two dummies end each bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Chains from the centre out (segments)
+   * - P, on avdd
+     - b4 (1), b3 (2), b2 (4), b1 (8), b0 (16), h4 (4), h2 (8), pf (4), pr (8)
+   * - N, on avss
+     - ns (1), nf (4), nr (4), np (8), nh (32)
+
+Metal1 bars join the segments of a half in series at alternate ends. Both
+halves of a chain then end at the foot of the bank, where its outer ends
+(avdd and the source node in the P bank, avss and the source node in the N
+bank) and the bridge between its inner ends drop into C1. The halves of b3
+are single segments, so they are bridged by a Metal1 bar that passes over
+the head of b4. The head of a centre segment and both ends of every dummy
+go by Via1 to the shield, which is the bank's rail. The balancing resistor
+RB (0.5 um by 61.25 um) stands beside the N bank under the same shield, with
+its head on it.
+
+The script also draws a chain of any odd count above one, although no chain
+of the product has one. Its halves then differ by one segment, and the half
+on the bank's rail takes whichever share is odd. The outer end of that half
+goes by Via1 to the shield at the head of its last segment, and both halves
+still meet at the foot. The planted fault of section 1.5 draws b3 with three
+segments in this way. An even chain whose halves are odd can only be drawn
+next to the centre segment, where its bridge passes over that segment's
+head, and elsewhere the script stops with "cannot bridge".
+
+The Metal2 shield covers each bank from just above the foot contacts to
+above the heads. It is cut between segments into strips of eight segments,
+0.3 um apart, which are joined over the heads, because the kit's deck needs
+slits in Metal2 wider than 30 um. Magic writes rppd without the EXTBlock
+layer that the KLayout deck needs, so the Tcl script runs
+``layout/extblock.py`` on the GDS, which adds an EXTBlock box equal to the
+pSD box of every resistor cell.
+
+A retuned segment or balancing resistor changes one of the two variables at
+the top of the script (``segment_length`` and ``balance_length``). The banks,
+the shields and the heights above C1 follow from them. LVS compares the
+merged length of every chain within 1 %, so a layout left more than 1 % from
+a retuned schematic fails.
 
 3.4 Substrate and well ties
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each row has its P+ tie rail under the device band, and the balancing sink
-has one under it. The farthest point of any N+ area outside an NWell lies
-18.1 um from a substrate tie, against the 20 um of rule LU.b, as measured
-by ``layout/kit_rules.py`` (``make kit-rules``). Every PMOS has an N+ well
-tie inside its own NWell, joined to avdd by the rail track of its column.
-The tie rails reach avss through the rail tracks of the NMOS columns.
+Row D has its P+ tie along the bottom edge and row C along its top, each
+joined to avss through C3. The farthest point of any N+ area outside an
+NWell lies 8.8 um from a substrate tie, against the 20 um of rule LU.b, as
+measured by ``layout/kit_rules.py`` (``make kit-rules``). The n-well holds
+both PMOS rows and C2, and its N+ tie ring is joined to the avdd strap of C1
+at three points along row B. No PMOS finger is more than 11 um from the ring.
 
 3.5 Area
 ~~~~~~~~
 
-The drawn block is 275.4 um by 341.3 um, which is 93,993 um² against the
-budget of 40,000 um² (the sign-off figure trim_dac.area_um2 is 94,267 um²,
-with the overhang of implants and wells). The budget cannot hold the resistors alone. A unit
-resistor covers 9.72 um by 79.95 um with its implant, because the generator
-spaces the segments 0.48 um apart, so the 71 unit resistors take about
-55,000 um² and the ten dummies about 7,800 um² more. The device bands take
-24 % of the array and the strip of the balancing sink 6 % of the block.
+The block is 113.4 um by 155.2 um, which is 17,608 um² against the budget of
+25,000 um² (the sign-off figure trim_dac.area_um2 is the same). The banks
+take 113.4 um by 81 um, 52 % of the block, and set its width. The device rows
+and their channels take the other 74 um of the height.
 
 3.6 Results on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``signoff run -j 3 signoff/trim_dac.toml``,
-which ended SIGNOFF PASS with zero DRC errors, an LVS match of 220 devices
-(parallel ones merged, the ten shorted dummies dropped) and 19 ports, and the
-dac_step row met on the extracted netlist at each corner. The schematic
+The figures below come from ``signoff run -j 2 signoff/trim_dac.toml``,
+which ended SIGNOFF PASS with zero DRC errors, an LVS match of 192 devices
+and 20 ports (parallel fingers and series segments merged, the 20 shorted
+dummies dropped), and the dac_step row met on the extracted netlist at
+each corner. The whole run took about 20 s of wall time. The schematic
 column is ``signoff sim signoff/trim_dac.toml trim_dac --corner CORNER
---schematic``, without the wire loads. The same bench prints the figures of the
-half-unit and vref current rows of the monitor's configuration, and both stay
-within the specification's limits on the extracted block.
+--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -163,82 +552,84 @@ within the specification's limits on the extracted block.
      - Schematic
    * - step_mv
      - typ / slow / fast
-     - 1.907 / 1.894 / 1.928
-     - 1.907 / 1.894 / 1.929
+     - 1.848 / 1.826 / 1.881
+     - 1.848 / 1.826 / 1.882
    * - half_unit_mv
      - typ / slow / fast
-     - −0.940 / −0.931 / −0.953
-     - −0.951 / −0.942 / −0.965
+     - −0.920 / −0.904 / −0.941
+     - −0.920 / −0.904 / −0.941
    * - ivref_max_na
      - typ / slow / fast
-     - 75.7 / 83.2 / 65.1
-     - 6.6 / 20.8 / 18.6
-   * - dnl_lsb
+     - 2.66 / 14.59 / 20.12
+     - 2.66 / 14.59 / 20.57
+   * - settle_lsb
      - typ / slow / fast
-     - 0.136 / 0.136 / 0.136
-     - 0.0007 / 0.0007 / 0.0006
+     - −0.009 / −0.009 / −0.008
+     - −0.014 / −0.014 / −0.014
 
-Magic extracts 12.4 pF of wiring in all, 0.41 pF of it on vgp, 0.60 pF on vgn
-and about 0.48 pF on each of refin and vref. The bench holds every code for
-2 us, and the bias nets do not quite settle in that time after the switch
-edges, which raises the vref pin current and the DNL. With 8 us per code (the
-bench's period and start scaled by four in a copy of the deck) the extracted
-DAC at the typical corner gives a DNL of 0.0002 LSB, a mid-scale error of
-0.033 mV and at most 10.5 nA on the vref pin, which is close to the
-schematic. The step is set by resistor ratios and does not move.
+The extracted netlist (``build/extracted/trim_dac.spice``) holds 274 devices
+and 1,294 capacitors, against about 7,400 capacitors in the first revision.
+The devices are 94 PMOS fingers (8 of them dummies), 67 NMOS devices (the 20
+fingers of the balancing sink and 4 dummies among them) and 113 rppd
+segments (8 dummies and RB among them). Magic extracts 2.44 pF of wiring in
+all, 256 fF of it on vgp, 213 fF on vgn, 70 fF on refin and 45 fF on vref.
+No control line couples more than 0.02 fF to vgp, vgn, refin or vref,
+because the switch gates leave row D downwards on Metal2.
 
-The last two whole runs took 2.6 and 3.4 minutes of wall time with three
-cores. Nearly all of it is the bench, whose three corners run in parallel for
-2.5 to 3 minutes of one core each. DRC in the kit's KLayout deck takes about
-10 s, and LVS and extraction about 5 s each.
+The block bench of the monitor's configuration on the extracted DAC,
+``signoff sim signoff/fustrim.toml trim_dac --corner typ --samples 0 -j 1``,
+took 9.4 s of wall time and 9.8 s of CPU time, against 5.6 s and 6.1 s on
+the schematic. Its ngspice run alone took 7.6 s under KLU and 14.1 s under
+SPARSE 1.3, so ``signoff/trim_dac.toml`` keeps ``klu`` in the simulator
+options.
+
+Magic extracts the body of every rppd segment as a node of its own, which
+carries the body's capacitance to the shield, to the substrate and to the
+neighbouring bodies but connects to no device. The 113 such nodes are held
+by the 1e15 ohm resistors to ground that the extracted netlist gives every
+floating node.
 
 3.7 Failures met
 ~~~~~~~~~~~~~~~~
 
-Dummies not dropped by LVS
-    In the first cut the dummies were the plain NMOS unit with gate and drain
-    on avss. Their source then sat on the foot of their own resistor, which
-    is not a short, and LVS counted nine extra devices on avss. The dummies
-    now use the open variant with the source and both resistor ends on avss.
+Metal3 notches between pads of one net
+    The first build failed M3.b at two places where two via pads of avdd,
+    0.17 um apart, stood 0.05 um proud of their 0.3 um strap. The straps are
+    now 0.4 um wide, as wide as the pads, so no notch can form.
 
-Balancing sink shorted
-    The Metal1 bar that joins the 20 gate contacts was first drawn 8.2 um
-    below the gate row instead of above it, across every drain and source
-    strip. Extraction showed drain and source on one net. The bar now lies on
-    the gate contacts.
+Metal2 shield without slits
+    The first shield was one plate over each bank, 58 um wide, and failed
+    Slt.c.M2 (Metal2 wider than 30 um needs slits). It is now cut into strips
+    of eight segments, with the cuts between segments so that every segment
+    stays covered.
 
-Magic extraction that never ended
-    With the balancing sink added, ``ext2spice`` ran for more than 12 minutes
-    without finishing. Removing parts of the sink strip showed the cause to be
-    one Metal1 wire from the resistor end to the tie rail that ended exactly
-    on the edge of the tie diffusion, 0.05 um short of the rail's Metal1. The
-    wire now overlaps the rail, and extraction takes about 6 s.
+PMOS groups bunched on one side of each row
+    The first deal of the pair positions took the two positions at each
+    distance from the centre in the same order every time, so b4 filled the
+    left half of row A near the centre and b3 the right half. Each group was
+    still point-symmetric, but not spread. The two positions now alternate
+    sides from one distance to the next.
 
-Extracted bench a hundred times slower than the schematic
-    The first extracted netlist had 26,491 coupling capacitors, most of them
-    from the resistor segment nodes of each unit to each of the 24 straps
-    above them, and the bench at one corner did not finish in 20 minutes
-    against 38 s on the schematic. A Metal2 shield on the column's rail now
-    covers each resistor, which brought the count to 7,192. The bench was
-    still slow, because SPARSE 1.3 filled its matrix in to about 700,000
-    entries over the small capacitors among the nodes of each unit. With KLU
-    the fill-in is about 21,000 entries, so ``signoff/trim_dac.toml`` adds
-    ``klu`` to the simulator options of the specification. Any
-    configuration that simulates the extracted DAC needs the same option.
+Balancing resistor drawn at the old length
+    RB was drawn at l = 61.0 um while the schematic had moved to 61.25 um,
+    and LVS passed, because the difference of 0.4 % lies inside its 1 %
+    tolerance on sizes. The segment counts and lengths of every chain were
+    then checked by walking the chains of the extracted netlist from each
+    source node to its rail, and ``balance_length`` was set to 61.25 um.
 
-Bias nets kicked by the switch gates
-    In the first layout with the shield, the gate track of each unit ran
-    beside the gate track of its second switch over the whole resistor band,
-    and every track ran to the top of the column. vgp then carried 0.77 pF of
-    wiring, 145 fF of it to the complement controls, and the change from
-    code 31 to code 0 pushed vgp and vgn far enough that the vref pin still
-    carried 859 nA 1.9 us later. The gate track now lies next to the rail
-    track, the tracks stop at the foot of the strap band and the straps stop
-    at their last column. The largest coupling from vgp to a control is now
-    7 fF, and the vref pin current is at most 83 nA.
+Denser channels that stalled the bench
+    With a track pitch of 0.6 um and straps of 0.38 um the block shrank to
+    17,166 um² and passed DRC and LVS, but the extracted bench needed about
+    ten times the time points at the typical and slow corners and had not
+    finished after seven minutes at the fast corner, against 7 s for the
+    same deck on the 0.7 um layout. The cause was not found, and the pitch
+    went back to 0.7 um.
 
 3.8 Reference settling at power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of this subsection were taken on the first revision's layout
+and have not been repeated on the compact one.
 
 The bias nets of the DAC start from 0 V when avdd rises. dac_vbn comes from
 bias_tree, vgp is set by the PMOS reference diodes and vgn by the sink diodes,

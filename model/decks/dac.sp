@@ -32,7 +32,7 @@ Xbias      avdd 0 ibias dac_vbn                                   bias_tree
 Xrs        vref refin 0                                           rs
 Xdac       avdd 0 vref refin dac_vbn
 +          t0_h t0_b_h t1_h t1_b_h t2_h t2_b_h t3_h t3_b_h t4_h t4_b_h
-+          hyst_h hyst_b_h search_h search_b_h                    trim_dac
++          hyst_h hyst_b_h search_h search_b_h 0                  trim_dac
 
 * comparator input gate on refin
 XLOAD      avdd refin avdd avdd sg13_hv_pmos w=20u l=4u

@@ -14,15 +14,8 @@ model threshold: analog part at mid-scale code, hysteresis off, DC sweep
 * code 16 with the divider connected, as in the untrimmed testbench
 Vavdd      avdd_src  0  {vdd}
 Vvcore     vcore_src 0  {vcore}
-Rt4        c_t4      vcore  100
-Rdiv       c_div     vcore  100
-Rt0        c_t0      0      100
-Rt1        c_t1      0      100
-Rt2        c_t2      0      100
-Rt3        c_t3      0      100
-Rref_sel   c_ref     0      100
-Rhyst      c_hyst    0      100
-Rsearch    c_search  0      100
+.param code=16
+.include @CODE@
 
 .option rshunt=1e12
 
