@@ -166,6 +166,12 @@ def settled_start(waves):
 
 def monitor(waves, options, figures):
     settled_start(waves)
+    calibrated_trip(waves, figures)
+
+
+def calibrated_trip(waves, figures):
+    """Calibration, code and falling trip of a run that calibrates and arms,
+    with no claim about how it started (the model's records power up)."""
     release, ready, figures["cal_cycles"] = calibration(waves)
     figures["code"] = code_at(waves, ready + 0.5e-6)
     figures["cal_fail"] = int(level_at(waves, "cal_fail", ready + 0.5e-6) > 0.5 * level_at(waves, "vcore", ready))

@@ -239,7 +239,7 @@ def calibration_case(run, folder, offset):
     run_deck(folder, "calibrate.sp", run.environment)
 
     figures = {}
-    measure.monitor(measure.load(os.path.join(folder, "monitor.dat")), None, figures)
+    measure.calibrated_trip(measure.load(os.path.join(folder, "monitor.dat")), figures)
     os.remove(os.path.join(folder, "monitor.dat"))
     return {
         "code": figures["code"],

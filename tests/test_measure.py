@@ -115,6 +115,20 @@ def test_monitor_counts_cycles_and_reads_rail_at_trip(tmp_path, capsys):
     assert figures["cal_fail"] == 0
 
 
+def test_records_read_a_run_that_powers_up():
+    # the model's calibration records save no latches and start from zero
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.0805)
+    waves = monitor_waves(time, rail, [time_at(time, rail, 1.0805)])
+    for name in ("avdd", "core_ok", "xdut.t0_h", "xdut.avdd_ok_h"):
+        del waves[name]
+    waves["scale"] = waves["time"]
+    figures = {}
+    measure.calibrated_trip(waves, figures)
+    assert figures["cal_cycles"] == 53
+    assert figures["threshold_fall_v"] == pytest.approx(1.0805, abs=0.1e-3)
+
+
 def test_monitor_ignores_low_before_reset_release(tmp_path, capsys):
     time = timeline(66e-6)
     rail = armed_rail(time, 1.075)
