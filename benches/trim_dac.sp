@@ -171,6 +171,14 @@ if failed = 0
   echo "unit_ua = $&unit_ua"
   echo "settle_lsb = $&settle"
   echo "settle_code = $&settle_code"
+
+  * the transfer, code 0 first, for the datasheet's figure
+  let index = 0
+  while index < 32
+    let code_level_mv = level[index] * 1e3
+    echo "code_level_mv = $&code_level_mv"
+    let index = index + 1
+  end
 else
   echo "trim_dac bench: $&failed sweeps or measurements did not run"
 end

@@ -149,10 +149,10 @@ def dac_transfer(run, name, out):
                                        gridspec_kw={"height_ratios": [2, 1]})
     codes = np.arange(32)
     for corner in CORNERS:
-        levels = figures(os.path.join(folder, corner, "run.log")).get("dv", [])
+        levels = figures(os.path.join(folder, corner, "run.log")).get("code_level_mv", [])
         if len(levels) != 32:
             raise PlotError(f"{folder}/{corner}/run.log has {len(levels)} code levels, 32 expected")
-        level = np.array(levels) * 1e3
+        level = np.array(levels)
         step = (level[-1] - level[0]) / 31
         line = level[0] + step * codes
         upper.plot(codes, level, ".-", color=COLOURS[corner], label=f"{corner}, step {step:.3f} mV")
@@ -165,7 +165,7 @@ def dac_transfer(run, name, out):
     lower.set_xlabel("trim code")
     lower.grid(alpha=0.3)
     upper.set_title(f"Trim DAC transfer, extracted trim DAC, bias tree and RS schematic\n"
-                    f"trim_dac testbench, 2 us a code, {name}", fontsize=9)
+                    f"trim_dac testbench, operating point at each code, {name}", fontsize=9)
     fig.tight_layout()
     save(fig, out, "dac_transfer.png")
 
