@@ -137,7 +137,7 @@ run). The budget is the plan's where it gives one.
      - 63
      - 27.1
      - 41.5
-     -
+     - 39.6
      - 203
      - 60
    * - hysteresis
@@ -145,7 +145,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 35.7
      - 57.4
-     -
+     - 51.8
      - 282
      - 100
    * - disturb
@@ -153,7 +153,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 34.6
      - 49.7
-     -
+     - 49.0
      - 211
      - 60
    * - powerup
@@ -161,7 +161,7 @@ run). The budget is the plan's where it gives one.
      - 8
      - 48.1
      - 72.1
-     -
+     - 66.6
      - 255
      - 100
    * - powerup_ramp
@@ -169,7 +169,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 51.3
      - 81.9
-     -
+     - 72.8
      - 413
      -
    * - avdd_first
@@ -177,7 +177,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 40.5
      - 60.0
-     -
+     - 49.2
      - 255
      -
    * - collapse
@@ -185,7 +185,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 57.7
      - 87.3
-     -
+     - 73.6
      - 146
      -
    * - collapse_both
@@ -193,7 +193,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 66.9
      - 99.2
-     -
+     - 84.2
      - 167
      -
    * - collapse_search
@@ -201,7 +201,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 56.8
      - 85.7
-     -
+     - 74.9
      - 176
      -
    * - fall
@@ -209,7 +209,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 25.4
      - 42.2
-     -
+     - 34.5
      -
      -
    * - fall_stopped
@@ -217,7 +217,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 25.7
      - 41.6
-     -
+     - 33.3
      -
      -
    * - untrimmed
@@ -225,7 +225,7 @@ run). The budget is the plan's where it gives one.
      - 60
      - 4.8
      - 9.1
-     -
+     - 6.7
      - 15
      - 10
    * - supply
@@ -233,7 +233,7 @@ run). The budget is the plan's where it gives one.
      - 1
      - 6.0
      - 10.1
-     -
+     - 7.1
      - 19
      - 30
    * - trim_dac
@@ -241,7 +241,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 5.5
      - 9.4
-     -
+     - 6.4
      - 148
      -
    * - trim_dac_unit
@@ -249,7 +249,7 @@ run). The budget is the plan's where it gives one.
      - 60
      - 1.6
      - 3.3
-     -
+     - 1.1
      - 10
      -
    * - supply_check
@@ -257,7 +257,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 11.4
      - 12.3
-     -
+     - 9.7
      - 10
      -
    * - comparator
@@ -265,7 +265,7 @@ run). The budget is the plan's where it gives one.
      - 23
      - 4.4
      - 7.8
-     -
+     - 4.6
      - 6
      -
    * - level_shifter
@@ -273,7 +273,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 3.5
      - 3.7
-     -
+     - 2.3
      - 3
      -
    * - sense_mux
@@ -281,7 +281,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 2.2
      - 2.2
-     -
+     - 1.2
      - 3
      -
    * - divider
@@ -289,7 +289,7 @@ run). The budget is the plan's where it gives one.
      - 20
      - 1.1
      - 1.1
-     -
+     - 0.2
      - 1
      -
    * - down_shifter
@@ -297,7 +297,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 1.7
      - 1.7
-     -
+     - 0.7
      - 2
      -
    * - model
@@ -305,7 +305,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 16.8
      - 25.5
-     -
+     - 20.0
      - 41
      - 60
    * - noise
@@ -313,7 +313,7 @@ run). The budget is the plan's where it gives one.
      - 3
      - 2.3
      - 3.4
-     -
+     - 1.9
      - 3
      -
    * - logic
@@ -321,7 +321,7 @@ run). The budget is the plan's where it gives one.
      - 1
      - 4.4
      - 4.7
-     -
+     - 3.5
      - 3
      - 60
    * - flow
@@ -329,27 +329,29 @@ run). The budget is the plan's where it gives one.
      - 1
      -
      -
-     -
+     - 67.2 (wall, 2 cores)
      - 75 (wall, 2 cores)
      - 360
 
-On these figures, with the flow at twice its wall time, the runs of the
-configuration take about 68 CPU-minutes on the schematics, 55 of them in the
-whole-circuit decks and 28 in the 63 monitor runs. A full round of the 63
-monitor runs took 29.6 CPU-minutes and 10 minutes of wall time at three runs
-at a time. The extracted DAC will add to every deck that holds it. Runs that
-share the machine vary by about 15 % (the collapse_search deck took 66.7 s
-and 56.8 s in two rounds). Four changes set the whole-circuit figures. The
-monitor, hysteresis, disturb and fall decks start with both supplies settled
-and release the power-on reset at 1 us, and the monitor and hysteresis decks
-end 1 us after their last trip. The clock no longer restarts or holds short
-the time step at each edge, which took 49.9 s down to 26.0 s on the settled
-monitor deck. The disturb deck takes the 20 ns maximum step of the other
-decks in place of 5 ns (47.3 s to 34.6 s, the same reset delay to 0.02 ns).
-The collapse decks now run at the whole-circuit settings, 1.6 to 1.9 times
-their former CPU time, because the former settings stopped the collapse deck
-at the typical corner (testbench notes, section 5). Looser tolerances were
-screened and left (testbench notes, section 8).
+The whole CI run of section 6 took 99.0 CPU-minutes, as ``.ci/run`` prints
+it, against the budget of 200, and 13.7 minutes of wall time on eight
+cores. Its monitor configuration's specification check took 744 s of wall
+time, and the 63 monitor runs at about 40 s each are some 42 CPU-minutes of
+it. Runs that share the machine vary by about 15 % (the collapse_search deck
+took 66.7 s and 56.8 s in two rounds on the schematics). Four changes set
+the whole-circuit figures. The monitor, hysteresis, disturb and fall decks
+start with both supplies settled and release the power-on reset at 1 us,
+and the monitor and hysteresis decks end 1 us after their last trip. The
+clock no longer restarts or holds short the time step at each edge, which
+took 49.9 s down to 26.0 s on the settled monitor deck. The disturb deck
+takes the 20 ns maximum step of the other decks in place of 5 ns (47.3 s to
+34.6 s, the same reset delay to 0.02 ns). The collapse decks now run at the
+whole-circuit settings, 1.6 to 1.9 times their former CPU time, because the
+former settings stopped the collapse deck at the typical corner (testbench
+notes, section 5). Looser tolerances were screened and left (testbench
+notes, section 8). The compact DAC's 1,294 extracted capacitors, against
+about 7,400, cost the whole-circuit decks about half again of their
+schematic time, where the first revision's cost four to five times.
 
 The decks that hold the extracted trim DAC choose KLU (``.option klu`` in
 the analog harness and the trim DAC deck), because its coupling capacitors
@@ -389,8 +391,8 @@ the crossings of the specification's supply, temperature and process ranges
 listed below. vcore is 1.14 V at 3.0 V, 1.2 V at 3.3 V and 1.32 V at 3.6 V.
 The comparator and the trim DAC are simulated as schematics. The runs are made
 outside CI by ``make crossings``, which calls ``python3 benches/crossings.py``
-and rewrites this section. This table was written on 2026-12-25 21:19 UTC from
-commit 296aec1.
+and rewrites this section. This table was written on 2026-12-26 09:55 UTC from
+commit 6e69f3a with 14 files changed locally.
 
 .. list-table::
    :header-rows: 1
@@ -578,13 +580,13 @@ their figures are given without a row.
      - decision_us
      - comparator_decision
      - at most 1.2 us
-     - 0.532
-     - 0.42396
-     - 0.5329
-     - 0.47365
-     - 0.46673
-     - 0.41686
-     - 0.54769
+     - 0.53557
+     - 0.42623
+     - 0.53545
+     - 0.47672
+     - 0.46959
+     - 0.42232
+     - 0.55149
    * - comparator
      - offset_mv
      -
@@ -600,57 +602,68 @@ their figures are given without a row.
      - step_mv
      - dac_step
      - 1.67 to 2.04 mV
-     - 1.8981
-     - 1.9222
-     - 1.9054
-     - 1.9074
-     - 1.906
-     - 1.8958
-     - 1.9276
+     - 1.8339
+     - 1.8724
+     - 1.8441
+     - 1.8488
+     - 1.847
+     - 1.8265
+     - 1.8821
    * - trim_dac
      - half_unit_mv
      - dac_half_unit
      - -1.2 to -0.7 mV
-     - -0.9491
-     - -0.9572
-     - -0.95361
-     - -0.95154
-     - -0.95143
-     - -0.94274
-     - -0.96498
+     - -0.91572
+     - -0.92853
+     - -0.92244
+     - -0.91957
+     - -0.91979
+     - -0.90326
+     - -0.9419
    * - trim_dac
      - ivref_max_na
      - dac_vref_current
      - at most 200 nA
-     - 10.219
-     - 20.597
-     - 18.158
-     - 9.5505
-     - 3.426
-     - 34.853
-     - 20.992
+     - 8.0513
+     - 6.9753
+     - 19.392
+     - 3.7549
+     - 5.4616
+     - 20.09
+     - 17.994
+   * - trim_dac
+     - settle_lsb
+     - dac_settle
+     - -0.1 to 0.1 steps
+     - -0.018936
+     - -0.0097611
+     - -0.013939
+     - -0.01444
+     - -0.013516
+     - -0.0089897
+     - -0.020396
    * - trim_dac
      - unit_ua
      -
      - no row at one run
-     - 0.25625
-     - 0.25966
-     - 0.25731
-     - 0.25758
-     - 0.25739
-     - 0.2561
-     - 0.26023
+     - 0.12394
+     - 0.12656
+     - 0.12464
+     - 0.12495
+     - 0.12483
+     - 0.12344
+     - 0.12721
    * - monitor
      - threshold_fall_v
      - function
      - 1.068 to 1.092 V
-     - 1.0808
-     - 1.0794
-     - 1.0801
-     - 1.0813
-     - 1.0813
-     - 1.0804
+     - 1.0811
      - 1.0796
+     - 1.0803
+     - 1.0782
+     - 1.0782
+     - 1.0807
+     - 1.0797
    * - monitor
      - cal_cycles
      - calibration_time
@@ -669,8 +682,8 @@ their figures are given without a row.
      - 13
      - 14
      - 13
-     - 14
-     - 14
+     - 13
+     - 13
      - 14
      - 13
 
@@ -738,6 +751,21 @@ M5.f), or any TopMetal2 (rule TM2.bR).
 
 6. CI run
 =========
+
+The whole ``.ci/run`` of commit 21e0d43, the second revision's trim DAC,
+ran once on a fresh clone beside the project on this machine (8 cores), with
+an empty HOME and nothing else running. It ended with exit 0 after 13.7
+minutes of wall time. It printed a CPU time of 99.0 CPU-minutes, and
+``/usr/bin/time`` around it gave 5,894 s of user and 44 s of system time,
+the same figure. All three configurations ended SIGNOFF PASS. The monitor's
+specification check met all 53 of its items in 744 s, and its fault check
+caught its four planted faults (wrong RS length, a trim DAC group with one
+segment too many, divider tap one unit off, search bit set instead of
+cleared) in 41 s. The trim DAC's configuration met its step and area rows
+(17,608 um²) with zero DRC errors and an LVS match. Every whole-circuit run
+finished, the 60 monitor samples among them.
+
+The earlier runs follow.
 
 The whole ``.ci/run`` of commit 3a9cd72 ran once on a fresh clone on this
 machine (8 cores), with an empty HOME and nothing else running. It ended

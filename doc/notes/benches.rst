@@ -258,6 +258,15 @@ vdd=3.6``). The drift sweep also stops at 1.03 V now, above core_ok's fall,
 where its last points used to fall back to the transient start. The whole
 grid was run again with this version (datasheet, section 6.1).
 
+That rerun first failed at tt, −40 °C and 3.0 V. The operating point
+converged, but the sweep point at 1.080 V, next to the trip in the 1 mV
+coarse sweep, failed gmin and source stepping and the transient start
+("trouble with node avdd"). Both a coarse step of 0.2 mV, as in the
+untrimmed testbench, and an itl2 of 200 let that run finish. The deck takes
+the 0.2 mV step, and the fine sweep now starts 1 mV from the coarse trip
+instead of 5 mV, which keeps its length. Every one of the 45 grid points
+and 100 samples then gave a threshold.
+
 5. Time reversal after a fast fall
 ==================================
 

@@ -217,16 +217,18 @@ average over a window T. Only decisions whose overdrive is a few tenths of a
 millivolt can be flipped by noise of this size, so T is the comparator's
 decision time on 0.2 mV, taken at its shortest over the three corners (0.535
 us at the slow corner in the CI run of commit a089f34). The table below gives
-the estimate from ``signoff sim signoff/fustrim.toml noise --corner CORNER``
-on the deck of commit b704dc8, and the CI run of commit 910376b gave the
-same figures.
+the estimate from the noise bench in the CI run of commit 21e0d43, with RS
+of 14.8 kohm and the second revision's unit degeneration. The first
+revision's DAC share was 0.015, 0.014 and 0.016 mV (CI run of commit
+910376b). At half the unit current RS doubles and the degeneration grows by
+only 1.6 times, so the DAC's share grows by about 1.6 times as well.
 
 ======  ===========  ========  ==========  ==============
 Corner  Comparator   DAC       Rail, rms   Rail, 3 sigma
 ======  ===========  ========  ==========  ==============
-typ     0.136 mV     0.015 mV  0.137 mV    0.41 mV
-slow    0.121 mV     0.014 mV  0.122 mV    0.37 mV
-fast    0.151 mV     0.016 mV  0.152 mV    0.46 mV
+typ     0.137 mV     0.024 mV  0.139 mV    0.42 mV
+slow    0.123 mV     0.022 mV  0.125 mV    0.37 mV
+fast    0.153 mV     0.026 mV  0.155 mV    0.46 mV
 ======  ===========  ========  ==========  ==============
 
 The plan's budget for this term is ±0.5 mV at the rail, and the row

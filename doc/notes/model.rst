@@ -50,7 +50,7 @@ about X, and a step of overdrive vod brings it to zero after
 
 which is C X / (gm vod) for a large A and grows only logarithmically for a
 small overdrive. The decision is a logistic step of x only 0.1 mV wide,
-because with A near 14 the node settles at only 2.8 mV on a 0.2 mV
+because with A near 20 the node settles at only 4 mV on a 0.2 mV
 overdrive. The second stage and the down shifter are a first-order lag that
 crosses half way after the output delay td.
 
@@ -143,19 +143,15 @@ blocks.
 3. Agreement with the transistors
 ---------------------------------
 
-The figures below come from ``signoff run CONFIG --only =spec
---items=model_threshold -j 1``, which runs the model bench at the three
-corners. CONFIG was a working configuration that included
-signoff/fustrim.toml and added the model bench and its two rows as they now
-stand in signoff/fustrim.toml. The comparator
-and the trim DAC were extracted from their layouts (capacitance only) and
-the other blocks were simulated as schematics. The three corners took 108 s
-on one core, about 36 s a corner. The run was made before the ibias pin got
-its capacitance (section 5.5), which has no effect on these DC figures. The
-typical corner was run again after it, for the calibration record, and gave
-the same figures, and so did the CI run of commit 910376b at the three
-corners (threshold errors of 0.0121, 0.0220 and 0.0585 mV). The table gives the falling threshold at code 16 and the
-fitted parameters at each corner.
+The figures below come from the model bench in the CI run of commit
+21e0d43, at the three corners, on the extracted comparator and trim DAC of
+the second revision (capacitance only) with the other blocks as schematics.
+The first revision's figures, from the CI run of commit 910376b, were
+threshold errors of 0.0121, 0.0220 and 0.0585 mV. The table gives the
+falling threshold at code 16 and the fitted parameters at each corner. The
+integration constant and the output delay are those of the decision fit
+described below and are not comparable with the first revision's pure
+integrator.
 
 .. list-table::
    :header-rows: 1
@@ -165,17 +161,17 @@ fitted parameters at each corner.
      - Slow
      - Fast
    * - Threshold, transistors (V)
-     - 1.088301
-     - 1.087155
-     - 1.090148
+     - 1.088303
+     - 1.087229
+     - 1.090071
    * - Threshold, model (V)
-     - 1.088313
-     - 1.087133
-     - 1.090207
+     - 1.088299
+     - 1.087195
+     - 1.090112
    * - threshold_error_mv
-     - 0.012
-     - 0.022
-     - 0.059
+     - 0.004
+     - 0.034
+     - 0.041
    * - divider_ratio
      - 0.555555
      - 0.555555
@@ -189,43 +185,47 @@ fitted parameters at each corner.
      - 3.877
      - 5.692
    * - integration_mv_us
-     - 0.0985
-     - 0.0911
-     - 0.1090
+     - 0.690
+     - 0.592
+     - 0.840
+   * - stage_gain
+     - 21.7
+     - 22.7
+     - 19.4
    * - output_delay_us
-     - 0.126
-     - 0.115
-     - 0.139
+     - 0.042
+     - 0.029
+     - 0.058
    * - rs_kohm
-     - 7.401
-     - 8.062
-     - 6.766
+     - 14.805
+     - 16.129
+     - 13.534
    * - unit_ratio
-     - 0.12879
-     - 0.12796
-     - 0.13025
+     - 0.06240
+     - 0.06166
+     - 0.06352
    * - unit_ua
-     - 0.2576
-     - 0.2349
-     - 0.2850
+     - 0.1248
+     - 0.1132
+     - 0.1390
    * - step_mv
-     - 1.9065
-     - 1.8940
-     - 1.9283
+     - 1.8479
+     - 1.8259
+     - 1.8812
    * - midscale_units
-     - 0.017
-     - 0.045
-     - -0.012
+     - 0.014
+     - 0.065
+     - -0.040
    * - hyst_units
      - 5.9997
      - 5.9997
      - 5.9996
    * - half_units
-     - 0.4990
-     - 0.4974
-     - 0.5005
+     - 0.4977
+     - 0.4949
+     - 0.5002
 
-The model follows the transistors' falling threshold to within 0.06 mV at
+The model follows the transistors' falling threshold to within 0.05 mV at
 every corner, against the 3 mV of the specification's model_threshold row.
 The DC threshold depends only on the divider ratio, the comparator trip and
 the DAC's mid-scale level, and each of these is taken from its own block at
@@ -242,9 +242,11 @@ rail stepped about the model's trip by the comparator deck's sense steps
 over the divider ratio), corrects the target times by the model's error
 and fits again, until every case is within 10 ns or six passes have run.
 The row model_decision holds the largest remaining error to 0.05 us at
-every corner. On the schematics (signoff sim with --schematic, this
-version) the fitted stage gain was 13.6, 15.8 and 12.7 and the largest
-error 9, 4 and 6 ns at the typical, slow and fast corners.
+every corner. In the CI run of commit 21e0d43, on the extracted comparator
+and trim DAC, the fitted stage gain was 21.7, 22.7 and 19.4 and the largest
+error 5.6, 7.7 and 2.6 ns at the typical, slow and fast corners. At 1 mV
+the transistors decided in 0.399, 0.369 and 0.441 us and the model in
+0.404, 0.376 and 0.443 us.
 
 The model leaves out the level shifters (every core input is judged at half
 of vcore), the avdd supply current, the sense switches' charge and leakage,

@@ -70,14 +70,11 @@ The sizes and their reasons are listed below.
 1.2 Operating points
 ~~~~~~~~~~~~~~~~~~~~
 
-The runs of this section use ``build/work/dac/fustrim.toml``, a working copy
-of the DAC's benches and rows with the three corners of the specification
-and no layout key, and ``build/work/dac/ext.toml``, the same with the
-layout key (section 1.3). Neither is part of the repository. The operating points below are from
-``signoff sim build/work/dac/fustrim.toml trim_dac_op --corner CORNER
---schematic`` and from a working script that runs ngspice operating points of
-the same schematic netlist at codes 0, 15, 16 and 31, with hysteresis at
-codes 0 and 31 and search at code 16. The margin is the least Vds − Vdsat
+The operating points below are from ``signoff sim signoff/fustrim.toml
+trim_dac_op --corner CORNER --schematic`` and from a working script, not in
+the repository, that runs ngspice operating points of the same schematic
+netlist at codes 0, 15, 16 and 31, with hysteresis at codes 0 and 31 and
+search at code 16. The margin is the least Vds − Vdsat
 over these states. The lower device of the half-unit stack works in triode by
 design and is left out, as are the upper four stages of the reference copy.
 
@@ -164,10 +161,10 @@ hysteresis at the comparator and the vref pin current. A transient then
 holds the codes 16, 15, 16, 8, 24, 0, 31 and 16 for one bit time of 2 us
 each, and reads refin − vref 10 ns before each change against the operating
 point of its code. The worst of the seven errors, in steps, is the settling
-figure (settle_lsb). The figures below come from ``signoff run
-build/work/dac/fustrim.toml --only spec,faults -j 2`` (schematic) and from
-the same rows with the layout key on a GDS built from the working tree's
-layout script in progress, which passed DRC and LVS (extracted).
+figure (settle_lsb). The extracted figures below come from the CI run of
+commit 21e0d43. The schematic figures come from a run of the same rows with
+the trim DAC as its schematic, made while the layout was being drawn, with
+the sizes of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +189,7 @@ layout script in progress, which passed DRC and LVS (extracted).
      - 2.7 / 14.6 / 20.1
    * - Settling error at the bit time (steps)
      - −0.014 / −0.014 / −0.014
-     - −0.008 / −0.008 / −0.007
+     - −0.009 / −0.009 / −0.008
    * - avdd current of the DAC and bias tree, ibias diode included (uA)
      - 7.84 / 7.14 / 8.69
      - 7.84 / 7.14 / 8.69
@@ -217,7 +214,8 @@ non-linearity of largest magnitude over the 31 transitions, signed, in
 steps. Each sample takes about 1 s of CPU (0.75 s on the schematic, 1.1 to
 1.3 s extracted), and the block testbench 4.7 s (schematic) and 6.8 to 7.8 s
 (extracted) at each corner. The figures below are from the same two runs,
-20 samples at each corner.
+20 samples at each corner. The sigma at code 16 of the extracted column
+comes from the run made while the layout was drawn, on the same sizes.
 
 .. list-table::
    :header-rows: 1

@@ -94,44 +94,51 @@ The IP's pins are listed below. Core-domain pins swing between 0 and vcore.
 
 ## 3. Results
 
-The figures below come from the `.ci/run` of commit 910376b on a fresh clone
-on this machine. All three configurations ended SIGNOFF PASS: the monitor's
-with all 47 items of its specification check met, and the comparator's and
-the trim DAC's, which add DRC, LVS and extraction of each drawn block. The comparator
-and the trim DAC are simulated as extracted (capacitance only), every other
-block as its schematic with estimated wire loads, and the logic as RTL. Each
-row was run at the typical, slow and fast corners, and the threshold rows
-over 20 mismatch samples at each corner. The datasheet gives every figure
-by corner.
+The figures below come from the `.ci/run` of commit 21e0d43 on a fresh clone
+on this machine, which took 13.7 minutes of wall time on eight cores and
+99.0 CPU-minutes. All three configurations ended SIGNOFF PASS: the
+monitor's with all 53 items of its specification check met, and the
+comparator's and the trim DAC's, which add DRC, LVS and extraction of each
+drawn block. The comparator and the trim DAC are simulated as extracted
+(capacitance only), every other block as its schematic with estimated wire
+loads, and the logic as RTL. Each row was run at the typical, slow and fast
+corners, and the threshold rows over 20 mismatch samples at each corner.
+The datasheet gives every figure by corner.
 
 | Row | Limit | Result over corners and samples |
 |---|---|---|
-| Falling threshold after calibration, under mismatch | 1.068 to 1.092 V | 1.0776 to 1.0819 V (60 samples, extracted comparator and trim DAC) |
+| Falling threshold after calibration, under mismatch | 1.068 to 1.092 V | 1.0777 to 1.0821 V (60 samples, extracted comparator and trim DAC) |
 | Falling threshold, stretch | 1.074 to 1.086 V | met, same figures |
-| Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0795 to 1.0812 V (extracted comparator and trim DAC) |
-| Hysteresis | 12 to 28 mV | 21.05 to 21.32 mV (extracted comparator and trim DAC) |
+| Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0796 to 1.0814 V (extracted comparator and trim DAC) |
+| Hysteresis | 12 to 28 mV | 20.34 to 20.88 mV (extracted comparator and trim DAC) |
 | Calibration time | at most 64 cycles | 61 cycles |
-| Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.163 to 0.170 us |
+| Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.161 to 0.169 us |
 | False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 |
 | Early releases, avdd 20 us after vcore | 0 | 0 |
-| Falling threshold after that power-up | 1.068 to 1.092 V | 1.0795 to 1.0812 V |
-| avdd supply current, code 16, typical | at most 24 uA | 19.58 uA |
-| Threshold before trim, mean ± 3 sigma of 20 samples | reported | 1.079 to 1.098 V (the bands at the three corners) |
-| Model against transistors, code 16, no mismatch | at most 3 mV | 0.012 to 0.059 mV (Verilog-A model against extracted comparator and trim DAC) |
+| Falling threshold after that power-up | 1.068 to 1.092 V | 1.0796 to 1.0814 V |
+| avdd supply current, code 16, typical | at most 24 uA | 13.34 uA |
+| Threshold before trim, mean ± 3 sigma of 20 samples | reported | 1.0785 to 1.1004 V (the bands at the three corners) |
+| Model against transistors, code 16, no mismatch | at most 3 mV | 0.004 to 0.041 mV (Verilog-A model against extracted comparator and trim DAC) |
 | Logic bench and reset test | 0 failures, 0 unknowns | 0 failures in 56 cases, 0 unknown outputs (RTL in Icarus) |
 | Flow routing and slack, slow and fast, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 96.141 ns, hold 0.134 ns |
 
-The project's own rows (block budgets, the review's findings, the supply
-faults, the fitted divider ratio and the comparator noise estimate of 0.37
-to 0.46 mV at the rail, 3 sigma, from .noise) were all met in the same run,
-and all four planted faults were caught: a wrong RS length, a comparator
-dummy on a signal net, the divider tap one unit off (caught on the model's
-fitted ratio) and the search bit set instead of cleared (caught by the logic
-bench). Two aims of the plan are not met and stand in `signoff/pending`: the
-CI run took 48 minutes against 30, and the trim DAC is drawn in 93,993 um²
-against 40,000 um². The design review names the row that covers each
-finding, and the verification document gives the CPU times, the crossings
-of the specification's ranges and the kit-rule margins of the drawn cells.
+The project's own rows were all met in the same run. They hold the block
+budgets, the review's findings, the supply faults, the trim DAC's
+differential non-linearity (within 0.163 of a step over 60 samples) and
+settling, refin at the first decision after a power-up with avdd last
+(within 0.033 mV), reset after a fast rail fall with the clock running and
+stopped, the model's fitted divider ratio and decision time, and the
+comparator noise estimate of 0.37 to 0.46 mV at the rail, 3 sigma, from
+.noise. All five planted faults were caught: a wrong RS length, a comparator
+dummy on a signal net, a trim DAC group with one segment too many (caught on
+the differential non-linearity), the divider tap one unit off (caught on the
+model's fitted ratio) and the search bit set instead of cleared (caught by
+the logic bench). The trim DAC is drawn in 17,608 um² against the budget of
+25,000 um². `signoff/pending` lists the over-voltage channel, which is not
+built yet, and one open question of the simulator settings. The design
+review names the row that covers each finding, and the verification
+document gives the CPU time of every testbench, the crossings of the
+specification's ranges and the kit-rule margins of the drawn cells.
 
 ## 4. Building and testing
 
