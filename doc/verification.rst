@@ -699,8 +699,16 @@ tie, where the kit's DRC deck only asks that each N+ area touch a tie grown
 by 20 um. For the wide-metal spacing rules it finds the least space beside
 the wide part of each line over a parallel run above the rule's length, as
 the deck derives the wide part. The kit's DRC deck stays the gate. The
-margins below are from ``make kit-rules`` on the layouts of commit 4ab820e.
-A rule with no wide line in a cell is not listed.
+margins below are from ``make kit-rules`` on the layouts of commit 1bee5a2
+(the second revision's trim DAC) with the script of this version. A rule
+with no wide line in a cell is not listed.
+
+The script first checked the layer against its wide part, which reports no
+space where the neighbour is wide too, because each wide shape overlaps its
+own line. Two 0.4 um Metal3 straps of the trim DAC 0.3 um apart read as
+having no neighbour, and the comparator's least Metal1 space read 1.040 um
+instead of 0.600 um. It now takes every space of the layer and keeps those
+with a wide edge on one side, and a test draws two wide lines.
 
 .. list-table::
    :header-rows: 1
@@ -717,34 +725,34 @@ A rule with no wide line in a cell is not listed.
      - 11.884 um
    * - comparator
      - M1.e, beside Metal1 wider than 0.3 um
-     - 1.040 um
+     - 0.600 um
      - at least 0.22 um
-     - 0.820 um
+     - 0.380 um
    * - trim_dac
      - LU.b, N+ to tie
-     - 18.106 um
+     - 8.795 um
      - at most 20 um
-     - 1.894 um
+     - 11.205 um
    * - trim_dac
      - M1.e, beside Metal1 wider than 0.3 um
-     - 1.525 um
+     - 0.345 um
      - at least 0.22 um
-     - 1.305 um
+     - 0.125 um
    * - trim_dac
      - M2.e, beside Metal2 wider than 0.39 um
-     - over 2.24 um
+     - 0.300 um
      - at least 0.24 um
-     - over 2.0 um
+     - 0.060 um
    * - trim_dac
      - M3.e, beside Metal3 wider than 0.39 um
-     - 1.780 um
+     - 0.300 um
      - at least 0.24 um
-     - 1.540 um
+     - 0.060 um
    * - trim_dac
      - M4.e, beside Metal4 wider than 0.39 um
-     - 0.490 um
+     - 0.300 um
      - at least 0.24 um
-     - 0.250 um
+     - 0.060 um
 
 Neither cell has a line wider than 10 um on Metal1 to Metal5 (rules M1.f to
 M5.f), or any TopMetal2 (rule TM2.bR).

@@ -138,10 +138,15 @@ def spacing(layout, top, layer, wide_um, run_um, space_um):
     if wide.is_empty():
         return None
 
+    # Every space of the layer, kept where one side is an edge of a wide part.
+    # A separation check of the layer against its wide part reports nothing
+    # where the neighbour is wide too, because each wide shape overlaps its
+    # own line.
     probe = round((space_um + PROBE_UM) / layout.dbu)
     run = round(run_um / layout.dbu) + 1
-    pairs = metal.separation_check(wide, probe, False, db.Region.Projection, None, run, None)
-    gaps = [pair.distance() * layout.dbu for pair in pairs.each()]
+    pairs = metal.space_check(probe, False, db.Region.Projection, None, run, None)
+    gaps = [pair.distance() * layout.dbu for pair in pairs.each()
+            if not db.Edges([pair.first, pair.second]).interacting(wide).is_empty()]
     return min(gaps) if gaps else math.inf
 
 

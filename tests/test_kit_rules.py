@@ -108,6 +108,15 @@ def test_metal1_spacing_known_margin(tmp_path):
     assert kit_rules.main([str(gds)]) == 0
 
 
+def test_two_wide_lines_are_measured(tmp_path):
+    # two 0.4 um Metal2 lines, both wide, 0.3 um apart over 5 um
+    gds = draw(tmp_path / "pair.gds", [(M2, 0, 0, 0.4, 5), (M2, 0.7, 0, 1.1, 5)])
+    _, rows = kit_rules.measure(gds)
+    _, gap, margin, _ = row(rows, "M2.e")
+    assert gap == pytest.approx(0.3, abs=1e-6)
+    assert margin == pytest.approx(0.06, abs=1e-6)
+
+
 def test_short_run_is_not_counted(tmp_path):
     # 0.2 um apart, but only over 0.8 um of run
     gds = draw(tmp_path / "run.gds", [(M1, 0, 0, 1, 5), (M1, 1.2, 0, 1.4, 0.8)])
