@@ -773,6 +773,15 @@ cleared) in 41 s. The trim DAC's configuration met its step and area rows
 (17,608 um²) with zero DRC errors and an LVS match. Every whole-circuit run
 finished, the 60 monitor samples among them.
 
+The whole ``.ci/run`` ran twice more in the same way on later commits. On
+commit 80c314f, which adds the trim DAC testbench's printed transfer, it
+took 14.1 minutes and 100.6 CPU-minutes. On commit d1be60b, which mends the
+kit-rule script (section 5), it took 11.5 minutes and 81.7 CPU-minutes. Both
+ended with exit 0 and all three configurations SIGNOFF PASS, with 53 of 53
+specification items and 4 of 4 faults in the monitor's configuration. The
+CPU time of the same decks thus varied by about a fifth from run to run on
+this machine.
+
 The earlier runs follow.
 
 The whole ``.ci/run`` of commit 3a9cd72 ran once on a fresh clone on this

@@ -262,6 +262,22 @@ now gives the odd share of an odd chain to the half on the shield side,
 whose outer end goes up to the shield, so any count can be drawn, and the
 product layout is unchanged (an XOR of the two GDS files is empty).
 
+1.6 First bit hold
+~~~~~~~~~~~~~~~~~~
+
+The logic holds the first bit of the search for 16 cycles, which the first
+revision needed for its reference settling (section 3.8), and the plan
+returns it to 8 only if the row dac_first_decision holds at 8. That row
+reads refin against vref when low is sampled for the first decision in the
+powerup testbench, with avdd arriving last, and subtracts the same reading
+in a second calibration with every bias settled, at the slow corner over 5
+samples (within 0.2 mV). A copy of the working tree with FIRST_BIT_CYCLES at
+8 in the logic and the sampling edge of the measurement moved to match
+(``signoff sim signoff/fustrim.toml powerup --corner slow --schematic``, on
+schematics) read 0.26 to 0.28 mV, which misses the row, so the hold stays
+at 16 cycles. At 16 cycles the CI run of commit 21e0d43 read 0.026 to
+0.032 mV on the extracted comparator and trim DAC.
+
 2. Design failures
 ------------------
 

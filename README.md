@@ -179,7 +179,8 @@ comparator offsets, model design notes) and `make drift` (the threshold at a
 fixed code over temperature and avdd, datasheet section 6). `make plots`
 draws the datasheet's figures from the last sign-off run. `.ci/run`
 installs what it needs, builds the logic, the model and the layouts from
-source, runs `make test` and prints `signoff/pending`.
+source, runs `make test`, and prints `signoff/pending` and the CPU time of
+everything that it ran, which must stay within 200 CPU-minutes.
 
 ## 5. Layout of the repository
 
