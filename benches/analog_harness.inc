@@ -4,10 +4,10 @@
 
 .include ../spice/fustrim_analog.sp
 
-* The extracted trim DAC carries about 7,400 small coupling capacitors, which
-* fill in the default solver's matrix; a disturb run cut to 8 us had not
-* ended after 300 s under it, when it was stopped, and takes about 30 s under
-* KLU.
+* The extracted trim DAC's coupling capacitors fill in the default solver's
+* matrix. With the first revision's 7,400 of them a disturb run cut to 8 us
+* had not ended after 300 s under it, and the compact DAC's block testbench
+* still takes 7.6 s under KLU against 14.1 s.
 .option klu
 
 * the deck drives avdd_src, vcore_src and the nine core-side inputs c_*
