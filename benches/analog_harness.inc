@@ -10,7 +10,7 @@
 * still takes 7.6 s under KLU against 14.1 s.
 .option klu
 
-* the deck drives avdd_src, vcore_src and the nine core-side inputs c_*
+* the deck drives avdd_src, vcore_src and the fifteen core-side inputs c_*
 Ravdd      avdd_src  avdd      10
 Rvcore     vcore_src vcore     1
 
@@ -25,16 +25,23 @@ Vrb        rb_sense  0         0
 Bibias     ibias     0         I = i(Vrb) * max(0, 1 - exp(-v(ibias) / 0.03))
 
 * kit buffers on vcore stand for the logic's output drivers
-Xb_t0      trim0     c_t0      vcore 0  sg13g2_buf_1
-Xb_t1      trim1     c_t1      vcore 0  sg13g2_buf_1
-Xb_t2      trim2     c_t2      vcore 0  sg13g2_buf_1
-Xb_t3      trim3     c_t3      vcore 0  sg13g2_buf_1
-Xb_t4      trim4     c_t4      vcore 0  sg13g2_buf_1
+Xb_u0      trim_uv0  c_uv0     vcore 0  sg13g2_buf_1
+Xb_u1      trim_uv1  c_uv1     vcore 0  sg13g2_buf_1
+Xb_u2      trim_uv2  c_uv2     vcore 0  sg13g2_buf_1
+Xb_u3      trim_uv3  c_uv3     vcore 0  sg13g2_buf_1
+Xb_u4      trim_uv4  c_uv4     vcore 0  sg13g2_buf_1
+Xb_o0      trim_ov0  c_ov0     vcore 0  sg13g2_buf_1
+Xb_o1      trim_ov1  c_ov1     vcore 0  sg13g2_buf_1
+Xb_o2      trim_ov2  c_ov2     vcore 0  sg13g2_buf_1
+Xb_o3      trim_ov3  c_ov3     vcore 0  sg13g2_buf_1
+Xb_o4      trim_ov4  c_ov4     vcore 0  sg13g2_buf_1
 Xb_div     sel_div   c_div     vcore 0  sg13g2_buf_1
 Xb_ref     sel_ref   c_ref     vcore 0  sg13g2_buf_1
 Xb_hyst    hyst_en   c_hyst    vcore 0  sg13g2_buf_1
 Xb_search  search    c_search  vcore 0  sg13g2_buf_1
+Xb_ovoff   ov_off    c_ovoff   vcore 0  sg13g2_buf_1
 
 Xdut       avdd 0 vcore vref ibias
-+          trim0 trim1 trim2 trim3 trim4 sel_div sel_ref hyst_en search low core_ok
++          trim_uv0 trim_uv1 trim_uv2 trim_uv3 trim_uv4 trim_ov0 trim_ov1 trim_ov2 trim_ov3 trim_ov4
++          sel_div sel_ref hyst_en search ov_off low high_b core_ok
 +          fustrim_analog

@@ -20,13 +20,13 @@ Vscramble  scramble  0  PWL(0 0  37u 0  37.01u 1)
 .control
 set num_threads=1
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-+    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
++    v(c_uv4) v(c_uv3) v(c_uv2) v(c_uv1) v(c_uv0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
 tran 5n 99u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata collapse_both.dat v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-+    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
++    v(c_uv4) v(c_uv3) v(c_uv2) v(c_uv1) v(c_uv0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
 .endc
 
 .end

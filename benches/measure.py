@@ -108,10 +108,10 @@ def calibration(waves):
     return release, ready, cycles
 
 
-def code_at(waves, time):
-    """The trim code that the logic drives, read from its five outputs."""
+def code_at(waves, time, channel="uv"):
+    """A channel's trim code that the logic drives, read from its five outputs."""
     half = 0.5 * level_at(waves, "vcore", time)
-    bits = [level_at(waves, f"c_t{index}", time) > half for index in range(5)]
+    bits = [level_at(waves, f"c_{channel}{index}", time) > half for index in range(5)]
     return sum(bit << index for index, bit in enumerate(bits))
 
 
@@ -125,6 +125,18 @@ def falling_trip(waves, after):
 def rising_trip(waves, after):
     trip = first_after(edges(waves, "low", rising=False), after, "a rising trip")
     return trip, level_at(waves, "vcore", trip)
+
+
+def ov_trip(waves, after):
+    """The rail where high_b first falls: the OV channel's rising trip."""
+    trip = first_after(edges(waves, "high_b", rising=False), after, "an OV trip")
+    return trip, level_at(waves, "vcore", trip)
+
+
+def ov_release(waves, after):
+    """The rail where high_b rises again: the calibrated OV release."""
+    release = first_after(edges(waves, "high_b", rising=True), after, "an OV release")
+    return release, level_at(waves, "vcore", release)
 
 
 def ramp_rate(waves, time, span=1e-6):
@@ -167,6 +179,36 @@ def settled_start(waves):
 def monitor(waves, options, figures):
     settled_start(waves)
     calibrated_trip(waves, figures)
+    calibrated_ov_release(waves, figures)
+
+
+def monitor_ov_off(waves, options, figures):
+    """The UV channel alone, with ov_en low: the OV code held at 16 and the
+    OV flag never raised."""
+    settled_start(waves)
+    calibrated_trip(waves, figures)
+    figures["code_ov"] = code_at(waves, waves["scale"][-1], "ov")
+    rail = signal(waves, "vcore")
+    figures["ov_high_us"] = float(np.sum(np.diff(waves["scale"])[(signal(waves, "ov") > 0.5 * rail)[:-1]])) * 1e6
+
+
+def calibrated_ov_release(waves, figures):
+    """The OV flag on the climb over the trip, and the release on the way
+    down, of a run that calibrates and arms."""
+    release, ready, cycles = calibration(waves)
+    figures["code_ov"] = code_at(waves, ready + 0.5e-6, "ov")
+    figures["ov_before_ready"] = int(np.any(edges(waves, "ov", rising=True) < ready)
+                                     or level_at(waves, "ov", ready) > 0.5 * level_at(waves, "vcore", ready))
+    flag = first_after(edges(waves, "ov", rising=True), ready, "an OV flag")
+    trip, _ = ov_trip(waves, ready)
+    if trip > flag:
+        raise MeasureError("ov rose before high_b fell")
+    end, figures["ov_release_v"] = ov_release(waves, flag)
+    figures["ov_ramp_mv_per_us"] = ramp_rate(waves, end)
+    clear = first_after(edges(waves, "ov", rising=False), flag, "the OV flag's release")
+    if clear < end:
+        raise MeasureError("ov fell before high_b rose")
+    figures["ov_clear_us"] = (clear - end) * 1e6
 
 
 def calibrated_trip(waves, figures):
@@ -186,6 +228,13 @@ def hysteresis(waves, options, figures):
     figures["hysteresis_v"] = figures["threshold_rise_v"] - figures["threshold_fall_v"]
 
 
+def ov_hysteresis(waves, options, figures):
+    release, ready, figures["cal_cycles"] = calibration(waves)
+    trip, figures["ov_rise_v"] = ov_trip(waves, ready)
+    end, figures["ov_release_v"] = ov_release(waves, trip)
+    figures["ov_hysteresis_v"] = figures["ov_rise_v"] - figures["ov_release_v"]
+
+
 def disturb(waves, options, figures):
     release, ready, figures["cal_cycles"] = calibration(waves)
     start, stop = options.ripple
@@ -196,6 +245,15 @@ def disturb(waves, options, figures):
     if level_at(waves, "rst_n", options.step) < 0.5 * level_at(waves, "vcore", options.step):
         raise MeasureError("reset was not released when the step came")
     figures["reset_delay_us"] = (first_after(resets, options.step, "reset after the step") - options.step) * 1e6
+
+    start, stop = options.ov_ripple
+    if level_at(waves, "ov", start) > 0.5 * level_at(waves, "vcore", start):
+        raise MeasureError("ov was asserted when the ripple on the OV side started")
+    flags = edges(waves, "ov", rising=True)
+    figures["false_ov_flags"] = int(np.count_nonzero((flags > start) & (flags <= stop)))
+    if level_at(waves, "ov", options.ov_step) > 0.5 * level_at(waves, "vcore", options.ov_step):
+        raise MeasureError("ov was asserted when the OV step came")
+    figures["ov_delay_us"] = (first_after(flags, options.ov_step, "ov after the OV step") - options.ov_step) * 1e6
 
 
 def powerup(waves, options, figures):
@@ -211,24 +269,27 @@ FIRST_SAMPLE_EDGES = 14
 
 
 def first_decision_error(waves, figures):
-    """refin against vref when low is sampled for the first decision, less the
-    same reading in a later calibration with every bias settled."""
+    """refin of each channel against vref when its decision is sampled for the
+    first bit, less the same reading in a later calibration with every bias
+    settled."""
     searches = edges(waves, "c_search", rising=True)
     if searches.size < 2:
         raise MeasureError("no second calibration to give the settled reference")
     clock = edges(waves, "clk", rising=True)
-    levels = []
+    levels = {"uv": [], "ov": []}
     for start in (searches[0], searches[-1]):
         before = np.nonzero(clock <= start)[0]
         if before.size == 0 or before[-1] + FIRST_SAMPLE_EDGES >= clock.size:
             raise MeasureError(f"no clock edges around the search at {start * 1e6:.3f} us")
         sample = clock[before[-1] + FIRST_SAMPLE_EDGES]
-        if code_at(waves, sample) != 16:
-            raise MeasureError(f"the code at {sample * 1e6:.3f} us is not 16")
         if level_at(waves, "c_search", sample) < 0.5 * level_at(waves, "vcore", sample):
             raise MeasureError(f"search is off at {sample * 1e6:.3f} us")
-        levels.append(level_at(waves, "xdut.refin", sample) - level_at(waves, "vref", sample))
-    figures["refin_first_error_mv"] = (levels[0] - levels[1]) * 1e3
+        for channel, refin in levels.items():
+            if code_at(waves, sample, channel) != 16:
+                raise MeasureError(f"the {channel.upper()} code at {sample * 1e6:.3f} us is not 16")
+            refin.append(level_at(waves, f"xdut.refin_{channel}", sample) - level_at(waves, "vref", sample))
+    figures["refin_first_error_mv"] = (levels["uv"][0] - levels["uv"][1]) * 1e3
+    figures["ov_refin_first_error_mv"] = (levels["ov"][0] - levels["ov"][1]) * 1e3
 
 
 def powerup_settled(waves, options, figures):
@@ -253,6 +314,7 @@ def avdd_first(waves, options, figures):
     pin = signal(waves, "i(vref_pin)")[quiet]
     figures["ivref_low_na"] = float(pin[np.argmax(np.abs(pin))]) * 1e9
     powerup(waves, options, figures)
+    calibrated_ov_release(waves, figures)
 
 
 def fall(waves, options, figures):
@@ -312,7 +374,9 @@ def untrimmed(waves, options, figures):
 
 BENCHES = {
     "monitor": monitor,
+    "monitor_ov_off": monitor_ov_off,
     "hysteresis": hysteresis,
+    "ov_hysteresis": ov_hysteresis,
     "disturb": disturb,
     "powerup": powerup_settled,
     "powerup_ramp": powerup_ramp,
@@ -336,11 +400,13 @@ def main(argv=None):
     parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/BENCH.dat)")
     parser.add_argument("--ripple", nargs=2, type=float, metavar=("START", "STOP"))
     parser.add_argument("--step", type=float)
+    parser.add_argument("--ov-ripple", nargs=2, type=float, metavar=("START", "STOP"))
+    parser.add_argument("--ov-step", type=float)
     parser.add_argument("--window", nargs=2, type=float, metavar=("START", "STOP"))
     parser.add_argument("--fall", type=float, metavar="START")
     options = parser.parse_args(argv)
-    if options.bench == "disturb" and (options.ripple is None or options.step is None):
-        parser.error("disturb needs --ripple and --step")
+    if options.bench == "disturb" and None in (options.ripple, options.step, options.ov_ripple, options.ov_step):
+        parser.error("disturb needs --ripple, --step, --ov-ripple and --ov-step")
     if options.bench == "avdd_first" and options.window is None:
         parser.error("avdd_first needs --window")
     if options.bench.startswith("fall") and options.fall is None:

@@ -19,14 +19,16 @@ Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore}  83u {vcore}  83.01u 0  84u
 
 .control
 set num_threads=1
-save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-+    v(c_search) v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(xdut.refin) v(vref)
+save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail) v(c_search)
++    v(c_uv4) v(c_uv3) v(c_uv2) v(c_uv1) v(c_uv0) v(c_ov4) v(c_ov3) v(c_ov2) v(c_ov1) v(c_ov0)
++    v(xdut.refin_uv) v(xdut.refin_ov) v(vref)
 tran 5n 91u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata powerup.dat v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-+    v(c_search) v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(xdut.refin) v(vref)
+wrdata powerup.dat v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail) v(c_search)
++    v(c_uv4) v(c_uv3) v(c_uv2) v(c_uv1) v(c_uv0) v(c_ov4) v(c_ov3) v(c_ov2) v(c_ov1) v(c_ov0)
++    v(xdut.refin_uv) v(xdut.refin_ov) v(vref)
 .endc
 
 .end

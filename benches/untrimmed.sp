@@ -21,14 +21,14 @@ Vvcore     vcore_src 0  {vcore}
 .control
 set num_threads=1
 save v(vcore) v(low)
-+    v(avdd) v(xdut.t0_h) v(xdut.t1_h) v(xdut.t2_h) v(xdut.t3_h) v(xdut.t4_h)
++    v(avdd) v(xdut.u0_h) v(xdut.u1_h) v(xdut.u2_h) v(xdut.u3_h) v(xdut.u4_h)
 +    v(xdut.sel_div_h) v(xdut.sel_ref_h) v(xdut.hyst_en_h) v(xdut.search_h) v(xdut.avdd_ok_h)
 dc Vvcore 1.2 1.03 -0.2m
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata untrimmed.dat v(vcore) v(low)
-+    v(avdd) v(xdut.t0_h) v(xdut.t1_h) v(xdut.t2_h) v(xdut.t3_h) v(xdut.t4_h)
++    v(avdd) v(xdut.u0_h) v(xdut.u1_h) v(xdut.u2_h) v(xdut.u3_h) v(xdut.u4_h)
 +    v(xdut.sel_div_h) v(xdut.sel_ref_h) v(xdut.hyst_en_h) v(xdut.search_h) v(xdut.avdd_ok_h)
 .endc
 

@@ -180,7 +180,7 @@ def calibration(run, name, out):
     time = waves["scale"] * 1e6
     rail = waves["vcore"]
     logic_high = 0.5 * np.maximum(rail, measure.RAIL_PRESENT)
-    code = sum((waves[f"c_t{bit}"] > logic_high).astype(int) << bit for bit in range(5))
+    code = sum((waves[f"c_uv{bit}"] > logic_high).astype(int) << bit for bit in range(5))
 
     fig, axes = plt.subplots(4, 1, figsize=(WIDTH_IN, 6.4), sharex=True,
                              gridspec_kw={"height_ratios": [1.2, 2.6, 1, 1.2]})

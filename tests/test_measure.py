@@ -78,14 +78,14 @@ def monitor_waves(time, rail, trip_times, release=6.0e-6, ready=19.1025e-6):
         "ready": level(time, [ready]),
         "rst_n": reset,
         "cal_fail": np.zeros_like(time),
-        "c_t4": np.full_like(time, RAIL),
-        "c_t3": np.zeros_like(time),
-        "c_t2": np.full_like(time, RAIL),
-        "c_t1": np.zeros_like(time),
-        "c_t0": np.full_like(time, RAIL),
+        "c_uv4": np.full_like(time, RAIL),
+        "c_uv3": np.zeros_like(time),
+        "c_uv2": np.full_like(time, RAIL),
+        "c_uv1": np.zeros_like(time),
+        "c_uv0": np.full_like(time, RAIL),
         "avdd": np.full_like(time, 3.3),
         "core_ok": np.full_like(time, RAIL),
-        "xdut.t0_h": np.zeros_like(time),
+        "xdut.u0_h": np.zeros_like(time),
         "xdut.avdd_ok_h": np.full_like(time, 3.3),
     }
 
@@ -120,7 +120,7 @@ def test_records_read_a_run_that_powers_up():
     time = timeline(66e-6)
     rail = armed_rail(time, 1.0805)
     waves = monitor_waves(time, rail, [time_at(time, rail, 1.0805)])
-    for name in ("avdd", "core_ok", "xdut.t0_h", "xdut.avdd_ok_h"):
+    for name in ("avdd", "core_ok", "xdut.u0_h", "xdut.avdd_ok_h"):
         del waves[name]
     waves["scale"] = waves["time"]
     figures = {}
@@ -174,7 +174,7 @@ def test_monitor_without_ready_prints_no_threshold(tmp_path, capsys):
     assert "ready never happened" in error
 
 
-@pytest.mark.parametrize("name, value", [("xdut.t0_h", 1.5), ("xdut.avdd_ok_h", 1.9), ("core_ok", 0.1)])
+@pytest.mark.parametrize("name, value", [("xdut.u0_h", 1.5), ("xdut.avdd_ok_h", 1.9), ("core_ok", 0.1)])
 def test_monitor_refuses_an_unsettled_start(tmp_path, capsys, name, value):
     time = timeline(66e-6)
     rail = armed_rail(time, 1.08)
@@ -267,10 +267,10 @@ def with_two_searches(waves, first_error, searches=(10.004e-6, 62.004e-6)):
     time = waves["time"]
     waves["c_search"] = level(time, [searches[0], searches[0] + 5e-6, searches[1]])
     for bit in range(4):
-        waves[f"c_t{bit}"] = np.zeros_like(time)
-    waves["c_t4"] = np.full_like(time, RAIL)
+        waves[f"c_uv{bit}"] = np.zeros_like(time)
+    waves["c_uv4"] = np.full_like(time, RAIL)
     waves["vref"] = np.full_like(time, 0.6)
-    waves["xdut.refin"] = 0.6 - 0.9e-3 + np.where(time < searches[0] + 5e-6, first_error, 0.0)
+    waves["xdut.refin_uv"] = 0.6 - 0.9e-3 + np.where(time < searches[0] + 5e-6, first_error, 0.0)
     return waves
 
 
@@ -300,7 +300,7 @@ def test_powerup_reads_refin_at_the_first_sample_against_the_settled_one(tmp_pat
     # refin is off until just after the sampling instant, 14 clock edges after search
     time, _, waves = powerup_waves(0.0)
     late = (time >= 10.004e-6) & (time < 10.0025e-6 + 14 * 250e-9 + 20e-9)
-    waves["xdut.refin"] = np.where(late, waves["xdut.refin"] + error, waves["xdut.refin"])
+    waves["xdut.refin_uv"] = np.where(late, waves["xdut.refin_uv"] + error, waves["xdut.refin_uv"])
     path = write(tmp_path / "powerup.dat", waves)
 
     status, figures, _ = run(capsys, "powerup", path)
@@ -332,7 +332,7 @@ def test_powerup_without_a_second_calibration_fails(tmp_path, capsys):
 
 def test_powerup_at_another_code_fails(tmp_path, capsys):
     time, _, waves = powerup_waves(0.2e-3)
-    waves["c_t0"] = np.full_like(time, RAIL)
+    waves["c_uv0"] = np.full_like(time, RAIL)
     path = write(tmp_path / "powerup.dat", waves)
 
     status, figures, error = run(capsys, "powerup", path)
@@ -389,7 +389,7 @@ def test_untrimmed_refuses_a_rising_sweep(tmp_path, capsys):
 def untrimmed_with_latches(tmp_path, t4_h):
     columns = sweep("down")
     avdd = np.full_like(columns["vcore"], 3.3)
-    names = "v-sweep v(vcore) v(low) v(avdd) v(xdut.t0_h) v(xdut.t4_h)"
+    names = "v-sweep v(vcore) v(low) v(avdd) v(xdut.u0_h) v(xdut.u4_h)"
     table = np.column_stack([*columns.values(), avdd, np.zeros_like(avdd), t4_h])
     path = tmp_path / "untrimmed.dat"
     np.savetxt(path, table, header=names, comments="", fmt="%.9e")
@@ -409,7 +409,7 @@ def test_untrimmed_refuses_a_latch_left_half_way(tmp_path, capsys):
     status, figures, error = run(capsys, "untrimmed", untrimmed_with_latches(tmp_path, t4_h))
     assert status == 1
     assert figures == {}
-    assert "xdut.t4_h" in error
+    assert "xdut.u4_h" in error
 
 
 # ============================================================================

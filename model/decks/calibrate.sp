@@ -28,13 +28,13 @@ Vpor       por_src   0  PWL(0 0  4u 0  4.01u {vcore})
 pre_osdi @OSDI@
 set num_threads=1
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-+    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
++    v(c_uv4) v(c_uv3) v(c_uv2) v(c_uv1) v(c_uv0)
 tran 5n @STOP@ 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata monitor.dat v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
-+    v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
++    v(c_uv4) v(c_uv3) v(c_uv2) v(c_uv1) v(c_uv0)
 .endc
 
 .end

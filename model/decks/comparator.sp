@@ -22,7 +22,7 @@ Xrs        vref      refin     0   rs
 XRB        vref_src  rb_sense  0   rppd w=2u l=2321u
 Vrb        rb_sense  0         0
 Fibias     ibias     0         Vrb 1
-Xbias      avdd 0 ibias dac_vbn    bias_tree
+Xbias      avdd 0 ibias avdd 0 dac_vbn dac_vbn_ov vbp_ov  bias_tree
 Rdac_vbn   dac_vbn   0         1e12
 
 * ============================================================================

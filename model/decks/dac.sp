@@ -28,7 +28,7 @@ Fibias     ibias     0         Vrb 1
 * Device under test
 * ============================================================================
 
-Xbias      avdd 0 ibias dac_vbn                                   bias_tree
+Xbias      avdd 0 ibias avdd 0 dac_vbn dac_vbn_ov vbp_ov           bias_tree
 Xrs        vref refin 0                                           rs
 Xdac       avdd 0 vref refin dac_vbn
 +          t0_h t0_b_h t1_h t1_b_h t2_h t2_b_h t3_h t3_b_h t4_h t4_b_h

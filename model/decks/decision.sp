@@ -41,7 +41,7 @@ Vvcore     vcore     0  PWL(
 
 .param code=16
 .include @CODE@
-Xdut       avdd 0 vcore vref ibias c_t0 c_t1 c_t2 c_t3 c_t4
+Xdut       avdd 0 vcore vref ibias c_uv0 c_uv1 c_uv2 c_uv3 c_uv4
 +          c_div c_ref c_hyst c_search low core_ok  fustrim_analog
 
 .control

@@ -14,11 +14,11 @@ model transfer: thresholds of the model at one code, DC sweeps down and up
 * code and hysteresis pinned through the core buffers, divider connected
 Vavdd      avdd_src  0  {vdd}
 Vvcore     vcore_src 0  {vcore}
-Rt0        c_t0      @T0@      100
-Rt1        c_t1      @T1@      100
-Rt2        c_t2      @T2@      100
-Rt3        c_t3      @T3@      100
-Rt4        c_t4      @T4@      100
+Rt0        c_uv0      @T0@      100
+Rt1        c_uv1      @T1@      100
+Rt2        c_uv2      @T2@      100
+Rt3        c_uv3      @T3@      100
+Rt4        c_uv4      @T4@      100
 Rdiv       c_div     vcore  100
 Rref_sel   c_ref     0      100
 Rhyst      c_hyst    @HYST@      100
