@@ -28,6 +28,9 @@ FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) abor
 DECISION_PASSES = 6
 DECISION_TOLERANCE = 10e-9
 
+# OV tap of the decision deck's card, next to avss
+DECISION_RATIO_OV = 1e-6
+
 
 class BenchError(Exception):
     pass
@@ -81,12 +84,31 @@ def write_card(directory, parameters):
     with open(os.path.join(directory, "fustrim_model.sp"), "w") as handle:
         handle.write(fit.model_card(parameters))
 
+    # The comparator deck times one comparator behind 253 kohm. In the model
+    # the OV sense capacitance on the 4/9 tap adds a second pole to the UV tap
+    # and slowed every decision by 0.05 to 0.11 us at the slow corner, so the
+    # decision deck's card puts the OV tap at avss.
+    with open(os.path.join(directory, "fustrim_decision.sp"), "w") as handle:
+        handle.write(fit.model_card(dict(parameters, divider_ratio_ov=DECISION_RATIO_OV)))
+
 
 def threshold(directory, name):
     waves = measure.load(os.path.join(directory, "fine_" + name + ".dat"))
     figures = {}
     measure.untrimmed(waves, None, figures)
     return figures["threshold_v"]
+
+
+def ov_threshold(directory, name):
+    """The rail where high_b falls in the fine OV sweep, which runs upwards."""
+    path = os.path.join(directory, "fine_ov_" + name + ".dat")
+    waves = measure.load(path)
+    if waves["scale"][0] > waves["scale"][-1]:
+        raise BenchError(f"{path}: the OV sweep must run from a low rail up")
+    trips = measure.edges(waves, "high_b", rising=False)
+    if trips.size != 1:
+        raise BenchError(f"{path}: high_b fell {trips.size} times, once expected")
+    return float(trips[0])
 
 
 # ============================================================================
@@ -120,7 +142,7 @@ def main():
     without_includes(os.path.join(ROOT, "benches", "analog_harness.inc"),
                      os.path.join(directory, "harness.inc"))
 
-    # model and transistors at code 16
+    # model and transistors at code 16, both channels
     fill("threshold.sp", os.path.join(directory, "threshold_transistors.sp"),
          HEADER=header, CIRCUIT="transistors_top.sp", HARNESS="harness.inc", CODE=STATIC_CODE,
          PRELOAD="", DATA="threshold_transistors.dat")
@@ -131,6 +153,8 @@ def main():
     run_deck(directory, "threshold_model.sp")
     transistors = threshold(directory, "threshold_transistors")
     model = threshold(directory, "threshold_model")
+    ov_transistors = ov_threshold(directory, "threshold_transistors")
+    ov_model = ov_threshold(directory, "threshold_model")
 
     # The model's decisions run through its divider and clamp, which the
     # closed-form fit leaves out, so the targets are corrected by the error of
@@ -140,7 +164,7 @@ def main():
                for name in fit.OVERDRIVES]
     goals = list(targets)
     fill("decision.sp", os.path.join(directory, "decision_model.sp"),
-         HEADER=header, CIRCUIT="fustrim_model.sp", CODE=STATIC_CODE, PRELOAD=f"pre_osdi {OSDI}",
+         HEADER=header, CIRCUIT="fustrim_decision.sp", CODE=STATIC_CODE, PRELOAD=f"pre_osdi {OSDI}",
          TRIP=f"{model:.9g}", RATIO=f"{parameters['divider_ratio']:.9g}")
     for attempt in range(DECISION_PASSES):
         decisions = fit.parse_figures(run_deck(directory, "decision_model.sp"), "decision",
@@ -165,6 +189,9 @@ def main():
     printed["threshold_transistors_v"] = transistors
     printed["threshold_model_v"] = model
     printed["threshold_error_mv"] = fit.threshold_error_mv(model, transistors)
+    printed["ov_threshold_transistors_v"] = ov_transistors
+    printed["ov_threshold_model_v"] = ov_model
+    printed["ov_threshold_error_mv"] = fit.threshold_error_mv(ov_model, ov_transistors)
     for name, value in printed.items():
         print(f"{name} = {value:.7g}")
 

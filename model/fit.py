@@ -21,8 +21,13 @@ FIGURES = {
                    "decision_fall_1_us", "decision_rise_1_us",
                    "decision_fall_44_us", "decision_rise_44_us"),
     "dac":        ("step_mv", "midscale_mv", "hyst_mv", "half_unit_mv", "ibias_ua", "rs_ohm"),
-    "divider":    ("divider_ratio", "divider_ohm"),
+    "divider":    ("divider_ratio", "divider_ratio_ov", "divider_ohm"),
 }
+
+# pins of the analog top, in its order
+PORTS = ("avdd avss vcore vref ibias",
+         "trim_uv0 trim_uv1 trim_uv2 trim_uv3 trim_uv4 trim_ov0 trim_ov1 trim_ov2 trim_ov3 trim_ov4",
+         "sel_div sel_ref hyst_en search ov_off low high_b core_ok")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 
@@ -140,9 +145,12 @@ def decision_stage(overdrives, times):
 def fit(comparator, dac, divider):
     """Model parameters, in SI units, from the three decks' figures."""
     ratio = require(divider, "divider_ratio", "divider")
+    ratio_ov = require(divider, "divider_ratio_ov", "divider")
     resistance = require(divider, "divider_ohm", "divider")
     if not 0 < ratio < 1:
         raise FitError(f"divider: ratio {ratio} is outside 0 to 1")
+    if not 0 < ratio_ov < ratio:
+        raise FitError(f"divider: OV ratio {ratio_ov} is outside 0 to the UV ratio {ratio}")
     if resistance <= 0:
         raise FitError(f"divider: resistance {resistance} is not positive")
 
@@ -159,21 +167,25 @@ def fit(comparator, dac, divider):
         raise FitError("dac: step, RS and ibias must be positive")
     unit = step / rs
 
+    # Both channels are the same drawn cells at the same input level, so the
+    # OV comparator takes the UV comparator's trip.
     return {
-        "divider_ratio":  ratio,
-        "divider_r":      resistance,
-        "offset":         offset,
-        "integration":    integration,
-        "stage_gain":     stage_gain,
-        "output_delay":   output_delay,
-        "swing":          SWING,
-        "input_linear":   INPUT_LINEAR,
-        "clamp_width":    CLAMP_WIDTH,
-        "rs":             rs,
-        "unit_ratio":     unit / bias,
-        "midscale_units": require(dac, "midscale_mv", "dac") * 1e-3 / step,
-        "hyst_units":     require(dac, "hyst_mv", "dac") * 1e-3 / step,
-        "half_units":     -require(dac, "half_unit_mv", "dac") * 1e-3 / step,
+        "divider_ratio":    ratio,
+        "divider_ratio_ov": ratio_ov,
+        "divider_r":        resistance,
+        "offset":           offset,
+        "offset_ov":        offset,
+        "integration":      integration,
+        "stage_gain":       stage_gain,
+        "output_delay":     output_delay,
+        "swing":            SWING,
+        "input_linear":     INPUT_LINEAR,
+        "clamp_width":      CLAMP_WIDTH,
+        "rs":               rs,
+        "unit_ratio":       unit / bias,
+        "midscale_units":   require(dac, "midscale_mv", "dac") * 1e-3 / step,
+        "hyst_units":       require(dac, "hyst_mv", "dac") * 1e-3 / step,
+        "half_units":       -require(dac, "half_unit_mv", "dac") * 1e-3 / step,
     }
 
 
@@ -182,6 +194,7 @@ def figures_of(parameters, bias_current):
     unit = parameters["unit_ratio"] * bias_current
     return {
         "divider_ratio":      parameters["divider_ratio"],
+        "divider_ratio_ov":   parameters["divider_ratio_ov"],
         "divider_mohm":       parameters["divider_r"] * 1e-6,
         "offset_mv":          parameters["offset"] * 1e3,
         "integration_mv_us":  parameters["integration"] * 1e9,
@@ -203,12 +216,14 @@ def figures_of(parameters, bias_current):
 
 def model_card(parameters, card="fustrim_card"):
     """A wrapper subcircuit with the analog top's pins, and its model card."""
-    values = "\n".join(f"+ {name:<15} = {value:.9g}" for name, value in sorted(parameters.items()))
+    values = "\n".join(f"+ {name:<16} = {value:.9g}" for name, value in sorted(parameters.items()))
     return (
-        ".subckt fustrim_analog avdd avss vcore vref ibias\n"
-        "+ trim0 trim1 trim2 trim3 trim4 sel_div sel_ref hyst_en search low core_ok\n"
-        "Nmodel avdd avss vcore vref ibias trim0 trim1 trim2 trim3 trim4\n"
-        f"+ sel_div sel_ref hyst_en search low core_ok {card}\n"
+        f".subckt fustrim_analog {PORTS[0]}\n"
+        f"+ {PORTS[1]}\n"
+        f"+ {PORTS[2]}\n"
+        f"Nmodel {PORTS[0]}\n"
+        f"+ {PORTS[1]}\n"
+        f"+ {PORTS[2]} {card}\n"
         ".ends fustrim_analog\n\n"
         f".model {card} fustrim_analog\n{values}\n"
     )
@@ -233,5 +248,5 @@ def load(path):
 
 
 def threshold_error_mv(model_v, transistor_v):
-    """Size of the model's falling-threshold error against the transistors."""
+    """Size of the model's threshold error against the transistors."""
     return abs(model_v - transistor_v) * 1e3

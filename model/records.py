@@ -223,6 +223,7 @@ def expected_trip(parameters, offset, step):
 
 
 def calibration_case(run, folder, offset):
+    # only the UV comparator moves; the OV channel keeps its fitted offset
     parameters = dict(run.parameters, offset=offset)
     prepare(folder, parameters, whole_circuit=True)
     code, trip = expected_trip(parameters, offset, run.step())

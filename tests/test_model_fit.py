@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
 import fit  # noqa: E402
 
 
@@ -39,7 +41,13 @@ DAC_FIGURES = {
     "rs_ohm": 7400.0,
 }
 
-DIVIDER_FIGURES = {"divider_ratio": 5 / 9, "divider_ohm": 1.0e6}
+DIVIDER_LOG = """\
+divider_ratio = 5.555550e-01
+divider_ohm = 9.950000e+05
+divider_ratio_ov = 4.444440e-01
+"""
+
+DIVIDER_FIGURES = {"divider_ratio": 5 / 9, "divider_ratio_ov": 4 / 9, "divider_ohm": 1.0e6}
 
 
 def comparator_figures():
@@ -60,6 +68,8 @@ def test_known_answer():
         assert model + parameters["output_delay"] == pytest.approx(time, rel=1e-6)
     assert parameters["offset"] == pytest.approx(5e-3)
     assert parameters["divider_ratio"] == pytest.approx(5 / 9)
+    assert parameters["divider_ratio_ov"] == pytest.approx(4 / 9)
+    assert parameters["offset_ov"] == parameters["offset"]
     assert parameters["rs"] == pytest.approx(7400.0)
     assert parameters["unit_ratio"] == pytest.approx(0.125)
     assert parameters["midscale_units"] == pytest.approx(0.02)
@@ -69,6 +79,13 @@ def test_known_answer():
     printed = fit.figures_of(parameters, 2e-6)
     assert printed["step_mv"] == pytest.approx(1.85)
     assert printed["unit_ua"] == pytest.approx(0.25)
+    assert printed["divider_ratio_ov"] == pytest.approx(4 / 9)
+
+
+def test_divider_deck_output():
+    figures = fit.parse_figures(DIVIDER_LOG, "divider", fit.FIGURES["divider"])
+    assert figures == {"divider_ratio": 0.555555, "divider_ohm": 995000.0,
+                       "divider_ratio_ov": 0.444444}
 
 
 @pytest.mark.parametrize("integration, gain, delay", [(1e-9, 9.0, 0.09e-6), (0.2e-9, 300.0, 0.05e-6)])
@@ -100,6 +117,37 @@ def test_model_card_names_every_parameter():
     assert card.startswith(".subckt fustrim_analog avdd avss vcore vref ibias")
     for name in parameters:
         assert f"+ {name} " in card
+
+
+def test_decision_card_moves_the_ov_tap_to_avss(tmp_path):
+    parameters = fit.fit(comparator_figures(), DAC_FIGURES, DIVIDER_FIGURES)
+    bench.write_card(str(tmp_path), parameters)
+    model = (tmp_path / "fustrim_model.sp").read_text()
+    decision = (tmp_path / "fustrim_decision.sp").read_text()
+    assert f"+ divider_ratio_ov = {4 / 9:.9g}" in model
+    assert f"+ divider_ratio_ov = {bench.DECISION_RATIO_OV:.9g}" in decision
+    assert decision.replace(f"{bench.DECISION_RATIO_OV:.9g}", f"{4 / 9:.9g}") == model
+
+
+def pins(text, first):
+    """The names after `first` on a line and its continuation lines."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(first))
+    names = lines[start].split()[len(first.split()):]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        names += line[1:].split()
+    return names
+
+
+def test_model_card_follows_the_analog_top():
+    card = fit.model_card(fit.fit(comparator_figures(), DAC_FIGURES, DIVIDER_FIGURES))
+    top = (ROOT / "spice" / "fustrim_analog.sp").read_text()
+    ports = pins(top, ".subckt fustrim_analog")
+    assert ports[5:15] == [f"trim_{channel}{bit}" for channel in ("uv", "ov") for bit in range(5)]
+    assert pins(card, ".subckt fustrim_analog") == ports
+    assert pins(card, "Nmodel") == ports + ["fustrim_card"]
 
 
 def test_threshold_error_is_a_size():
@@ -149,8 +197,21 @@ def test_figure_printed_twice_fails():
 
 
 def test_ratio_outside_range_fails():
-    with pytest.raises(fit.FitError, match="ratio"):
-        fit.fit(comparator_figures(), DAC_FIGURES, {"divider_ratio": 1.5, "divider_ohm": 1e6})
+    with pytest.raises(fit.FitError, match="ratio 1.5 is outside"):
+        fit.fit(comparator_figures(), DAC_FIGURES, dict(DIVIDER_FIGURES, divider_ratio=1.5))
+
+
+@pytest.mark.parametrize("ratio_ov", [0.0, 0.6])
+def test_ov_ratio_outside_range_fails(ratio_ov):
+    # the OV tap sits below the UV tap on the same chain
+    with pytest.raises(fit.FitError, match="OV ratio"):
+        fit.fit(comparator_figures(), DAC_FIGURES, dict(DIVIDER_FIGURES, divider_ratio_ov=ratio_ov))
+
+
+def test_missing_ov_ratio_fails():
+    divider = {"divider_ratio": 5 / 9, "divider_ohm": 1e6}
+    with pytest.raises(fit.FitError, match="divider_ratio_ov is missing"):
+        fit.fit(comparator_figures(), DAC_FIGURES, divider)
 
 
 def test_decisions_without_an_output_delay_fail():
@@ -168,3 +229,35 @@ def test_unreadable_parameter_file_fails(tmp_path):
         fit.load(str(path))
     with pytest.raises(fit.FitError):
         fit.load(str(tmp_path / "absent.json"))
+
+
+# ============================================================================
+# OV threshold from the rising sweep
+# ============================================================================
+
+def write_sweep(path, rail, high_b):
+    rows = [f"{volts:.7g} {volts:.7g} {level:.7g}" for volts, level in zip(rail, high_b)]
+    path.write_text("v-sweep v(vcore) v(high_b)\n" + "\n".join(rows) + "\n")
+
+
+def test_ov_threshold_where_high_b_falls(tmp_path):
+    rail = [1.360 + 2e-6 * index for index in range(11)]
+    high_b = [volts if volts < 1.360009 else 0.0 for volts in rail]
+    write_sweep(tmp_path / "fine_ov_threshold_model.dat", rail, high_b)
+    # high_b drops from the rail to 0 between 1.360008 and 1.360010 V, so it
+    # crosses half the rail half way
+    assert bench.ov_threshold(str(tmp_path), "threshold_model") == pytest.approx(1.360009, abs=1e-8)
+
+
+def test_ov_threshold_needs_one_fall(tmp_path):
+    rail = [1.36 + 1e-4 * index for index in range(6)]
+    write_sweep(tmp_path / "fine_ov_threshold_model.dat", rail, [0.0, 1.36, 0.0, 1.36, 0.0, 0.0])
+    with pytest.raises(bench.BenchError, match="fell 2 times"):
+        bench.ov_threshold(str(tmp_path), "threshold_model")
+
+
+def test_ov_threshold_needs_a_rising_sweep(tmp_path):
+    rail = [1.37 - 1e-4 * index for index in range(6)]
+    write_sweep(tmp_path / "fine_ov_threshold_model.dat", rail, [0.0] * 3 + rail[3:])
+    with pytest.raises(bench.BenchError, match="from a low rail up"):
+        bench.ov_threshold(str(tmp_path), "threshold_model")

@@ -17,8 +17,9 @@ Iibias     ibias     0         2u
 
 * The rail steps about the model's own trip by the comparator deck's sense
 * steps over the divider ratio, so the model's 247 kohm tap stands for the
-* deck's 253 kohm source. Each case saturates the comparator the other way
-* for 2 us first.
+* deck's 253 kohm source. The bench's card for this deck puts the OV tap at
+* avss, so the OV sense capacitance leaves the UV tap alone. Each case
+* saturates the comparator the other way for 2 us first.
 .param trip = @TRIP@
 .param gain = {1 / @RATIO@}
 Vvcore     vcore     0  PWL(
@@ -41,8 +42,10 @@ Vvcore     vcore     0  PWL(
 
 .param code=16
 .include @CODE@
-Xdut       avdd 0 vcore vref ibias c_uv0 c_uv1 c_uv2 c_uv3 c_uv4
-+          c_div c_ref c_hyst c_search low core_ok  fustrim_analog
+Xdut       avdd 0 vcore vref ibias
++          c_uv0 c_uv1 c_uv2 c_uv3 c_uv4 c_ov0 c_ov1 c_ov2 c_ov3 c_ov4
++          c_div c_ref c_hyst c_search c_ovoff low high_b core_ok
++          fustrim_analog
 
 .control
 @PRELOAD@
