@@ -17,12 +17,16 @@ capacitance, and every logic level is a logistic step.
 ~~~~~~~~~~~~~
 
 The core-domain inputs are judged at half of vcore. The trim bits give the
-code, and sel_div, sel_ref, hyst_en and search give levels between 0 and 1.
+code of each channel, and sel_div, sel_ref, hyst_en, search and ov_off give
+levels between 0 and 1.
 
-The divider is two resistors of ratio r and total Rdiv between vcore, the
-internal tap and avss. Two switches of resistance Ron connect the tap
-(sel_div) and vref (sel_ref) to the sense node, which carries the comparator's
-input capacitance. RS connects vref to refin.
+The model has two channels, UV and OV, with the same equations, as the
+transistors have two copies of the same cells. The divider is one chain of
+three resistors of total Rdiv between vcore, the UV tap, the OV tap and
+avss, so the taps sit at the ratios r and r_ov of vcore. In each channel two
+switches of resistance Ron connect the channel's tap (sel_div) and vref
+(sel_ref) to its sense node, which carries the comparator's input
+capacitance, and RS connects vref to the channel's refin.
 
 The ibias pin is a PMOS diode from avdd, and the current that it carries is
 Ib. The unit current is Iu = k Ib, so the step follows the pin current as the
@@ -35,13 +39,16 @@ zero.
    I(refin) = Iu (code - 16 + m + h d hyst_en - s search)
 
 Here m is the mid-scale error in units, h the hysteresis units (six), s the
-half unit and d is 1 while the comparator reads the rail low. The hysteresis term uses the comparator's own decision, as the
-transistors' hyst_h does.
+half unit and d is 1 while the channel's comparator reads sense below
+refin. The hysteresis term uses the comparator's own decision, as the
+transistors' hyst_h does. In the OV channel the whole current is multiplied
+by 1 - ov_off, because ov_off cuts the OV DAC's reference copy.
 
-The comparator's first stage drives an internal node x with capacitance C
+Each comparator's first stage drives an internal node x with capacitance C
 through a transconductance gm, against an output conductance gm / A, and a
 soft clamp holds it near the swing X. The trip is at V(sense) - V(refin) =
-Vos for any gain A. After a full decision the other way the node rests at
+Vos for any gain A, where Vos is offset in the UV channel and offset_ov
+in the OV channel. After a full decision the other way the node rests at
 about X, and a step of overdrive vod brings it to zero after
 
 ::
@@ -57,8 +64,11 @@ crosses half way after the output delay td.
 The supply check is two continuous latches. Each state node drives its own
 threshold, so avdd_ok rises at 2.753 V and falls at 2.638 V, and the vcore
 detector releases at 1.035 V and resets at 1.007 V (supply check notes,
-section 5). low is the decision held high while avdd_ok is low, and core_ok
-is avdd_ok and the vcore detector. Both swing from 0 to vcore through 1 kohm.
+section 5). low is the UV decision held high while avdd_ok is low. high_b
+is the inverted OV decision, held high while avdd_ok is low or ov_off is
+high. The transistors leave high_b undefined with the channel off, and the
+model holds it at the safe level. core_ok is avdd_ok and the vcore detector.
+All three swing from 0 to vcore through 1 kohm.
 
 1.2 Parameters
 ~~~~~~~~~~~~~~
@@ -73,11 +83,13 @@ defaults.
    * - Parameter
      - Meaning
      - Source
-   * - divider_ratio, divider_r
-     - Divider ratio r at the sense input, total resistance
+   * - divider_ratio, divider_ratio_ov, divider_r
+     - Divider ratios r and r_ov at the two sense inputs, total resistance
      - Fitted
-   * - offset
-     - Comparator trip Vos, sense minus refin, including the systematic offset
+   * - offset, offset_ov
+     - Comparator trip Vos of each channel, sense minus refin, including the
+       systematic offset. offset_ov takes the UV comparator's figure, because
+       both are the same drawn cell at the same input level.
      - Fitted
    * - integration, stage_gain
      - C X / gm, the integration constant of the decision, and A
@@ -129,16 +141,21 @@ part as transistors and as the model in the same deck.
   search at code 16. The step is (level at 31 minus level at 0) / 31, and
   k is the step over RS and the ibias current. RS comes from a second copy
   carrying 1 uA.
-* divider.sp reads V(sense)/V(vcore) through the sense switch at 1.08 V.
+* divider.sp reads V(sense)/V(vcore) through each channel's sense switch,
+  with both comparator gates in place, for the UV tap at 1.08 V and for the
+  OV tap at 1.35 V.
 
 The threshold deck (threshold.sp) is the untrimmed testbench: the analog
-harness of benches/analog_harness.inc, code 16, hysteresis off, divider
-connected, and a DC sweep of vcore from 1.2 V down. Both runs read the rail
-where low rises with the untrimmed measure of benches/measure.py, on a
-2 uV grid around the trip of a 0.2 mV coarse sweep. The figure is the size
-of the difference. The analog top and the harness are copied into the run
-folder without their .include lines, because the netlist already holds the
-blocks.
+harness of benches/analog_harness.inc, code 16 in both channels, hysteresis
+off, divider connected, OV channel on, and a DC sweep of vcore from 1.2 V
+down. Both runs read the rail where low rises with the untrimmed measure of
+benches/measure.py, on a 2 uV grid around the trip of a 0.2 mV coarse sweep.
+The same deck then sweeps vcore up from 1.30 V to 1.45 V and reads where
+high_b falls, again on a 2 uV grid around the coarse trip. With hysteresis
+off this is the OV release threshold at code 16. Each figure is the size of
+the difference between the two views. The analog top and the harness are
+copied into the run folder without their .include lines, because the
+netlist already holds the blocks.
 
 3. Agreement with the transistors
 ---------------------------------
@@ -248,6 +265,12 @@ error 5.6, 7.7 and 2.6 ns at the typical, slow and fast corners. At 1 mV
 the transistors decided in 0.399, 0.369 and 0.441 us and the model in
 0.404, 0.376 and 0.443 us.
 
+The comparator deck times one comparator behind 253 kohm, while the model's
+divider also carries the OV channel's sense capacitance on the 4/9 tap. The
+card that the bench writes for the decision deck therefore puts the OV tap
+at avss (divider_ratio_ov of 1e-6), which leaves the UV tap with the single
+247 kohm source that stands for the deck's (section 5.7).
+
 The model leaves out the level shifters (every core input is judged at half
 of vcore), the avdd supply current, the sense switches' charge and leakage,
 the DAC's differential non-linearity and the comparator's noise.
@@ -255,7 +278,74 @@ the DAC's differential non-linearity and the comparator's noise.
 The fitted ratio is also gated by a row of its own, model_divider_ratio
 (5/9 within 0.1 %). With tests/faults/divider_tap.patch planted, signoff's
 fault run (``signoff run CONFIG --only faults``) reran that row in a
-patched copy, where it failed at all three corners at 0.666666.
+patched copy, where it failed at all three corners at 0.666666. The patch
+was written again for the two-tap divider of commit 47b7a3f, and moves the
+UV tap up one unit. In a patched copy of commit 7adbd9a, ``signoff sim
+signoff/fustrim.toml model --corner typ`` missed that row at 0.666666, with
+the OV ratio at 0.444444. The fault run itself has not been repeated.
+
+3.1 Over-voltage channel
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The OV channel is held to the transistors by the row ov_model_threshold,
+the size of the difference between the OV release thresholds at code 16
+with hysteresis off (3 mV at most, no mismatch), and its ratio by
+ov_model_divider_ratio (4/9 within 0.1 %). The figures below come from
+``signoff sim signoff/fustrim.toml model --corner typ`` (then slow and
+fast) with the model and decks of commit 7adbd9a on the analog top of
+commit 47b7a3f, run into build/work/model_typ, model_slow and model_fast.
+The comparator and the trim DAC were extracted (capacitance only), and the
+other blocks were schematics. Every model row was met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - OV release threshold, transistors (V)
+     - 1.360399
+     - 1.359079
+     - 1.362587
+   * - OV release threshold, model (V)
+     - 1.360374
+     - 1.358995
+     - 1.362641
+   * - ov_threshold_error_mv
+     - 0.025
+     - 0.084
+     - 0.054
+   * - divider_ratio_ov
+     - 0.444444
+     - 0.444444
+     - 0.444444
+   * - UV falling threshold, transistors (V)
+     - 1.088305
+     - 1.087255
+     - 1.090041
+   * - UV falling threshold, model (V)
+     - 1.088299
+     - 1.087195
+     - 1.090113
+   * - threshold_error_mv
+     - 0.006
+     - 0.060
+     - 0.071
+   * - stage_gain
+     - 20.4
+     - 20.6
+     - 18.1
+   * - decision_error_us
+     - 0.0059
+     - 0.0084
+     - 0.0030
+
+The OV threshold depends on the same three quantities as the UV one, taken
+at the OV tap. The OV comparator sits at the same input level as the UV
+comparator and is biased from the same diode, so the UV comparator's trip
+serves as offset_ov. The error stays under 0.1 mV at every corner, so no
+separate OV comparator deck was needed.
 
 4. Long records
 ---------------
@@ -263,7 +353,10 @@ patched copy, where it failed at all three corners at 0.666666.
 Both records use the model alone and are too long for CI. They run at most
 three ngspice processes, each in its own folder under build/model/records.
 The records below were made with the typical corner's fit on the circuits
-of commit 21e0d43, the second revision's trim DAC.
+of commit 21e0d43, the second revision's trim DAC, with the one-channel
+model. They have not been made again with the two-channel model. The
+transfer deck now drives the OV channel at the same code with ov_off low,
+and the DAC record still reads the UV channel only.
 
 4.1 DAC transfer
 ~~~~~~~~~~~~~~~~
@@ -521,7 +614,8 @@ Generated by ``make model-dac`` (model/records.py) from the parameters of ``buil
 model in place of the transistors: the analog harness, the core buffers and
 bridges of benches/whole_circuit.inc, and the logic as build/rtl/fustrim_ctrl.vvp
 through d_cosim (benches/control.inc). The model card is the typical
-corner's fit with only the offset changed, over a fixed grid. After power-up
+corner's fit with only the UV comparator's offset changed, over a fixed
+grid, and the OV channel keeps its fitted offset. After power-up
 and calibration the rail falls at 1 mV/us through 8 mV either side of the
 trip that the model's own equations give for the code an ideal search would
 reach, so a run that lands elsewhere shows as a failure. The threshold, the
@@ -675,3 +769,19 @@ no latch. The records now read their runs with the part of the measure that
 follows the start (calibrated_trip), and the record above ran with no
 failure.
 
+5.7 Decision fit slowed by the OV sense load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first runs of the two-channel model met every row at the typical and
+fast corners, but the slow corner stopped in the decision fit with "the
+decision times leave no output delay". In the model's decision deck the OV
+sense capacitance, 100 fF through the switch on the 4/9 tap, gave the UV
+tap a second pole of about 25 ns. The model's first pass decided in 0.79,
+0.58 and 0.24 us at 0.2, 1 and 44 mV, where the comparator deck took 0.56,
+0.37 and 0.12 us and the one-channel model on the same card 0.68, 0.48 and
+0.19 us, and the correction asked for a negative output delay. At the typical corner
+the passes ended at a stage gain of 73 instead of about 20. With the OV
+sense capacitance set to 1e-18 F in a test copy of the model, the first
+pass agreed with the one-channel model within 2 ns, so the bench now gives
+the decision deck a card with the OV tap at avss (section 3). The
+thresholds are DC figures and were the same in both runs.
