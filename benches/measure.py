@@ -186,6 +186,8 @@ def monitor_ov_off(waves, options, figures):
     """The UV channel alone, with ov_en low: the OV code held at 16 and the
     OV flag never raised."""
     settled_start(waves)
+    # the operating point holds the logic in reset with the OV channel off
+    figures["ivref_op_na"] = float(signal(waves, "i(vref_pin)")[0]) * 1e9
     calibrated_trip(waves, figures)
     figures["code_ov"] = code_at(waves, waves["scale"][-1], "ov")
     rail = signal(waves, "vcore")

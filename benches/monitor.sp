@@ -31,8 +31,13 @@ save v(vcore) v(low) v(high_b) v(clk) v(por_n) v(ready) v(rst_n) v(ov) v(cal_fai
 * ends with the rail held at 1.065 V. The analysis is resumed only when the
 * trip stopped it, because resume after an analysis that ended or failed
 * starts it again.
+* The step may reach 50 ns on the ramps, which takes about a tenth off the
+* CPU time and moved neither threshold by 0.01 mV. ngspice's analog
+* truncation tolerance of 7 took a further third off, but stopped one run of
+* 13 with "timestep too small" at the OV comparator's decision (testbench
+* notes, section 10), so the deck keeps trtol 1.
 stop when v(low) > 0.6 when v(vcore) < 1.0951
-tran 5n 87u 0 20n
+tran 5n 87u 0 50n
 let trip_end = time[length(time) - 1] + 1u
 let low_end = v(low)[length(time) - 1]
 let rail_end = v(vcore)[length(time) - 1]

@@ -19,7 +19,7 @@ Vpor       por_src   0  PWL(0 0  1u 0  1.01u {vcore})
 set num_threads=1
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(ov) v(cal_fail)
 +    v(c_uv4) v(c_uv3) v(c_uv2) v(c_uv1) v(c_uv0) v(c_ov4) v(c_ov3) v(c_ov2) v(c_ov1) v(c_ov0)
-+    v(avdd) v(core_ok) v(xdut.avdd_ok_h) v(xdut.ov_off_h)
++    v(avdd) v(core_ok) v(xdut.avdd_ok_h) v(xdut.ov_off_h) i(Vref_pin)
 
 stop when v(low) > 0.6 when v(vcore) < 1.0951
 tran 5n 50u 0 20n
@@ -37,7 +37,7 @@ set wr_vecnames
 option numdgt=7
 wrdata monitor_ov_off.dat v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(ov) v(cal_fail)
 +    v(c_uv4) v(c_uv3) v(c_uv2) v(c_uv1) v(c_uv0) v(c_ov4) v(c_ov3) v(c_ov2) v(c_ov1) v(c_ov0)
-+    v(avdd) v(core_ok) v(xdut.avdd_ok_h) v(xdut.ov_off_h)
++    v(avdd) v(core_ok) v(xdut.avdd_ok_h) v(xdut.ov_off_h) i(Vref_pin)
 .endc
 
 .end

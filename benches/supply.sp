@@ -30,7 +30,7 @@ Rovoff     c_ovoff   ovoff_src  100
 
 .control
 set num_threads=1
-save i(Vavdd) i(Vref_pin) v(low) v(high_b) v(vcore) v(vref) v(xdut.refin_ov)
+save i(Vavdd) i(Vref_pin) v(low) v(high_b) v(vcore)
 tran 10n 60u 0 50n
 
 * both channels running
@@ -39,17 +39,14 @@ meas tran low_on find v(low) at=30u
 meas tran high_on find v(high_b) at=30u
 meas tran rail_on find v(vcore) at=30u
 
-* OV channel off
+* OV channel off. Its DAC's PMOS gate line is left to rise on the diode's
+* own current, which takes milliseconds, so its sources still feed some tens
+* of nA into vref here; the static pin current is read in monitor_ov_off.
 meas tran iavg_off avg i(Vavdd) from=50u to=60u
 meas tran ivref_off avg i(Vref_pin) from=50u to=60u
 meas tran ivref_on avg i(Vref_pin) from=20u to=30u
 meas tran low_off find v(low) at=60u
 
-* The OV channel's current from vref with ov_en low is read across its RS
-* of 14.8 kohm; its DAC's steered and balancing units hang on the gate lines
-* that ov_off_h holds off.
-let rs_drop = v(vref) - v(xdut.refin_ov)
-meas tran rs_drop_off avg rs_drop from=50u to=60u
 
 if low_on < 0.1 and high_on > 0.9 * rail_on and low_off < 0.1
   let idd = -iavg * 1e6
@@ -60,8 +57,6 @@ if low_on < 0.1 and high_on > 0.9 * rail_on and low_off < 0.1
   echo "idd_ov_off_ua = $&idd_off"
   echo "ivref_na = $&ivref_on_na"
   echo "ivref_ov_off_na = $&ivref_off_na"
-  let rs_off_na = rs_drop_off / 14.8e3 * 1e9
-  echo "ov_off_rs_na = $&rs_off_na"
 else
   echo "supply: a channel reads the rail out of its window, so the current is not the armed one"
 end

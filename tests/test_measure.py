@@ -66,9 +66,14 @@ def armed_rail(time, trip_fall, trip_rise=None):
     return rail
 
 
-def monitor_waves(time, rail, trip_times, release=6.0e-6, ready=19.1025e-6):
+def monitor_waves(time, rail, trip_times, release=6.0e-6, ready=19.1025e-6,
+                  ov_flag=None, ov_release=None):
+    """A run that calibrates and arms. The OV flag is raised ov_flag after
+    ready and released, by default, in a crossing that reads no threshold."""
     low = level(time, trip_times)
     reset = level(time, [ready + 2.0e-6] + list(trip_times[:1]))
+    flag = ready + (1.0e-6 if ov_flag is None else ov_flag)
+    clear = flag + 1.5e-6 if ov_release is None else ov_release
     return {
         "time": time,
         "vcore": rail,
@@ -83,6 +88,13 @@ def monitor_waves(time, rail, trip_times, release=6.0e-6, ready=19.1025e-6):
         "c_uv2": np.full_like(time, RAIL),
         "c_uv1": np.zeros_like(time),
         "c_uv0": np.full_like(time, RAIL),
+        "high_b": level(time, [flag - 0.05e-6, clear], start=1),
+        "ov": level(time, [flag, clear + 2.0e-6]),
+        "c_ov4": np.zeros_like(time),
+        "c_ov3": np.full_like(time, RAIL),
+        "c_ov2": np.full_like(time, RAIL),
+        "c_ov1": np.zeros_like(time),
+        "c_ov0": np.zeros_like(time),
         "avdd": np.full_like(time, 3.3),
         "core_ok": np.full_like(time, RAIL),
         "xdut.u0_h": np.zeros_like(time),
@@ -221,12 +233,129 @@ def test_hysteresis_is_rise_minus_fall(tmp_path, capsys):
 
 
 # ============================================================================
+# OV release and hysteresis
+# ============================================================================
+
+def window_rail(time):
+    """Over the OV trip, 1 mV/us down from 1.365 V, then the UV ramp."""
+    return np.interp(time, [0, 20e-6, 21e-6, 23e-6, 24e-6, 54e-6, 58e-6, 88e-6],
+                     [RAIL, RAIL, 1.40, 1.40, 1.365, 1.335, 1.095, 1.065])
+
+
+def window_waves(time, release_level, flag=None):
+    rail = window_rail(time)
+    release = time[np.argmax((time > 24e-6) & (rail <= release_level))]
+    trip = time[np.argmax((time > 58e-6) & (rail <= 1.0805))]
+    ov_flag = 21.5e-6 - 19.1025e-6 if flag is None else flag
+    return monitor_waves(time, rail, [trip], ov_flag=ov_flag, ov_release=release)
+
+
+@pytest.mark.parametrize("release_level", [1.3512, 1.3407])
+def test_monitor_reads_the_ov_release_where_high_b_rises(tmp_path, capsys, release_level):
+    time = timeline(90e-6)
+    path = write(tmp_path / "monitor.dat", window_waves(time, release_level))
+
+    status, figures, _ = run(capsys, "monitor", path)
+
+    assert status == 0
+    assert figures["ov_release_v"] == pytest.approx(release_level, abs=0.1e-3)
+    assert figures["ov_ramp_mv_per_us"] == pytest.approx(-1.0, abs=0.05)
+    assert figures["ov_clear_us"] == pytest.approx(2.0, abs=0.01)
+    assert figures["code_ov"] == 12
+    assert figures["ov_before_ready"] == 0
+    assert figures["threshold_fall_v"] == pytest.approx(1.0805, abs=0.1e-3)
+
+
+def test_monitor_without_an_ov_release_fails(tmp_path, capsys):
+    time = timeline(90e-6)
+    waves = window_waves(time, 1.35)
+    waves["high_b"] = level(time, [21.45e-6], start=1)
+    waves["ov"] = level(time, [21.5e-6])
+    path = write(tmp_path / "monitor.dat", waves)
+
+    status, figures, error = run(capsys, "monitor", path)
+
+    assert status == 1
+    assert "ov_release_v" not in figures
+    assert "OV release" in error
+
+
+def test_monitor_refuses_a_flag_ahead_of_high_b(tmp_path, capsys):
+    time = timeline(90e-6)
+    waves = window_waves(time, 1.35)
+    waves["high_b"] = level(time, [22.0e-6, 39.0e-6], start=1)
+    path = write(tmp_path / "monitor.dat", waves)
+
+    status, figures, error = run(capsys, "monitor", path)
+
+    assert status == 1
+    assert "ov_release_v" not in figures
+    assert "before high_b fell" in error
+
+
+def test_monitor_counts_an_ov_flag_before_ready(tmp_path, capsys):
+    time = timeline(90e-6)
+    waves = window_waves(time, 1.35)
+    waves["ov"] = level(time, [3e-6, 4e-6, 21.5e-6, 41.0e-6])
+    path = write(tmp_path / "monitor.dat", waves)
+
+    status, figures, _ = run(capsys, "monitor", path)
+
+    assert status == 0
+    assert figures["ov_before_ready"] == 1
+
+
+@pytest.mark.parametrize("flag_us", [0.0, 1.5])
+def test_monitor_with_ov_off_reads_the_held_code_and_flag_time(tmp_path, capsys, flag_us):
+    time = timeline(66e-6)
+    rail = armed_rail(time, 1.0805)
+    waves = monitor_waves(time, rail, [time_at(time, rail, 1.0805)])
+    waves["high_b"] = np.full_like(time, RAIL)
+    waves["ov"] = level(time, [40e-6, 40e-6 + flag_us * 1e-6] if flag_us else [])
+    for bit in range(4):
+        waves[f"c_ov{bit}"] = np.zeros_like(time)
+    waves["c_ov4"] = np.full_like(time, RAIL)
+    waves["i(vref_pin)"] = np.where(time < 1e-6, -3.5e-9, 40e-9)
+    path = write(tmp_path / "monitor_ov_off.dat", waves)
+
+    status, figures, _ = run(capsys, "monitor_ov_off", path)
+
+    assert status == 0
+    assert figures["code_ov"] == 16
+    assert figures["ov_high_us"] == pytest.approx(flag_us, abs=0.01)
+    assert figures["ivref_op_na"] == pytest.approx(-3.5, abs=1e-3)
+    assert figures["threshold_fall_v"] == pytest.approx(1.0805, abs=0.1e-3)
+
+
+def test_ov_hysteresis_is_rise_minus_release(tmp_path, capsys):
+    time = timeline(80e-6)
+    rail = np.interp(time, [0, 20e-6, 21e-6, 51e-6, 52e-6, 80e-6], [RAIL, RAIL, 1.36, 1.39, 1.365, 1.337])
+    rise = time[np.argmax((time > 21e-6) & (rail >= 1.3762))]
+    release = time[np.argmax((time > 52e-6) & (rail <= 1.3511))]
+    waves = monitor_waves(time, rail, [])
+    waves["high_b"] = level(time, [rise, release], start=1)
+    path = write(tmp_path / "ov_hysteresis.dat", waves)
+
+    status, figures, _ = run(capsys, "ov_hysteresis", path)
+
+    assert status == 0
+    assert figures["ov_rise_v"] == pytest.approx(1.3762, abs=0.1e-3)
+    assert figures["ov_release_v"] == pytest.approx(1.3511, abs=0.1e-3)
+    assert figures["ov_hysteresis_v"] == pytest.approx(0.0251, abs=0.2e-3)
+
+
+# ============================================================================
 # Ripple and step response
 # ============================================================================
 
-def disturb_waves(time, resets):
+DISTURB_TIMES = ["--ripple", "30e-6", "35e-6", "--step", "50e-6",
+                 "--ov-ripple", "36e-6", "41e-6", "--ov-step", "44e-6"]
+
+
+def disturb_waves(time, resets, flags=(44.4e-6, 46e-6)):
     waves = monitor_waves(time, np.full_like(time, RAIL), [])
     waves["rst_n"] = level(time, [21.1e-6] + resets)
+    waves["ov"] = level(time, list(flags))
     return waves
 
 
@@ -236,7 +365,7 @@ def test_disturb_counts_resets_in_the_ripple_window(tmp_path, capsys, count):
     glitches = [31e-6, 31.3e-6, 33e-6, 33.4e-6][:2 * count]
     path = write(tmp_path / "disturb.dat", disturb_waves(time, glitches + [50.75e-6]))
 
-    status, figures, _ = run(capsys, "disturb", path, "--ripple", "30e-6", "35e-6", "--step", "50e-6")
+    status, figures, _ = run(capsys, "disturb", path, *DISTURB_TIMES)
 
     assert status == 0
     assert figures["false_trips"] == count
@@ -247,10 +376,33 @@ def test_disturb_without_reset_after_step_fails(tmp_path, capsys):
     time = timeline(60e-6)
     path = write(tmp_path / "disturb.dat", disturb_waves(time, []))
 
-    status, figures, _ = run(capsys, "disturb", path, "--ripple", "30e-6", "35e-6", "--step", "50e-6")
+    status, figures, _ = run(capsys, "disturb", path, *DISTURB_TIMES)
 
     assert status == 1
     assert "reset_delay_us" not in figures
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_disturb_counts_ov_flags_in_their_ripple_window(tmp_path, capsys, count):
+    time = timeline(60e-6)
+    glitches = [37e-6, 37.2e-6, 39e-6, 39.5e-6][:2 * count]
+    path = write(tmp_path / "disturb.dat", disturb_waves(time, [50.75e-6], glitches + [44.6e-6, 46e-6]))
+
+    status, figures, _ = run(capsys, "disturb", path, *DISTURB_TIMES)
+
+    assert status == 0
+    assert figures["false_ov_flags"] == count
+    assert figures["ov_delay_us"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_disturb_without_ov_after_its_step_fails(tmp_path, capsys):
+    time = timeline(60e-6)
+    path = write(tmp_path / "disturb.dat", disturb_waves(time, [50.75e-6], []))
+
+    status, figures, _ = run(capsys, "disturb", path, *DISTURB_TIMES)
+
+    assert status == 1
+    assert "ov_delay_us" not in figures
 
 
 def test_disturb_needs_its_times():
@@ -262,23 +414,28 @@ def test_disturb_needs_its_times():
 # Power-up
 # ============================================================================
 
-def with_two_searches(waves, first_error, searches=(10.004e-6, 62.004e-6)):
-    """Searches at code 16 with refin first_error off in the first one only."""
+def with_two_searches(waves, first_error, searches=(10.004e-6, 62.004e-6), ov_error=0.0):
+    """Searches at code 16 with refin first_error (ov_error on the OV
+    channel) off in the first one only."""
     time = waves["time"]
     waves["c_search"] = level(time, [searches[0], searches[0] + 5e-6, searches[1]])
-    for bit in range(4):
-        waves[f"c_uv{bit}"] = np.zeros_like(time)
-    waves["c_uv4"] = np.full_like(time, RAIL)
+    first = time < searches[0] + 5e-6
+    for channel in ("uv", "ov"):
+        for bit in range(4):
+            waves[f"c_{channel}{bit}"] = np.zeros_like(time)
+        waves[f"c_{channel}4"] = np.full_like(time, RAIL)
     waves["vref"] = np.full_like(time, 0.6)
-    waves["xdut.refin_uv"] = 0.6 - 0.9e-3 + np.where(time < searches[0] + 5e-6, first_error, 0.0)
+    waves["xdut.refin_uv"] = 0.6 - 0.9e-3 + np.where(first, first_error, 0.0)
+    waves["xdut.refin_ov"] = 0.6 - 0.4e-3 + np.where(first, ov_error, 0.0)
     return waves
 
 
-def powerup_waves(first_error):
+def powerup_waves(first_error, ov_error=0.0):
     """A power-up that trips at 1.08 V, with its two searches."""
     time = timeline(66e-6)
     rail = armed_rail(time, 1.08)
-    return time, rail, with_two_searches(monitor_waves(time, rail, [time_at(time, rail, 1.08)]), first_error)
+    waves = monitor_waves(time, rail, [time_at(time, rail, 1.08)])
+    return time, rail, with_two_searches(waves, first_error, ov_error=ov_error)
 
 
 @pytest.mark.parametrize("early", [False, True])
@@ -307,6 +464,21 @@ def test_powerup_reads_refin_at_the_first_sample_against_the_settled_one(tmp_pat
 
     assert status == 0
     assert figures["refin_first_error_mv"] == pytest.approx(error * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("uv_error, ov_error", [(0.05e-3, -0.25e-3), (-0.25e-3, 0.05e-3)])
+def test_powerup_reads_each_channel_against_its_own_settled_refin(tmp_path, capsys, uv_error, ov_error):
+    time, _, waves = powerup_waves(0.0)
+    late = (time >= 10.004e-6) & (time < 10.0025e-6 + 14 * 250e-9 + 20e-9)
+    waves["xdut.refin_uv"] = np.where(late, waves["xdut.refin_uv"] + uv_error, waves["xdut.refin_uv"])
+    waves["xdut.refin_ov"] = np.where(late, waves["xdut.refin_ov"] + ov_error, waves["xdut.refin_ov"])
+    path = write(tmp_path / "powerup.dat", waves)
+
+    status, figures, _ = run(capsys, "powerup", path)
+
+    assert status == 0
+    assert figures["refin_first_error_mv"] == pytest.approx(uv_error * 1e3, abs=1e-6)
+    assert figures["ov_refin_first_error_mv"] == pytest.approx(ov_error * 1e3, abs=1e-6)
 
 
 def test_first_sample_follows_the_logic():
