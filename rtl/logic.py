@@ -9,8 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "fustrim_ctrl.sv"
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+RTL = HERE / "fustrim_ctrl.sv"
 
 # ============================================================================
 # Testbenches
@@ -19,12 +20,11 @@ RTL = ROOT / "rtl" / "fustrim_ctrl.sv"
 BENCHES = {
     "logic_bench": {
         "top": "fustrim_ctrl_tb",
-        "sources": [RTL, ROOT / "benches" / "fustrim_analog_model.sv",
-                    ROOT / "benches" / "fustrim_ctrl_tb.sv"],
+        "sources": [RTL, HERE / "fustrim_analog_model.sv", HERE / "fustrim_ctrl_tb.sv"],
     },
     "logic_reset": {
         "top": "fustrim_ctrl_reset_tb",
-        "sources": [RTL, ROOT / "benches" / "fustrim_ctrl_reset_tb.sv"],
+        "sources": [RTL, HERE / "fustrim_ctrl_reset_tb.sv"],
     },
 }
 
