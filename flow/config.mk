@@ -30,8 +30,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # Floorplan and placement
 # ============================================================================
 
-export DIE_AREA      = 0 0 120 120
-export CORE_AREA     = 17.76 18.9 102.24 102.06
+export DIE_AREA      = 0 0 136 136
+export CORE_AREA     = 17.76 18.9 118.08 117.18
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 

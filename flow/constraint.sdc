@@ -24,12 +24,13 @@ set_max_fanout   8    [current_design]
 # Asynchronous inputs
 # ============================================================================
 
-set async_inputs [get_ports {por_n core_ok low}]
+set async_inputs [get_ports {por_n core_ok low high_b ov_en}]
 set_input_delay 0 -clock clk $async_inputs
 
-# por_n, core_ok and low switch at any time and meet only synchronisers and
-# asynchronous clears, so they keep a bound and lose their hold check. The
-# bound is the 0.1 us that the reset response budget gives the logic.
+# por_n, core_ok, low and high_b switch at any time and meet only
+# synchronisers and asynchronous clears, so they keep a bound and lose their
+# hold check. The bound is the 0.1 us that the reset response budget gives
+# the logic. ov_en is a static strap and is bounded the same way.
 set_max_delay 100 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 

@@ -8,13 +8,17 @@ module fustrim_analog_model (
     input  real        vcore,
     input  real        avdd,
     input  real        vref,
-    input  real        offset,
-    input  logic [4:0] trim,
+    input  real        offset_uv,
+    input  real        offset_ov,
+    input  logic [4:0] code_uv,
+    input  logic [4:0] code_ov,
     input  logic       sel_div,
     input  logic       sel_ref,
     input  logic       hyst_en,
     input  logic       search,
+    input  logic       ov_off,
     output logic       low,
+    output logic       high_b,
     output logic       core_ok
 );
 
@@ -22,9 +26,10 @@ module fustrim_analog_model (
     // Constants
     // ------------------------------------------------------------------------
 
-    localparam real DIVIDER_RATIO    = 5.0 / 9.0;
-    localparam real RS_OHM           = 7.4e3;
-    localparam real UNIT_A           = 0.25e-6;
+    localparam real UV_RATIO         = 5.0 / 9.0;
+    localparam real OV_RATIO         = 4.0 / 9.0;
+    localparam real RS_OHM           = 14.8e3;
+    localparam real UNIT_A           = 0.125e-6;
     localparam real STEP_V           = RS_OHM * UNIT_A;
     localparam real MID_CODE         = 16.0;
     localparam real HYSTERESIS_UNITS = 6.0;
@@ -45,6 +50,7 @@ module fustrim_analog_model (
     // The first stage integrates the overdrive between clamps at -1 and +1,
     // so a decision against a full one the other way takes integration_vns
     // over the overdrive (0.2 mV us, 1 us at 0.2 mV). Zero makes it instant.
+    // Both comparators share these values.
     real integration_vns = 0.2e-3 * 1.0e3;
     real output_delay_ns = 100.0;
 
@@ -52,12 +58,16 @@ module fustrim_analog_model (
     // State
     // ------------------------------------------------------------------------
 
-    real  sense     = 0.0;
-    real  refin     = 0.0;
-    real  overdrive = 0.0;
-    real  stage     = -1.0;
+    real  sense_uv  = 0.0;
+    real  sense_ov  = 0.0;
+    real  refin_uv  = 0.0;
+    real  refin_ov  = 0.0;
+    real  stage_uv  = -1.0;
+    real  stage_ov  = -1.0;
     logic ok        = 1'b0;
+    logic over      = 1'b0;
     logic ok_late   = 1'b0;
+    logic over_late = 1'b0;
     logic avdd_ok   = 1'b0;
     logic vcore_ok  = 1'b0;
 
@@ -77,42 +87,75 @@ module fustrim_analog_model (
     assign core_ok = avdd_ok & vcore_ok;
 
     // ------------------------------------------------------------------------
-    // Sense mux, reference node and first stage
+    // Reference node and first stage, one of each channel
     // ------------------------------------------------------------------------
 
-    // sense keeps its last value while both switches are open. With both
-    // closed the 1 kohm reference source outweighs the 247 kohm tap.
-    task automatic step_model();
-        real units;
+    // hysteresis raises the reference while sense reads below it
+    function automatic real reference(input logic [4:0] code, input logic above);
+        real units = $itor(code) - MID_CODE;
+        if (search === 1'b1)                   units = units - 0.5;
+        if (hyst_en === 1'b1 && above == 1'b0) units = units + HYSTERESIS_UNITS;
+        return vref + STEP_V * units;
+    endfunction
 
+    function automatic real integrate(input real stage, input real overdrive);
+        real next;
+        if (integration_vns <= 0.0)
+            next = (overdrive > 0.0) ? 1.0 : -1.0;
+        else
+            next = stage + TICK_NS * overdrive / integration_vns;
+        if (next > 1.0)  next = 1.0;
+        if (next < -1.0) next = -1.0;
+        return next;
+    endfunction
+
+    function automatic logic decide(input logic [4:0] code, input real stage, input logic last);
+        if ((^{code, search, hyst_en}) === 1'bx) return 1'bx;
+        if (stage > 0.0)                         return 1'b1;
+        if (stage < 0.0)                         return 1'b0;
+        return last;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Sense mux and model step
+    // ------------------------------------------------------------------------
+
+    // Each sense node keeps its last value while both switches are open. With
+    // both closed the 1 kohm reference source outweighs the tap.
+    task automatic step_model();
         check_supplies();
 
-        if (sel_ref === 1'b1)      sense = vref;
-        else if (sel_div === 1'b1) sense = DIVIDER_RATIO * vcore;
+        if (sel_ref === 1'b1) begin
+            sense_uv = vref;
+            sense_ov = vref;
+        end else if (sel_div === 1'b1) begin
+            sense_uv = UV_RATIO * vcore;
+            sense_ov = OV_RATIO * vcore;
+        end
 
-        units = $itor(trim) - MID_CODE;
-        if (search === 1'b1)              units = units - 0.5;
-        if (hyst_en === 1'b1 && ok == 1'b0) units = units + HYSTERESIS_UNITS;
-        refin = vref + STEP_V * units;
+        refin_uv = reference(code_uv, ok);
+        stage_uv = integrate(stage_uv, sense_uv - (refin_uv + offset_uv));
+        ok       = decide(code_uv, stage_uv, ok);
 
-        overdrive = sense - (refin + offset);
-        if (integration_vns <= 0.0)
-            stage = (overdrive > 0.0) ? 1.0 : -1.0;
-        else
-            stage = stage + TICK_NS * overdrive / integration_vns;
-        if (stage > 1.0)  stage = 1.0;
-        if (stage < -1.0) stage = -1.0;
-
-        if ((^{trim, search, hyst_en}) === 1'bx) ok = 1'bx;
-        else if (stage > 0.0)                    ok = 1'b1;
-        else if (stage < 0.0)                    ok = 1'b0;
+        // without its bias the OV comparator rests at its power-up reading
+        if (ov_off !== 1'b0) begin
+            stage_ov = -1.0;
+            over     = 1'b0;
+        end else begin
+            refin_ov = reference(code_ov, over);
+            stage_ov = integrate(stage_ov, sense_ov - (refin_ov + offset_ov));
+            over     = decide(code_ov, stage_ov, over);
+        end
     endtask
 
-    // a fresh power-up: sense discharged and the comparator reading low
+    // a fresh power-up: both sense nodes discharged, both comparators low
     task automatic power_up();
-        sense = 0.0;
-        stage = -1.0;
-        ok    = 1'b0;
+        sense_uv = 0.0;
+        sense_ov = 0.0;
+        stage_uv = -1.0;
+        stage_ov = -1.0;
+        ok       = 1'b0;
+        over     = 1'b0;
     endtask
 
     initial begin
@@ -124,11 +167,15 @@ module fustrim_analog_model (
     end
 
     // ------------------------------------------------------------------------
-    // Second stage and down shifter
+    // Second stages and down shifters
     // ------------------------------------------------------------------------
 
-    always @(ok) ok_late <= #(output_delay_ns) ok;
+    always @(ok)   ok_late   <= #(output_delay_ns) ok;
+    always @(over) over_late <= #(output_delay_ns) over;
 
-    assign low = ~(ok_late & avdd_ok);
+    // high_b is driven unknown while the OV bias is off, so that any use of
+    // it by the logic shows in the testbench
+    assign low    = ~(ok_late & avdd_ok);
+    assign high_b = (ov_off === 1'b0) ? ~(over_late & avdd_ok) : 1'bx;
 
 endmodule

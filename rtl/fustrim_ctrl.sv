@@ -7,14 +7,19 @@ module fustrim_ctrl (
     input  logic       por_n,
     input  logic       core_ok,
     input  logic       low,
+    input  logic       high_b,
+    input  logic       ov_en,
     output logic       rst_n,
     output logic       ready,
+    output logic       ov,
     output logic       cal_fail,
-    output logic [4:0] trim,
+    output logic [4:0] code_uv,
+    output logic [4:0] code_ov,
     output logic       sel_div,
     output logic       sel_ref,
     output logic       hyst_en,
-    output logic       search
+    output logic       search,
+    output logic       ov_off
 );
 
     // ------------------------------------------------------------------------
@@ -70,6 +75,16 @@ module fustrim_ctrl (
     logic low_seen;
     assign low_seen = low_sync[1];
 
+    // high_b starts low, the over-voltage reading, so that an unknown rail
+    // reads as outside the window on both sides until it has been sampled
+    logic [1:0] high_b_sync;
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) high_b_sync <= 2'b00;
+        else        high_b_sync <= {high_b_sync[0], high_b};
+
+    logic high_b_seen;
+    assign high_b_seen = high_b_sync[1];
+
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
@@ -79,17 +94,28 @@ module fustrim_ctrl (
     logic [3:0] bit_last;
     logic [2:0] bit_index;
     logic [1:0] attempts;
-    logic [4:0] code_next;
+    logic [4:0] code_uv_next;
+    logic [4:0] code_ov_next;
+    logic       saturated;
 
     // the last count of the bit under test
     assign bit_last = (bit_index == 3'd4) ? 4'(FIRST_BIT_CYCLES - 1) : 4'(BIT_CYCLES - 1);
 
-    // the bit under test is cleared when the rail reads low
+    // the bit under test is cleared by low (UV) or by high_b (OV)
     always_comb begin
-        code_next = trim;
-        if (low_seen) code_next[bit_index] = 1'b0;
-        if (bit_index != 3'd0) code_next[bit_index - 3'd1] = 1'b1;
+        code_uv_next = code_uv;
+        code_ov_next = code_ov;
+        if (low_seen)    code_uv_next[bit_index] = 1'b0;
+        if (high_b_seen) code_ov_next[bit_index] = 1'b0;
+        if (bit_index != 3'd0) begin
+            code_uv_next[bit_index - 3'd1] = 1'b1;
+            code_ov_next[bit_index - 3'd1] = 1'b1;
+        end
+        if (!ov_en) code_ov_next = MID_CODE;
     end
+
+    assign saturated = (code_uv_next == 5'd0) || (code_uv_next == 5'd31) ||
+                       (code_ov_next == 5'd0) || (code_ov_next == 5'd31);
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
@@ -97,7 +123,8 @@ module fustrim_ctrl (
             count     <= '0;
             bit_index <= 3'd4;
             attempts  <= '0;
-            trim      <= MID_CODE;
+            code_uv   <= MID_CODE;
+            code_ov   <= MID_CODE;
             sel_div   <= 1'b0;
             sel_ref   <= 1'b0;
             hyst_en   <= 1'b0;
@@ -112,7 +139,9 @@ module fustrim_ctrl (
                     state   <= QUALIFY;
                 end
 
-                // the first two samples predate sel_div and are dropped
+                // Only the UV channel is qualified. A rail above the OV
+                // threshold at start-up must still calibrate and arm.
+                // The first two samples predate sel_div and are dropped.
                 QUALIFY: begin
                     if (count < 4'(STALE_CYCLES)) begin
                         count <= count + 4'd1;
@@ -130,7 +159,8 @@ module fustrim_ctrl (
                 BREAK: begin
                     sel_ref   <= 1'b1;
                     search    <= 1'b1;
-                    trim      <= MID_CODE;
+                    code_uv   <= MID_CODE;
+                    code_ov   <= MID_CODE;
                     bit_index <= 3'd4;
                     count     <= '0;
                     state     <= SEARCH;
@@ -138,12 +168,13 @@ module fustrim_ctrl (
 
                 SEARCH: begin
                     if (count == bit_last) begin
-                        trim  <= code_next;
-                        count <= '0;
+                        code_uv <= code_uv_next;
+                        code_ov <= code_ov_next;
+                        count   <= '0;
                         if (bit_index == 3'd0) begin
                             search  <= 1'b0;
                             sel_ref <= 1'b0;
-                            if (code_next == 5'd0 || code_next == 5'd31) begin
+                            if (saturated) begin
                                 if (attempts == 2'(SEARCH_ATTEMPTS - 1)) begin
                                     cal_fail <= 1'b1;
                                     state    <= RECONNECT;
@@ -165,12 +196,13 @@ module fustrim_ctrl (
                 // sel_ref has opened one edge before sel_div closes
                 RETRY: begin
                     sel_div <= 1'b1;
-                    trim    <= MID_CODE;
+                    code_uv <= MID_CODE;
+                    code_ov <= MID_CODE;
                     count   <= '0;
                     state   <= QUALIFY;
                 end
 
-                // low is not read while the tap settles
+                // neither decision is read while the taps settle
                 RECONNECT: begin
                     sel_div <= 1'b1;
                     if (count == 4'(SETTLE_CYCLES - 1)) begin
@@ -203,5 +235,33 @@ module fustrim_ctrl (
         else               release_chain <= {release_chain[RELEASE_CYCLES-2:0], 1'b1};
 
     assign rst_n = release_chain[RELEASE_CYCLES-1];
+
+    // ------------------------------------------------------------------------
+    // Over-voltage flag
+    // ------------------------------------------------------------------------
+
+    // A full chain reads clear. It is filled while the monitor is not armed,
+    // so that ov follows high_b from the first armed cycle, and high_b low
+    // empties it at once, without a clock.
+    logic ov_trip;
+    assign ov_trip = ready & ov_en & ~high_b;
+
+    logic ov_clear;
+    assign ov_clear = ov_trip | ~run_n;
+
+    logic [RELEASE_CYCLES-1:0] ov_chain;
+    always_ff @(posedge clk or posedge ov_clear)
+        if (ov_clear)    ov_chain <= '0;
+        else if (!ready) ov_chain <= '1;
+        else             ov_chain <= {ov_chain[RELEASE_CYCLES-2:0], 1'b1};
+
+    // A reset clears ready and the chain together, and an empty chain
+    // would raise ov if it cleared first. run_n falls ahead of both, so it
+    // gates the flag.
+    assign ov = run_n & ready & ov_en & ~ov_chain[RELEASE_CYCLES-1];
+
+    // ov_off is not registered, because its level shifter wakes low and so
+    // runs the OV bias from the moment avdd rises, whatever ov_en is
+    assign ov_off = ~ov_en;
 
 endmodule

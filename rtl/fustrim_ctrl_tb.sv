@@ -10,32 +10,36 @@ module fustrim_ctrl_tb;
     // Constants
     // ------------------------------------------------------------------------
 
-    localparam real CLOCK_NS        = 250.0;
-    localparam real VREF_V          = 0.6;
-    localparam real STEP_V          = 7.4e3 * 0.25e-6;
-    localparam real RAIL_STEP_V     = STEP_V * 9.0 / 5.0;
-    localparam real TARGET_V        = 1.080;
-    localparam real RAIL_V          = 1.2;
-    localparam real AVDD_V          = 3.3;
-    localparam int  CAL_LIMIT       = 64;
-    localparam int  READY_LIMIT     = 400;
-    localparam int  RELEASE_EDGES   = 8;
-    localparam real HYSTERESIS_V    = 6.0 * RAIL_STEP_V;
+    localparam real CLOCK_NS         = 250.0;
+    localparam real VREF_V           = 0.6;
+    localparam real STEP_V           = 14.8e3 * 0.125e-6;
+    localparam real UV_GAIN          = 9.0 / 5.0;
+    localparam real OV_GAIN          = 9.0 / 4.0;
+    localparam real UV_TARGET_V      = 1.080;
+    localparam real OV_TARGET_V      = 1.350;
+    localparam real RAIL_V           = 1.2;
+    localparam real OV_RAIL_V        = 1.40;
+    localparam real AVDD_V           = 3.3;
+    localparam real HYSTERESIS_UNITS = 6.0;
+    localparam int  CAL_LIMIT        = 64;
+    localparam int  READY_LIMIT      = 400;
+    localparam int  RELEASE_EDGES    = 8;
 
     // 0.2 mV of comparator resolution within a bit, at the comparator
-    localparam real RESOLUTION_V    = 0.2e-3;
+    localparam real RESOLUTION_V     = 0.2e-3;
 
     // The rail is ramped at 0.1 mV/us across the trip. The first stage then
-    // lags by sqrt(2 * 0.2 mV us / 0.056 mV/us) = 2.7 us, or 0.27 mV at the
-    // rail, and the output delay adds 0.01 mV. Each trip may read up to
-    // RAMP_LAG_V beyond the static one, away from the other.
-    localparam real RAMP_V_PER_NS   = 0.1e-3 / 1.0e3;
-    localparam real RAMP_TICK_NS    = 10.0;
-    localparam real RAMP_SPAN_V     = 12.0e-3;
-    localparam real RAMP_LAG_V      = 0.35e-3;
+    // lags by sqrt(2 * 0.2 mV us / 0.056 mV/us) = 2.7 us on the UV tap, or
+    // 0.27 mV at the rail, and by 3.0 us or 0.30 mV on the OV tap. The output
+    // delay adds 0.01 mV. Each trip may read up to RAMP_LAG_V beyond the
+    // static one, away from the other.
+    localparam real RAMP_V_PER_NS    = 0.1e-3 / 1.0e3;
+    localparam real RAMP_TICK_NS     = 10.0;
+    localparam real RAMP_SPAN_V      = 12.0e-3;
+    localparam real RAMP_LAG_V       = 0.35e-3;
 
     // simulated time, a count that ends a hung run
-    localparam real TIME_LIMIT_NS   = 40.0e6;
+    localparam real TIME_LIMIT_NS    = 100.0e6;
 
     // sequencer encoding of fustrim_ctrl
     localparam logic [2:0] IDLE      = 3'd0;
@@ -46,20 +50,27 @@ module fustrim_ctrl_tb;
     localparam logic [2:0] RETRY     = 3'd5;
     localparam logic [2:0] ARMED     = 3'd6;
 
+    localparam bit UV = 1'b0;
+    localparam bit OV = 1'b1;
+
     // ------------------------------------------------------------------------
     // Stimulus
     // ------------------------------------------------------------------------
 
-    logic clk            = 1'b0;
-    logic clock_on       = 1'b1;
+    logic clk                = 1'b0;
+    logic clock_on           = 1'b1;
     logic por_n;
-    logic core_ok_forced = 1'b1;
-    logic low_stuck      = 1'b0;
+    logic core_ok_forced     = 1'b1;
+    logic low_stuck          = 1'b0;
+    logic high_b_forced_high = 1'b0;
+    logic high_b_forced_low  = 1'b0;
+    logic ov_en              = 1'b1;
 
-    real vcore  = RAIL_V;
-    real avdd   = AVDD_V;
-    real vref   = VREF_V;
-    real offset = 0.0;
+    real vcore     = RAIL_V;
+    real avdd      = AVDD_V;
+    real vref      = VREF_V;
+    real offset_uv = 0.0;
+    real offset_ov = 0.0;
 
     always #(CLOCK_NS / 2.0) if (clock_on) clk = ~clk;
 
@@ -68,19 +79,25 @@ module fustrim_ctrl_tb;
     // ------------------------------------------------------------------------
 
     logic       low_model;
+    logic       high_b_model;
     logic       core_ok_model;
     logic       low;
+    logic       high_b;
     logic       core_ok;
     logic       rst_n;
     logic       ready;
+    logic       ov;
     logic       cal_fail;
-    logic [4:0] trim;
+    logic [4:0] code_uv;
+    logic [4:0] code_ov;
     logic       sel_div;
     logic       sel_ref;
     logic       hyst_en;
     logic       search;
+    logic       ov_off;
 
     assign low     = low_model | low_stuck;
+    assign high_b  = (high_b_model | high_b_forced_high) & ~high_b_forced_low;
     assign core_ok = core_ok_model & core_ok_forced;
 
     fustrim_ctrl dut (
@@ -88,28 +105,37 @@ module fustrim_ctrl_tb;
         .por_n    (por_n),
         .core_ok  (core_ok),
         .low      (low),
+        .high_b   (high_b),
+        .ov_en    (ov_en),
         .rst_n    (rst_n),
         .ready    (ready),
+        .ov       (ov),
         .cal_fail (cal_fail),
-        .trim     (trim),
+        .code_uv  (code_uv),
+        .code_ov  (code_ov),
         .sel_div  (sel_div),
         .sel_ref  (sel_ref),
         .hyst_en  (hyst_en),
-        .search   (search)
+        .search   (search),
+        .ov_off   (ov_off)
     );
 
     fustrim_analog_model analog (
-        .vcore   (vcore),
-        .avdd    (avdd),
-        .vref    (vref),
-        .offset  (offset),
-        .trim    (trim),
-        .sel_div (sel_div),
-        .sel_ref (sel_ref),
-        .hyst_en (hyst_en),
-        .search  (search),
-        .low     (low_model),
-        .core_ok (core_ok_model)
+        .vcore     (vcore),
+        .avdd      (avdd),
+        .vref      (vref),
+        .offset_uv (offset_uv),
+        .offset_ov (offset_ov),
+        .code_uv   (code_uv),
+        .code_ov   (code_ov),
+        .sel_div   (sel_div),
+        .sel_ref   (sel_ref),
+        .hyst_en   (hyst_en),
+        .search    (search),
+        .ov_off    (ov_off),
+        .low       (low_model),
+        .high_b    (high_b_model),
+        .core_ok   (core_ok_model)
     );
 
     // ------------------------------------------------------------------------
@@ -145,13 +171,15 @@ module fustrim_ctrl_tb;
     end
 
     // ------------------------------------------------------------------------
-    // Edge count and release monitor
+    // Edge count and release monitors
     // ------------------------------------------------------------------------
 
-    // unsafe_edge is the last edge at which low was high or ready was low.
-    // rst_n must rise exactly RELEASE_EDGES edges later, never before.
+    // unsafe_edge is the last edge at which low was high or ready was low,
+    // and over_edge the last at which high_b was low while armed with ov_en
+    // high. rst_n must rise, and ov fall, exactly RELEASE_EDGES edges later.
     int edges        = 0;
     int unsafe_edge  = 0;
+    int over_edge    = -RELEASE_EDGES;
     int release_edge = 0;
 
     logic reset_released;
@@ -160,10 +188,16 @@ module fustrim_ctrl_tb;
     always @(posedge clk) begin
         edges++;
         if (low !== 1'b0 || ready !== 1'b1) unsafe_edge = edges;
+        if (ready === 1'b1 && ov_en === 1'b1 && high_b !== 1'b1) over_edge = edges;
     end
 
     always @(low or ready)
         if (low !== 1'b0 || ready !== 1'b1) unsafe_edge = edges;
+
+    always @(high_b or ready or ov_en)
+        if (ready === 1'b1 && ov_en === 1'b1 && high_b !== 1'b1) over_edge = edges;
+
+    always @(negedge ready) over_edge = -RELEASE_EDGES;
 
     always @(posedge reset_released) release_edge = edges;
 
@@ -179,14 +213,62 @@ module fustrim_ctrl_tb;
                            RELEASE_EDGES));
     end
 
-    // rst_n follows low without a clock
+    // rst_n follows low without a clock, and nothing else asserts it while armed
     real rst_fall_ns = 0.0;
 
-    always @(negedge rst_n) rst_fall_ns = $realtime;
+    always @(negedge rst_n) begin
+        rst_fall_ns = $realtime;
+        if (ready === 1'b1 && low !== 1'b1)
+            fail($sformatf("rst_n asserted at %0.3f us with low clear", $realtime / 1.0e3));
+    end
 
     always @(posedge low) begin
         #1;
         if (rst_n !== 1'b0) fail("rst_n not asserted 1 ns after low rose");
+    end
+
+    // ------------------------------------------------------------------------
+    // Over-voltage flag
+    // ------------------------------------------------------------------------
+
+    // ov is compared with its expected value 1 ns after every edge, and
+    // reported once for each run of wrong edges
+    real  ov_rise_ns    = 0.0;
+    real  ready_rise_ns = 0.0;
+    logic ov_expected;
+    bit   ov_wrong      = 1'b0;
+
+    always @(posedge ov)    ov_rise_ns    = $realtime;
+    always @(posedge ready) ready_rise_ns = $realtime;
+
+    always @(posedge clk) begin
+        #1;
+        ov_expected = (ready === 1'b1 && ov_en === 1'b1 && edges - over_edge < RELEASE_EDGES);
+        if (ov !== ov_expected) begin
+            if (!ov_wrong)
+                fail($sformatf("ov %b at %0.3f us, %b expected %0d edges after high_b was last low while armed",
+                               ov, $realtime / 1.0e3, ov_expected, edges - over_edge));
+            ov_wrong = 1'b1;
+        end else begin
+            ov_wrong = 1'b0;
+        end
+    end
+
+    // ov follows high_b without a clock
+    always @(negedge high_b) begin
+        #1;
+        if (ready === 1'b1 && ov_en === 1'b1 && ov !== 1'b1)
+            fail($sformatf("ov not asserted 1 ns after high_b fell at %0.3f us", $realtime / 1.0e3));
+    end
+
+    always @(ov or ready or ov_en)
+        if (ov === 1'b1 && (ready !== 1'b1 || ov_en !== 1'b1))
+            fail($sformatf("ov high at %0.3f us with ready %b and ov_en %b",
+                           $realtime / 1.0e3, ready, ov_en));
+
+    always @(ov_en or ov_off) begin
+        #1;
+        if (ov_off !== ~ov_en) fail($sformatf("ov_off %b with ov_en %b", ov_off, ov_en));
     end
 
     // ------------------------------------------------------------------------
@@ -222,23 +304,56 @@ module fustrim_ctrl_tb;
     end
 
     // ------------------------------------------------------------------------
+    // Search count
+    // ------------------------------------------------------------------------
+
+    // searches are counted on the rising edge of search, and both channels
+    // start every search from code 16
+    int searches = 0;
+
+    always @(posedge search) begin
+        searches++;
+        #1;
+        if (code_uv !== 5'd16 || code_ov !== 5'd16)
+            fail($sformatf("search %0d started at codes %0d and %0d", searches, code_uv, code_ov));
+    end
+
+    // ------------------------------------------------------------------------
     // Expected results
     // ------------------------------------------------------------------------
 
-    function automatic real threshold_of(input int code, input real offset_v);
-        return (VREF_V + STEP_V * (code - 16) + offset_v) * 9.0 / 5.0;
+    function automatic real gain_of(input bit channel);
+        return (channel == OV) ? OV_GAIN : UV_GAIN;
     endfunction
 
-    function automatic real threshold_error(input int code, input real offset_v);
-        real error = threshold_of(code, offset_v) - TARGET_V;
+    function automatic real target_of(input bit channel);
+        return (channel == OV) ? OV_TARGET_V : UV_TARGET_V;
+    endfunction
+
+    function automatic real rail_step_of(input bit channel);
+        return STEP_V * gain_of(channel);
+    endfunction
+
+    function automatic real threshold_of(input bit channel, input int code, input real offset_v);
+        return (VREF_V + STEP_V * (code - 16) + offset_v) * gain_of(channel);
+    endfunction
+
+    function automatic real threshold_error(input bit channel, input int code, input real offset_v);
+        real error = threshold_of(channel, code, offset_v) - target_of(channel);
         return (error < 0.0) ? -error : error;
     endfunction
 
-    function automatic int nearest_code(input real offset_v);
+    function automatic int nearest_code(input bit channel, input real offset_v);
         int best = 0;
         for (int code = 1; code < 32; code++)
-            if (threshold_error(code, offset_v) < threshold_error(best, offset_v)) best = code;
+            if (threshold_error(channel, code, offset_v) < threshold_error(channel, best, offset_v))
+                best = code;
         return best;
+    endfunction
+
+    // the decision that asserts the channel's flag
+    function automatic bit tripped(input bit channel);
+        return (channel == OV) ? (high_b === 1'b0) : (low === 1'b1);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -274,12 +389,21 @@ module fustrim_ctrl_tb;
         release_reset();
     endtask
 
+    // ov_en is static, so it is changed only while por_n holds the logic
+    task automatic set_ov_en(input logic value);
+        por_n = 1'b0;
+        #1;
+        ov_en = value;
+        #2;
+    endtask
+
     task automatic check_reset_outputs(input string when);
-        logic [11:0] outputs;
-        outputs = {rst_n, ready, cal_fail, trim, sel_div, sel_ref, hyst_en, search};
-        if (outputs !== {3'b000, 5'd16, 4'b0000})
-            fail($sformatf("%s: rst_n ready cal_fail %b%b%b, trim %b, sel_div sel_ref hyst_en search %b%b%b%b, not the reset values",
-                           when, rst_n, ready, cal_fail, trim, sel_div, sel_ref, hyst_en, search));
+        logic [18:0] outputs;
+        outputs = {rst_n, ready, ov, cal_fail, code_uv, code_ov, sel_div, sel_ref, hyst_en, search, ov_off};
+        if (outputs !== {4'b0000, 5'd16, 5'd16, 4'b0000, ~ov_en})
+            fail($sformatf("%s: rst_n ready ov cal_fail %b%b%b%b, codes %b %b, sel_div sel_ref hyst_en search ov_off %b%b%b%b%b, not the reset values",
+                           when, rst_n, ready, ov, cal_fail, code_uv, code_ov,
+                           sel_div, sel_ref, hyst_en, search, ov_off));
     endtask
 
     task automatic wait_state(input logic [2:0] target, input int target_bit, input int limit,
@@ -323,22 +447,74 @@ module fustrim_ctrl_tb;
         count = edges - start;
     endtask
 
-    // searches are counted on the rising edge of search
-    int searches = 0;
+    task automatic wait_ov_release(input int limit, output int count, output bit released);
+        int start = edges;
+        released = 1'b0;
+        repeat (limit) begin
+            @(posedge clk);
+            #1;
+            if (ov === 1'b0) begin
+                released = 1'b1;
+                break;
+            end
+        end
+        count = edges - start;
+    endtask
 
-    always @(posedge search) searches++;
+    task automatic wait_ov(input int limit, output bit asserted);
+        asserted = 1'b0;
+        repeat (limit) begin
+            @(posedge clk);
+            #1;
+            if (ov === 1'b1) begin
+                asserted = 1'b1;
+                break;
+            end
+        end
+    endtask
+
+    // high_b back at 1 within limit_ns, polled every nanosecond, so that a
+    // high_b that never rises fails the case instead of hanging the run
+    task automatic wait_high_b(input real limit_ns, output bit cleared);
+        real start_ns = $realtime;
+        while (high_b !== 1'b1 && $realtime - start_ns < limit_ns) #1;
+        cleared = (high_b === 1'b1);
+        if (!cleared) fail($sformatf("high_b still low %0.1f us later", limit_ns / 1.0e3));
+    endtask
+
+    // a rail excursion over the OV threshold, away from the clock edges
+    task automatic rail_over(input real duration_ns);
+        @(negedge clk);
+        vcore = OV_RAIL_V;
+        #(duration_ns);
+        vcore = RAIL_V;
+    endtask
 
     // ------------------------------------------------------------------------
     // Calibration checks
     // ------------------------------------------------------------------------
 
-    // ready within CAL_LIMIT cycles of the reset release, no cal_fail, the
-    // code nearest the target and rst_n released no earlier than
-    // RELEASE_EDGES edges later. A code next to the nearest is accepted only
-    // where the comparator cannot resolve the bit (tie).
-    task automatic check_calibration(input real offset_v, input bit tie, input bit timed,
+    // The code nearest the target. A code next to the nearest is accepted
+    // only where the comparator cannot resolve the bit (tie).
+    task automatic check_code(input bit channel, input logic [4:0] code, input real offset_v,
+                              input bit tie);
+        string name     = (channel == OV) ? "OV" : "UV";
+        int    expected = nearest_code(channel, offset_v);
+        real   error    = threshold_error(channel, int'(code), offset_v);
+
+        if (code === 5'(expected)) return;
+        if (!tie || (int'(code) - expected > 1) || (expected - int'(code) > 1))
+            fail($sformatf("%s code %0d, nearest %0d", name, code, expected));
+        else if (error > rail_step_of(channel) / 2.0 + RESOLUTION_V * gain_of(channel))
+            fail($sformatf("%s code %0d leaves %0.3f mV, beyond the quantisation and resolution",
+                           name, code, error * 1.0e3));
+    endtask
+
+    // ready within CAL_LIMIT cycles of the reset release, no cal_fail, both
+    // codes nearest their targets (code_ov 16 with ov_en low) and rst_n
+    // released no earlier than RELEASE_EDGES edges later
+    task automatic check_calibration(input bit tie_uv, input bit tie_ov, input bit timed,
                                      output int cycles, output bit armed);
-        int expected;
         int count;
         bit released;
 
@@ -354,14 +530,9 @@ module fustrim_ctrl_tb;
             fail($sformatf("armed with sel_div sel_ref hyst_en search %b%b%b%b",
                            sel_div, sel_ref, hyst_en, search));
 
-        expected = nearest_code(offset_v);
-        if (trim !== 5'(expected)) begin
-            if (!tie || (int'(trim) - expected > 1) || (expected - int'(trim) > 1))
-                fail($sformatf("code %0d, nearest %0d", trim, expected));
-            else if (threshold_error(int'(trim), offset_v) > RAIL_STEP_V / 2.0 + RESOLUTION_V * 9.0 / 5.0)
-                fail($sformatf("code %0d leaves %0.3f mV, beyond the quantisation and resolution",
-                               trim, threshold_error(int'(trim), offset_v) * 1.0e3));
-        end
+        check_code(UV, code_uv, offset_uv, tie_uv);
+        if (ov_en === 1'b1)        check_code(OV, code_ov, offset_ov, tie_ov);
+        else if (code_ov !== 5'd16) fail($sformatf("code_ov %0d with ov_en low", code_ov));
 
         // The monitor judges the exact edge, which comes later than this one
         // when low is still settling from the search as ready rises.
@@ -372,103 +543,137 @@ module fustrim_ctrl_tb;
             fail($sformatf("rst_n released %0d edges after ready", count));
     endtask
 
-    // ramp the rail down and back up at RAMP_V_PER_NS and read low
-    task automatic measure_thresholds(output real fall_v, output real rise_v, output bit found);
-        real start_v = TARGET_V + RAMP_SPAN_V;
-        real stop_v  = TARGET_V - RAMP_SPAN_V;
-        int  count;
-        bit  released;
+    // Ramp the rail through the channel's trip and back at RAMP_V_PER_NS and
+    // read its decision. UV trips on the way down at the target, and OV on
+    // the way up at the target and the hysteresis.
+    task automatic measure_thresholds(input bit channel, output real trip_v, output real return_v,
+                                      output bit found);
+        string name         = (channel == OV) ? "OV" : "UV";
+        real   toward       = (channel == OV) ? 1.0 : -1.0;
+        real   hysteresis_v = HYSTERESIS_UNITS * rail_step_of(channel);
+        real   trip_at_v    = target_of(channel) + ((channel == OV) ? hysteresis_v : 0.0);
+        real   start_v      = trip_at_v - toward * RAMP_SPAN_V;
+        real   stop_v       = trip_at_v + toward * RAMP_SPAN_V;
+        real   back_v       = start_v - toward * hysteresis_v;
+        int    count;
+        bit    released;
 
-        found  = 1'b0;
-        fall_v = 0.0;
-        rise_v = 0.0;
-        vcore  = start_v;
+        found    = 1'b0;
+        trip_v   = 0.0;
+        return_v = 0.0;
+        vcore    = start_v;
         #5000;
-        if (low !== 1'b0) begin
-            fail($sformatf("low high at %0.4f V before the falling ramp", start_v));
+        if (tripped(channel)) begin
+            fail($sformatf("%s decision set at %0.4f V before the ramp", name, start_v));
             vcore = RAIL_V;
             return;
         end
 
-        while (low === 1'b0 && vcore > stop_v) begin
+        while (!tripped(channel) && toward * (stop_v - vcore) > 0.0) begin
             #(RAMP_TICK_NS);
-            vcore = vcore - RAMP_V_PER_NS * RAMP_TICK_NS;
+            vcore = vcore + toward * RAMP_V_PER_NS * RAMP_TICK_NS;
         end
-        if (low !== 1'b1) begin
-            fail($sformatf("no falling trip above %0.4f V", stop_v));
+        if (!tripped(channel)) begin
+            fail($sformatf("no %s trip before %0.4f V", name, stop_v));
             vcore = RAIL_V;
             return;
         end
-        fall_v = vcore;
-        #1;
-        if (rst_n !== 1'b0) fail("rst_n not asserted as low rose on the falling ramp");
+        trip_v = vcore;
 
-        while (low === 1'b1 && vcore < start_v + HYSTERESIS_V) begin
+        while (tripped(channel) && toward * (vcore - back_v) > 0.0) begin
             #(RAMP_TICK_NS);
-            vcore = vcore + RAMP_V_PER_NS * RAMP_TICK_NS;
+            vcore = vcore - toward * RAMP_V_PER_NS * RAMP_TICK_NS;
         end
-        if (low !== 1'b0) begin
-            fail($sformatf("no rising trip below %0.4f V", start_v + HYSTERESIS_V));
+        if (tripped(channel)) begin
+            fail($sformatf("no %s return before %0.4f V", name, back_v));
             vcore = RAIL_V;
             return;
         end
-        rise_v = vcore;
-        found  = 1'b1;
+        return_v = vcore;
+        found    = 1'b1;
 
-        wait_release(4 * RELEASE_EDGES, count, released);
+        if (channel == OV) wait_ov_release(4 * RELEASE_EDGES, count, released);
+        else               wait_release(4 * RELEASE_EDGES, count, released);
         if (!released || count != RELEASE_EDGES)
-            fail($sformatf("rst_n released %0d edges after low fell on the rising ramp", count));
+            fail($sformatf("%s released %0d edges after its decision cleared on the return ramp",
+                           (channel == OV) ? "ov" : "rst_n", count));
         vcore = RAIL_V;
     endtask
 
-    task automatic check_thresholds(input bit tie, output real fall_v, output real rise_v);
-        bit  found;
-        real allowed;
+    // The falling threshold is the one at the code, and the rising one lies
+    // six units above it.
+    task automatic check_thresholds(input bit channel, input bit tie,
+                                    output real fall_v, output real rise_v);
+        string name         = (channel == OV) ? "OV" : "UV";
+        real   target_v     = target_of(channel);
+        real   hysteresis_v = HYSTERESIS_UNITS * rail_step_of(channel);
+        real   allowed;
+        real   trip_v;
+        real   return_v;
+        bit    found;
 
-        measure_thresholds(fall_v, rise_v, found);
+        fall_v = 0.0;
+        rise_v = 0.0;
+        measure_thresholds(channel, trip_v, return_v, found);
         if (!found) return;
+        fall_v = (channel == OV) ? return_v : trip_v;
+        rise_v = (channel == OV) ? trip_v : return_v;
 
-        allowed = RAIL_STEP_V / 2.0 + (tie ? RESOLUTION_V * 9.0 / 5.0 : 0.0);
-        if (fall_v > TARGET_V + allowed || fall_v < TARGET_V - allowed - RAMP_LAG_V)
-            fail($sformatf("falling threshold %0.4f V, outside %0.4f V within %0.2f mV",
-                           fall_v, TARGET_V, allowed * 1.0e3));
-        if (rise_v - fall_v > HYSTERESIS_V + 2.0 * RAMP_LAG_V || rise_v - fall_v < HYSTERESIS_V)
-            fail($sformatf("hysteresis %0.2f mV, six units are %0.2f mV",
-                           (rise_v - fall_v) * 1.0e3, HYSTERESIS_V * 1.0e3));
+        allowed = rail_step_of(channel) / 2.0 + (tie ? RESOLUTION_V * gain_of(channel) : 0.0);
+        if (fall_v > target_v + allowed || fall_v < target_v - allowed - RAMP_LAG_V)
+            fail($sformatf("%s falling threshold %0.4f V, outside %0.4f V within %0.2f mV",
+                           name, fall_v, target_v, allowed * 1.0e3));
+        if (rise_v - fall_v > hysteresis_v + 2.0 * RAMP_LAG_V || rise_v - fall_v < hysteresis_v)
+            fail($sformatf("%s hysteresis %0.2f mV, six units are %0.2f mV",
+                           name, (rise_v - fall_v) * 1.0e3, hysteresis_v * 1.0e3));
     endtask
 
     // ------------------------------------------------------------------------
-    // Cases
+    // Calibration cases
     // ------------------------------------------------------------------------
 
-    task automatic case_offset(input string name, input real offset_v, input bit tie);
+    task automatic case_offset(input string name, input real uv_offset_v, input real ov_offset_v,
+                               input bit tie_uv, input bit tie_ov);
         int  cycles;
         bit  armed;
-        real fall_v;
-        real rise_v;
+        real uv_fall;
+        real uv_rise;
+        real ov_fall;
+        real ov_rise;
 
         begin_case(name);
-        offset = offset_v;
+        offset_uv = uv_offset_v;
+        offset_ov = ov_offset_v;
         restart(1'b0);
-        check_calibration(offset_v, tie, 1'b1, cycles, armed);
+        check_calibration(tie_uv, tie_ov, 1'b1, cycles, armed);
         if (!armed) begin
             end_case("not armed");
             return;
         end
-        check_thresholds(tie, fall_v, rise_v);
-        end_case($sformatf("offset %0.2f mV, code %0d, %0d cycles, fall %0.5f V, rise %0.5f V",
-                           offset_v * 1.0e3, trim, cycles, fall_v, rise_v));
+        check_thresholds(UV, tie_uv, uv_fall, uv_rise);
+        check_thresholds(OV, tie_ov, ov_fall, ov_rise);
+        end_case($sformatf("UV %0.2f mV code %0d fall %0.5f V rise %0.5f V, OV %0.2f mV code %0d fall %0.5f V rise %0.5f V, %0d cycles",
+                           uv_offset_v * 1.0e3, code_uv, uv_fall, uv_rise,
+                           ov_offset_v * 1.0e3, code_ov, ov_fall, ov_rise, cycles));
     endtask
 
-    // Three searches that end at code 0 or 31, then cal_fail. cal_fail must
-    // stay low at the end of the first two.
-    task automatic case_saturated(input string name, input real offset_v, input int end_code);
+    // Three searches, at least one of which ends at code 0 or 31 on either
+    // channel, then cal_fail and both channels armed. A negative end code
+    // stands for the code nearest the offset. cal_fail must stay low at the
+    // end of the first two searches.
+    task automatic case_saturated(input string name, input real uv_offset_v, input real ov_offset_v,
+                                  input int uv_end, input int ov_end);
         int   cycles;
+        int   count;
+        int   uv_expected;
+        int   ov_expected;
+        bit   released;
         logic searching = 1'b0;
 
         begin_case(name);
-        offset   = offset_v;
-        searches = 0;
+        offset_uv = uv_offset_v;
+        offset_ov = ov_offset_v;
+        searches  = 0;
         restart(1'b0);
 
         repeat (4 * READY_LIMIT) begin
@@ -485,42 +690,56 @@ module fustrim_ctrl_tb;
         end
         cycles = edges - release_edge;
 
+        uv_expected = (uv_end < 0) ? nearest_code(UV, uv_offset_v) : uv_end;
+        ov_expected = (ov_end < 0) ? nearest_code(OV, ov_offset_v) : ov_end;
         if (ready !== 1'b1) begin
             fail($sformatf("ready not raised within %0d cycles", 4 * READY_LIMIT));
         end else begin
             if (searches != 3) fail($sformatf("%0d searches before arming, 3 expected", searches));
             if (cal_fail !== 1'b1) fail("cal_fail not raised");
-            if (trim !== 5'(end_code)) fail($sformatf("code %0d, saturated at %0d expected", trim, end_code));
+            if (code_uv !== 5'(uv_expected))
+                fail($sformatf("UV code %0d, %0d expected", code_uv, uv_expected));
+            if (code_ov !== 5'(ov_expected))
+                fail($sformatf("OV code %0d, %0d expected", code_ov, ov_expected));
             if (hyst_en !== 1'b1) fail("hysteresis not enabled");
+            wait_release(4 * RELEASE_EDGES, count, released);
+            if (!released || count < RELEASE_EDGES)
+                fail($sformatf("rst_n released %0d edges after ready", count));
         end
-        end_case($sformatf("offset %0.2f mV, code %0d, %0d searches, cal_fail %b, %0d cycles",
-                           offset_v * 1.0e3, trim, searches, cal_fail, cycles));
+        end_case($sformatf("offsets %0.2f and %0.2f mV, codes %0d and %0d, %0d searches, cal_fail %b, %0d cycles",
+                           uv_offset_v * 1.0e3, ov_offset_v * 1.0e3, code_uv, code_ov,
+                           searches, cal_fail, cycles));
     endtask
 
-    task automatic case_retry_then_pass();
+    // a saturated first search on one channel, then an offset in range
+    task automatic case_retry_then_pass(input bit channel);
         int cycles;
         bit armed;
         bit reached;
 
-        begin_case("retry_then_pass");
-        offset   = 40.0e-3;
-        searches = 0;
+        begin_case((channel == OV) ? "ov_retry_then_pass" : "retry_then_pass");
+        offset_uv = (channel == UV) ? 40.0e-3 : 0.0;
+        offset_ov = (channel == OV) ? 40.0e-3 : 0.0;
+        searches  = 0;
         restart(1'b0);
         wait_state(RETRY, -1, READY_LIMIT, reached);
         if (!reached) fail("RETRY not reached");
-        offset = 4.0e-3;
-        check_calibration(offset, 1'b0, 1'b0, cycles, armed);
+        if (channel == OV) offset_ov = 4.0e-3;
+        else               offset_uv = 4.0e-3;
+        check_calibration(1'b0, 1'b0, 1'b0, cycles, armed);
         if (searches != 2) fail($sformatf("%0d searches, 2 expected", searches));
-        end_case($sformatf("code %0d after %0d searches, %0d cycles", trim, searches, cycles));
+        end_case($sformatf("codes %0d and %0d after %0d searches, %0d cycles",
+                           code_uv, code_ov, searches, cycles));
     endtask
 
-    task automatic case_attempts_cleared();
+    task automatic case_attempts_cleared(input bit channel);
         int cycles;
         bit armed;
         bit reached;
 
-        begin_case("attempts_cleared_by_reset");
-        offset = 40.0e-3;
+        begin_case((channel == OV) ? "ov_attempts_cleared_by_reset" : "attempts_cleared_by_reset");
+        offset_uv = (channel == UV) ? 40.0e-3 : 0.0;
+        offset_ov = (channel == OV) ? 40.0e-3 : 0.0;
         restart(1'b0);
         wait_state(SEARCH, -1, READY_LIMIT, reached);
         wait_state(RETRY, -1, READY_LIMIT, reached);
@@ -540,22 +759,39 @@ module fustrim_ctrl_tb;
         end_case($sformatf("%0d searches after the reset, cal_fail %b", searches, cal_fail));
     endtask
 
-    // reset asserted mid-cycle in a state, outputs back at once, then a full calibration
+    // ------------------------------------------------------------------------
+    // Reset cases
+    // ------------------------------------------------------------------------
+
+    // Reset asserted mid-cycle in a state with both channels running, outputs
+    // back at once, then a full calibration. With by_ov the RETRY comes from
+    // the OV channel, and ARMED is entered with ov asserted.
     task automatic case_reset_in(input bit by_core_ok, input logic [2:0] target, input int target_bit,
-                                 input string state_name);
+                                 input string state_name, input bit by_ov);
         string source = by_core_ok ? "core_ok" : "por_n";
         int    cycles;
         int    edge_count;
+        int    count;
         bit    armed;
         bit    reached;
+        bit    released;
+        bit    cleared;
 
         begin_case($sformatf("%s_in_%s", source, state_name));
-        offset = (target == RETRY) ? 40.0e-3 : -5.0e-3;
+        offset_uv = -5.0e-3;
+        offset_ov = 7.0e-3;
+        if (target == RETRY && by_ov) offset_ov = 40.0e-3;
+        if (target == RETRY && !by_ov) offset_uv = 40.0e-3;
         restart(1'b0);
 
         if (target == ARMED) begin
-            check_calibration(offset, 1'b0, 1'b1, cycles, armed);
+            check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
             reached = armed;
+            if (armed && by_ov) begin
+                @(negedge clk);
+                vcore = OV_RAIL_V;
+                wait_ov(16, reached);
+            end
         end else if (target == IDLE && target_bit == -2) begin
             @(posedge clk);
             #1;
@@ -565,6 +801,7 @@ module fustrim_ctrl_tb;
         end
         if (!reached) begin
             fail($sformatf("%s not reached", state_name));
+            vcore = RAIL_V;
             end_case("not run");
             return;
         end
@@ -579,11 +816,22 @@ module fustrim_ctrl_tb;
         #1;
         check_reset_outputs($sformatf("3 edges after %s fell", source));
 
-        offset = -5.0e-3;
+        // the rail stays over the OV threshold through the new calibration
+        offset_uv = -5.0e-3;
+        offset_ov = 7.0e-3;
         release_reset();
-        check_calibration(offset, 1'b0, 1'b1, cycles, armed);
-        end_case($sformatf("reset at %0.3f us, code %0d, %0d cycles after release",
-                           $realtime / 1.0e3, trim, cycles));
+        check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
+        if (armed && vcore > OV_TARGET_V) begin
+            if (ov !== 1'b1) fail("ov not asserted when armed with the rail over the threshold");
+            @(negedge clk);
+            vcore = RAIL_V;
+            wait_high_b(10.0e3, cleared);
+            wait_ov_release(4 * RELEASE_EDGES, count, released);
+            if (!released || count != RELEASE_EDGES)
+                fail($sformatf("ov released %0d edges after high_b rose", count));
+        end
+        end_case($sformatf("reset at %0.3f us, codes %0d and %0d, %0d cycles after release",
+                           $realtime / 1.0e3, code_uv, code_ov, cycles));
     endtask
 
     // low held high through qualification: never ready, never released
@@ -593,7 +841,8 @@ module fustrim_ctrl_tb;
         bit  stayed = 1'b1;
 
         begin_case(name);
-        offset = 0.0;
+        offset_uv = 0.0;
+        offset_ov = 0.0;
         if (by_rail) vcore = 1.06;
         else         low_stuck = 1'b1;
         restart(1'b0);
@@ -613,22 +862,25 @@ module fustrim_ctrl_tb;
         if (by_rail) vcore = RAIL_V;
         else         low_stuck = 1'b0;
         release_edge = edges;
-        check_calibration(offset, 1'b0, 1'b1, cycles, armed);
-        end_case($sformatf("held 400 cycles, code %0d, ready %0d cycles after low fell", trim, cycles));
+        check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
+        end_case($sformatf("held 400 cycles, code %0d, ready %0d cycles after low fell", code_uv, cycles));
     endtask
 
-    // clock stopped in ARMED, then a brown-out, a rail collapse or por_n
+    // Clock stopped in ARMED, then a brown-out, a rail collapse, por_n or an
+    // over-voltage (kinds 0 to 3)
     task automatic case_no_clock(input string name, input int kind);
         int  cycles;
         int  count;
         bit  armed;
         bit  released;
         real drop_ns;
+        real rst_before_ns;
 
         begin_case(name);
-        offset = 3.5e-3;
+        offset_uv = 3.5e-3;
+        offset_ov = -3.5e-3;
         restart(1'b0);
-        check_calibration(offset, 1'b0, 1'b1, cycles, armed);
+        check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
         if (!armed) begin
             end_case("not armed");
             return;
@@ -636,35 +888,54 @@ module fustrim_ctrl_tb;
 
         stop_clock();
         #1000;
-        drop_ns = $realtime;
+        drop_ns       = $realtime;
+        rst_before_ns = rst_fall_ns;
         case (kind)
             0: vcore = 1.05;
             1: vcore = 0.90;
             2: por_n = 1'b0;
+            3: vcore = OV_RAIL_V;
         endcase
         #3000;
-        if (rst_n !== 1'b0)
-            fail("rst_n not asserted 3 us after the event with the clock stopped");
-        else if (rst_fall_ns - drop_ns > 1500.0)
-            fail($sformatf("rst_n fell %0.3f us after the event", (rst_fall_ns - drop_ns) / 1.0e3));
-        if (kind != 0) check_reset_outputs("clock stopped");
+        if (kind == 3) begin
+            if (ov !== 1'b1)
+                fail("ov not asserted 3 us after the rail rose with the clock stopped");
+            else if (ov_rise_ns - drop_ns > 1500.0)
+                fail($sformatf("ov rose %0.3f us after the rail", (ov_rise_ns - drop_ns) / 1.0e3));
+            if (rst_n !== 1'b1 || rst_fall_ns != rst_before_ns) fail("rst_n asserted by an over-voltage");
+        end else begin
+            if (rst_n !== 1'b0)
+                fail("rst_n not asserted 3 us after the event with the clock stopped");
+            else if (rst_fall_ns - drop_ns > 1500.0)
+                fail($sformatf("rst_n fell %0.3f us after the event", (rst_fall_ns - drop_ns) / 1.0e3));
+            if (ov !== 1'b0) fail("ov asserted with the rail low");
+        end
+        if (kind == 1 || kind == 2) check_reset_outputs("clock stopped");
 
         vcore = RAIL_V;
         por_n = 1'b1;
         #5000;
-        if (rst_n !== 1'b0) fail("rst_n released with the clock stopped");
+        if (kind == 3 && ov !== 1'b1) fail("ov released with the clock stopped");
+        if (kind != 3 && rst_n !== 1'b0) fail("rst_n released with the clock stopped");
 
         start_clock();
-        if (kind == 0) begin
-            wait_release(4 * RELEASE_EDGES, count, released);
+        if (kind == 0 || kind == 3) begin
+            if (kind == 3) wait_ov_release(4 * RELEASE_EDGES, count, released);
+            else           wait_release(4 * RELEASE_EDGES, count, released);
             if (!released || count != RELEASE_EDGES)
-                fail($sformatf("rst_n released %0d edges after the clock started", count));
-            if (ready !== 1'b1) fail("ready lost in a brown-out");
+                fail($sformatf("%s released %0d edges after the clock started",
+                               (kind == 3) ? "ov" : "rst_n", count));
+            if (ready !== 1'b1) fail("ready lost");
         end else begin
             release_edge = edges;
-            check_calibration(offset, 1'b0, 1'b1, cycles, armed);
+            check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
         end
-        end_case($sformatf("rst_n fell %0.0f ns after the event, code %0d", rst_fall_ns - drop_ns, trim));
+        if (kind == 3)
+            end_case($sformatf("ov rose %0.0f ns after the rail, released %0d edges after the clock started",
+                               ov_rise_ns - drop_ns, count));
+        else
+            end_case($sformatf("rst_n fell %0.0f ns after the event, code %0d",
+                               rst_fall_ns - drop_ns, code_uv));
     endtask
 
     // a short dip during the release count restarts it
@@ -675,7 +946,8 @@ module fustrim_ctrl_tb;
         bit  released;
 
         begin_case("release_restart");
-        offset = 0.0;
+        offset_uv = 0.0;
+        offset_ov = 0.0;
         restart(1'b0);
         wait_ready(READY_LIMIT, cycles, armed);
         if (!armed) begin
@@ -701,7 +973,8 @@ module fustrim_ctrl_tb;
         bit reached;
 
         begin_case(name);
-        offset = 7.0e-3;
+        offset_uv = 7.0e-3;
+        offset_ov = -7.0e-3;
         restart(1'b0);
         wait_state(SEARCH, 2, READY_LIMIT, reached);
         if (!reached) fail("SEARCH at bit 2 not reached");
@@ -712,8 +985,8 @@ module fustrim_ctrl_tb;
         #5000;
         avdd  = AVDD_V;
         vcore = RAIL_V;
-        check_calibration(offset, 1'b0, 1'b1, cycles, armed);
-        end_case($sformatf("code %0d, %0d cycles after core_ok rose", trim, cycles));
+        check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
+        end_case($sformatf("codes %0d and %0d, %0d cycles after core_ok rose", code_uv, code_ov, cycles));
     endtask
 
     // Every decision takes a flat time, whatever the overdrive. The cycle
@@ -722,20 +995,26 @@ module fustrim_ctrl_tb;
     task automatic case_flat_decision(input string name, input real delay_ns);
         int  cycles;
         bit  armed;
-        real fall_v = 0.0;
-        real rise_v = 0.0;
+        real uv_fall = 0.0;
+        real uv_rise = 0.0;
+        real ov_fall = 0.0;
+        real ov_rise = 0.0;
 
         begin_case(name);
         analog.integration_vns = 0.0;
         analog.output_delay_ns = delay_ns;
-        offset = 9.0e-3;
+        offset_uv = 9.0e-3;
+        offset_ov = -9.0e-3;
         restart(1'b0);
-        check_calibration(offset, 1'b0, 1'b0, cycles, armed);
-        if (armed) check_thresholds(1'b0, fall_v, rise_v);
+        check_calibration(1'b0, 1'b0, 1'b0, cycles, armed);
+        if (armed) begin
+            check_thresholds(UV, 1'b0, uv_fall, uv_rise);
+            check_thresholds(OV, 1'b0, ov_fall, ov_rise);
+        end
         analog.integration_vns = 0.2;
         analog.output_delay_ns = 100.0;
-        end_case($sformatf("%0.0f ns decisions, code %0d, %0d cycles not judged, fall %0.5f V",
-                           delay_ns, trim, cycles, fall_v));
+        end_case($sformatf("%0.0f ns decisions, codes %0d and %0d, %0d cycles not judged, UV fall %0.5f V, OV fall %0.5f V",
+                           delay_ns, code_uv, code_ov, cycles, uv_fall, ov_fall));
     endtask
 
     // A stale low reading from the search must not qualify a low rail. With
@@ -752,7 +1031,8 @@ module fustrim_ctrl_tb;
             analog.integration_vns = 0.0;
             analog.output_delay_ns = delay_ns;
         end
-        offset = -5.0e-3;
+        offset_uv = -5.0e-3;
+        offset_ov = 0.0;
         restart(1'b0);
         wait_state(SEARCH, 1, READY_LIMIT, reached);
         repeat (6) @(posedge clk);
@@ -772,10 +1052,10 @@ module fustrim_ctrl_tb;
         @(negedge clk);
         vcore = RAIL_V;
         release_edge = edges;
-        check_calibration(offset, 1'b0, delay_ns <= 0.0, cycles, armed);
+        check_calibration(1'b0, 1'b0, delay_ns <= 0.0, cycles, armed);
         analog.integration_vns = 0.2;
         analog.output_delay_ns = 100.0;
-        end_case($sformatf("held 200 cycles, code %0d, ready %0d cycles after the rail rose", trim, cycles));
+        end_case($sformatf("held 200 cycles, code %0d, ready %0d cycles after the rail rose", code_uv, cycles));
     endtask
 
     // a por_n pulse far shorter than a clock period
@@ -784,9 +1064,10 @@ module fustrim_ctrl_tb;
         bit armed;
 
         begin_case("por_n_short_pulse");
-        offset = 3.5e-3;
+        offset_uv = 3.5e-3;
+        offset_ov = 3.5e-3;
         restart(1'b0);
-        check_calibration(offset, 1'b0, 1'b1, cycles, armed);
+        check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
         @(negedge clk);
         #40;
         por_n = 1'b0;
@@ -795,8 +1076,198 @@ module fustrim_ctrl_tb;
         por_n = 1'b1;
         #1;
         check_reset_outputs("1 ns after a 20 ns por_n pulse");
-        check_calibration(offset, 1'b0, 1'b1, cycles, armed);
-        end_case($sformatf("code %0d, %0d cycles after the pulse", trim, cycles));
+        check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
+        end_case($sformatf("codes %0d and %0d, %0d cycles after the pulse", code_uv, code_ov, cycles));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Over-voltage cases
+    // ------------------------------------------------------------------------
+
+    // The rail is over the OV threshold from the reset on. The OV channel is
+    // not qualified, so the monitor calibrates and arms, and ov rises only
+    // with ready.
+    task automatic case_ov_rail_high_at_start();
+        int cycles;
+        int count;
+        bit armed;
+        bit released;
+        bit cleared;
+
+        begin_case("ov_rail_high_at_start");
+        offset_uv = -5.0e-3;
+        offset_ov = 7.0e-3;
+        vcore     = OV_RAIL_V;
+        restart(1'b0);
+        wait_ready(READY_LIMIT, cycles, armed);
+        if (!armed) begin
+            fail("ready not raised");
+            vcore = RAIL_V;
+            end_case("not armed");
+            return;
+        end
+        if (cycles > CAL_LIMIT) fail($sformatf("ready after %0d cycles, limit %0d", cycles, CAL_LIMIT));
+        if (ov !== 1'b1) fail("ov not asserted as ready rose");
+        check_code(UV, code_uv, offset_uv, 1'b0);
+        check_code(OV, code_ov, offset_ov, 1'b0);
+
+        @(negedge clk);
+        vcore = RAIL_V;
+        wait_high_b(10.0e3, cleared);
+        wait_ov_release(4 * RELEASE_EDGES, count, released);
+        if (!released || count != RELEASE_EDGES)
+            fail($sformatf("ov released %0d edges after high_b rose", count));
+        end_case($sformatf("codes %0d and %0d, %0d cycles, ov rose %0.3f ns after ready",
+                           code_uv, code_ov, cycles, ov_rise_ns - ready_rise_ns));
+    endtask
+
+    // high_b held low from the reset: every OV search ends at 31, and ov
+    // stays low until the third search has armed the monitor
+    task automatic case_ov_high_b_stuck_low();
+        int cycles;
+        int count;
+        bit armed;
+        bit released;
+
+        begin_case("ov_high_b_stuck_low");
+        offset_uv         = 0.0;
+        offset_ov         = 0.0;
+        searches          = 0;
+        high_b_forced_low = 1'b1;
+        restart(1'b0);
+        wait_ready(4 * READY_LIMIT, cycles, armed);
+        if (!armed) fail("ready not raised");
+        if (searches != 3) fail($sformatf("%0d searches, 3 expected", searches));
+        if (cal_fail !== 1'b1) fail("cal_fail not raised");
+        if (code_ov !== 5'd31) fail($sformatf("OV code %0d, 31 expected", code_ov));
+        check_code(UV, code_uv, offset_uv, 1'b0);
+        if (ov !== 1'b1) fail("ov not asserted once armed");
+
+        @(negedge clk);
+        high_b_forced_low = 1'b0;
+        wait_ov_release(4 * RELEASE_EDGES, count, released);
+        if (!released || count != RELEASE_EDGES)
+            fail($sformatf("ov released %0d edges after high_b rose", count));
+        end_case($sformatf("codes %0d and %0d, %0d searches, cal_fail %b, %0d cycles",
+                           code_uv, code_ov, searches, cal_fail, cycles));
+    endtask
+
+    // With ov_en low the OV code stays at 16, ov stays low through a rail
+    // over the OV threshold, and the model drives high_b unknown.
+    task automatic case_ov_en_low();
+        int    cycles;
+        bit    armed;
+        real   uv_fall;
+        real   uv_rise;
+        string detail;
+
+        begin_case("ov_en_low");
+        offset_uv = -5.0e-3;
+        offset_ov = 20.0e-3;
+        set_ov_en(1'b0);
+        restart(1'b0);
+        check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
+        if (armed) begin
+            check_thresholds(UV, 1'b0, uv_fall, uv_rise);
+            rail_over(10.0e3);
+            #1000;
+            if (ov !== 1'b0) fail("ov asserted with ov_en low");
+        end
+        if (ov_off !== 1'b1) fail("ov_off low with ov_en low");
+        detail = $sformatf("codes %0d and %0d, %0d cycles, UV fall %0.5f V",
+                           code_uv, code_ov, cycles, uv_fall);
+        set_ov_en(1'b1);
+        end_case(detail);
+    endtask
+
+    // With ov_en low a saturated OV decision causes no retry
+    task automatic case_ov_en_low_stuck(input string name, input logic value);
+        int    cycles;
+        bit    armed;
+        string detail;
+
+        begin_case(name);
+        offset_uv = 4.0e-3;
+        offset_ov = 0.0;
+        searches  = 0;
+        set_ov_en(1'b0);
+        if (value) high_b_forced_high = 1'b1;
+        else       high_b_forced_low  = 1'b1;
+        restart(1'b0);
+        check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
+        if (searches != 1) fail($sformatf("%0d searches, 1 expected", searches));
+        repeat (20) @(posedge clk);
+        #1;
+        if (ov !== 1'b0) fail("ov asserted with ov_en low");
+        detail = $sformatf("high_b held %b, codes %0d and %0d, %0d searches, %0d cycles",
+                           value, code_uv, code_ov, searches, cycles);
+        high_b_forced_high = 1'b0;
+        high_b_forced_low  = 1'b0;
+        set_ov_en(1'b1);
+        end_case(detail);
+    endtask
+
+    // ov falls exactly RELEASE_EDGES edges after high_b rises, and a second
+    // excursion within the count restarts it
+    task automatic case_ov_release(input string name, input bit again);
+        int cycles;
+        int count;
+        bit armed;
+        bit released;
+        bit cleared;
+
+        begin_case(name);
+        offset_uv = 2.0e-3;
+        offset_ov = -2.0e-3;
+        restart(1'b0);
+        check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
+        if (!armed) begin
+            end_case("not armed");
+            return;
+        end
+
+        rail_over(2000.0);
+        wait_high_b(10.0e3, cleared);
+        if (again) begin
+            repeat (4) @(posedge clk);
+            rail_over(2000.0);
+            wait_high_b(10.0e3, cleared);
+        end
+        wait_ov_release(4 * RELEASE_EDGES, count, released);
+        if (!released || count != RELEASE_EDGES)
+            fail($sformatf("ov released %0d edges after high_b rose", count));
+        if (rst_n !== 1'b1) fail("rst_n asserted by an over-voltage");
+        end_case($sformatf("released %0d edges after high_b rose", count));
+    endtask
+
+    // a high_b pulse shorter than a cycle, away from the edges, while armed
+    task automatic case_ov_glitch(input string name, input real width_ns);
+        int cycles;
+        int count;
+        bit armed;
+        bit released;
+
+        begin_case(name);
+        offset_uv = 0.0;
+        offset_ov = 0.0;
+        restart(1'b0);
+        check_calibration(1'b0, 1'b0, 1'b1, cycles, armed);
+        if (!armed) begin
+            end_case("not armed");
+            return;
+        end
+
+        @(negedge clk);
+        #20;
+        high_b_forced_low = 1'b1;
+        #(width_ns);
+        high_b_forced_low = 1'b0;
+        #1;
+        if (ov !== 1'b1) fail($sformatf("ov not asserted after a %0.0f ns pulse on high_b", width_ns));
+        wait_ov_release(4 * RELEASE_EDGES, count, released);
+        if (!released || count != RELEASE_EDGES)
+            fail($sformatf("ov released %0d edges after the pulse", count));
+        end_case($sformatf("%0.0f ns pulse, ov released %0d edges later", width_ns, count));
     endtask
 
     // ------------------------------------------------------------------------
@@ -809,50 +1280,82 @@ module fustrim_ctrl_tb;
         por_n = 1'b0;
         repeat (4) @(posedge clk);
 
-        // offsets across the trim range
-        case_offset("offset_m26p5mv",  -26.5e-3, 1'b0);
-        case_offset("offset_m20mv",    -20.0e-3, 1'b0);
-        case_offset("offset_m12p3mv",  -12.3e-3, 1'b0);
-        case_offset("offset_m5p55mv",   -5.55e-3, 1'b0);
-        case_offset("offset_0mv",        0.0,     1'b0);
-        case_offset("offset_p4mv",       4.0e-3,  1'b0);
-        case_offset("offset_p11p1mv",   11.1e-3,  1'b0);
-        case_offset("offset_p18p6mv",   18.6e-3,  1'b0);
-        case_offset("offset_p24mv",     24.0e-3,  1'b0);
-        case_offset("offset_p27p5mv",   27.5e-3,  1'b0);
-        case_offset("offset_half_step", -0.92e-3, 1'b1);
+        // UV offsets across the trim range
+        case_offset("offset_m26p5mv",   -26.5e-3, 0.0, 1'b0, 1'b0);
+        case_offset("offset_m20mv",     -20.0e-3, 0.0, 1'b0, 1'b0);
+        case_offset("offset_m12p3mv",   -12.3e-3, 0.0, 1'b0, 1'b0);
+        case_offset("offset_m5p55mv",    -5.55e-3, 0.0, 1'b0, 1'b0);
+        case_offset("offset_0mv",         0.0,     0.0, 1'b0, 1'b0);
+        case_offset("offset_p4mv",        4.0e-3,  0.0, 1'b0, 1'b0);
+        case_offset("offset_p11p1mv",    11.1e-3,  0.0, 1'b0, 1'b0);
+        case_offset("offset_p18p6mv",    18.6e-3,  0.0, 1'b0, 1'b0);
+        case_offset("offset_p24mv",      24.0e-3,  0.0, 1'b0, 1'b0);
+        case_offset("offset_p27p5mv",    27.5e-3,  0.0, 1'b0, 1'b0);
+        case_offset("offset_half_step",  -0.92e-3, 0.0, 1'b1, 1'b0);
+
+        // OV offsets across the trim range
+        case_offset("ov_offset_m26p5mv",  0.0, -26.5e-3, 1'b0, 1'b0);
+        case_offset("ov_offset_m20mv",    0.0, -20.0e-3, 1'b0, 1'b0);
+        case_offset("ov_offset_m12p3mv",  0.0, -12.3e-3, 1'b0, 1'b0);
+        case_offset("ov_offset_m5p55mv",  0.0,  -5.55e-3, 1'b0, 1'b0);
+        case_offset("ov_offset_p4mv",     0.0,   4.0e-3,  1'b0, 1'b0);
+        case_offset("ov_offset_p11p1mv",  0.0,  11.1e-3,  1'b0, 1'b0);
+        case_offset("ov_offset_p18p6mv",  0.0,  18.6e-3,  1'b0, 1'b0);
+        case_offset("ov_offset_p24mv",    0.0,  24.0e-3,  1'b0, 1'b0);
+        case_offset("ov_offset_p27p5mv",  0.0,  27.5e-3,  1'b0, 1'b0);
+        case_offset("ov_offset_half_step", 0.0, -0.92e-3, 1'b0, 1'b1);
+
+        // both channels offset at once
+        case_offset("both_offset_m26p5mv_p27p5mv", -26.5e-3,  27.5e-3, 1'b0, 1'b0);
+        case_offset("both_offset_p27p5mv_m26p5mv",  27.5e-3, -26.5e-3, 1'b0, 1'b0);
+        case_offset("both_offset_m12p3mv_m12p3mv", -12.3e-3, -12.3e-3, 1'b0, 1'b0);
+        case_offset("both_offset_p11p1mv_m5p55mv",  11.1e-3,  -5.55e-3, 1'b0, 1'b0);
+        case_offset("both_offset_half_step",        -0.92e-3, -0.92e-3, 1'b1, 1'b1);
 
         // offsets at and beyond the ends of the range
-        case_saturated("saturated_p29mv",  29.0e-3,  0);
-        case_saturated("saturated_p40mv",  40.0e-3,  0);
-        case_saturated("saturated_p60mv",  60.0e-3,  0);
-        case_saturated("saturated_m28mv", -28.0e-3, 31);
-        case_saturated("saturated_m40mv", -40.0e-3, 31);
-        case_saturated("saturated_m60mv", -60.0e-3, 31);
-        case_retry_then_pass();
-        case_attempts_cleared();
+        case_saturated("saturated_p29mv",     29.0e-3,   7.0e-3,  0, -1);
+        case_saturated("saturated_p40mv",     40.0e-3,   7.0e-3,  0, -1);
+        case_saturated("saturated_p60mv",     60.0e-3,   7.0e-3,  0, -1);
+        case_saturated("saturated_m28mv",    -28.0e-3,   7.0e-3, 31, -1);
+        case_saturated("saturated_m40mv",    -40.0e-3,   7.0e-3, 31, -1);
+        case_saturated("saturated_m60mv",    -60.0e-3,   7.0e-3, 31, -1);
+        case_saturated("ov_saturated_p29mv",  -7.0e-3,  29.0e-3, -1,  0);
+        case_saturated("ov_saturated_p40mv",  -7.0e-3,  40.0e-3, -1,  0);
+        case_saturated("ov_saturated_p60mv",  -7.0e-3,  60.0e-3, -1,  0);
+        case_saturated("ov_saturated_m28mv",  -7.0e-3, -28.0e-3, -1, 31);
+        case_saturated("ov_saturated_m40mv",  -7.0e-3, -40.0e-3, -1, 31);
+        case_saturated("ov_saturated_m60mv",  -7.0e-3, -60.0e-3, -1, 31);
+        case_saturated("both_saturated_p40mv_m40mv", 40.0e-3, -40.0e-3,  0, 31);
+        case_saturated("both_saturated_m40mv_p40mv", -40.0e-3, 40.0e-3, 31,  0);
+        case_retry_then_pass(UV);
+        case_retry_then_pass(OV);
+        case_attempts_cleared(UV);
+        case_attempts_cleared(OV);
 
-        // reset in every state, by por_n and by core_ok
+        // reset in every state, by por_n and by core_ok, both channels running
         for (int source = 0; source < 2; source++) begin
-            case_reset_in(source[0], IDLE, -2, "SYNC");
-            case_reset_in(source[0], IDLE, -1, "IDLE");
-            case_reset_in(source[0], QUALIFY, -1, "QUALIFY");
-            case_reset_in(source[0], BREAK, -1, "BREAK");
+            case_reset_in(source[0], IDLE, -2, "SYNC", 1'b0);
+            case_reset_in(source[0], IDLE, -1, "IDLE", 1'b0);
+            case_reset_in(source[0], QUALIFY, -1, "QUALIFY", 1'b0);
+            case_reset_in(source[0], BREAK, -1, "BREAK", 1'b0);
             for (int bit_index = 4; bit_index >= 0; bit_index--)
-                case_reset_in(source[0], SEARCH, bit_index, $sformatf("SEARCH_bit%0d", bit_index));
-            case_reset_in(source[0], RECONNECT, -1, "RECONNECT");
-            case_reset_in(source[0], RETRY, -1, "RETRY");
-            case_reset_in(source[0], ARMED, -1, "ARMED");
+                case_reset_in(source[0], SEARCH, bit_index, $sformatf("SEARCH_bit%0d", bit_index), 1'b0);
+            case_reset_in(source[0], RECONNECT, -1, "RECONNECT", 1'b0);
+            case_reset_in(source[0], RETRY, -1, "RETRY", 1'b0);
+            case_reset_in(source[0], RETRY, -1, "RETRY_by_ov", 1'b1);
+            case_reset_in(source[0], ARMED, -1, "ARMED", 1'b0);
+            case_reset_in(source[0], ARMED, -1, "ARMED_ov_asserted", 1'b1);
         end
 
         // low held high in qualification
         case_low_held("low_stuck_in_qualify", 1'b0);
         case_low_held("rail_low_in_qualify", 1'b1);
 
-        // reset without a clock
+        // reset and over-voltage without a clock
         case_no_clock("no_clock_brownout", 0);
         case_no_clock("no_clock_collapse", 1);
         case_no_clock("no_clock_por", 2);
+        case_no_clock("no_clock_ov", 3);
 
         // release count and supply events
         case_release_restart();
@@ -862,6 +1365,17 @@ module fustrim_ctrl_tb;
         case_stale_qualify("rail_low_after_reset_in_search", 0.0);
         case_stale_qualify("rail_low_after_reset_in_search_0u9", 900.0);
         case_short_por();
+
+        // over-voltage flag
+        case_ov_rail_high_at_start();
+        case_ov_high_b_stuck_low();
+        case_ov_en_low();
+        case_ov_en_low_stuck("ov_en_low_high_b_stuck_high", 1'b1);
+        case_ov_en_low_stuck("ov_en_low_high_b_stuck_low", 1'b0);
+        case_ov_release("ov_release_8_edges", 1'b0);
+        case_ov_release("ov_release_restart", 1'b1);
+        case_ov_glitch("ov_glitch_40ns", 40.0);
+        case_ov_glitch("ov_glitch_1ns", 1.0);
 
         // comparator margin
         case_flat_decision("decision_flat_1u1", 1100.0);

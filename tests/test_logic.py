@@ -15,17 +15,19 @@ import logic  # noqa: E402
 # ============================================================================
 
 BENCH_PASS = [
-    "case offset_0mv: offset 0.00 mV, code 16, 61 cycles, fall 1.0797 V, rise 1.1003 V: pass",
-    "case por_n_in_IDLE: reset at 4299.126 us, code 19, 61 cycles after release: pass",
+    "case offset_0mv: UV 0.00 mV code 16 fall 1.07972 V rise 1.10026 V, "
+    "OV 0.00 mV code 16 fall 1.34969 V rise 1.37529 V, 61 cycles: pass",
+    "case por_n_in_IDLE: reset at 20099.876 us, codes 19 and 12, 61 cycles after release: pass",
     "end of bench: 2 cases",
     "failures = 0",
 ]
 
 BENCH_FAIL = [
-    "FAIL offset_0mv: code 31, nearest 16",
+    "FAIL offset_0mv: UV code 31, nearest 16",
     "FAIL offset_0mv: cal_fail raised",
-    "case offset_0mv: offset 0.00 mV, code 31, 173 cycles, fall 1.0820 V, rise 1.1026 V: fail",
-    "case por_n_in_IDLE: reset at 4299.126 us, code 19, 61 cycles after release: pass",
+    "case offset_0mv: UV 0.00 mV code 31 fall 1.08200 V rise 1.10260 V, "
+    "OV 0.00 mV code 16 fall 1.34969 V rise 1.37529 V, 173 cycles: fail",
+    "case por_n_in_IDLE: reset at 20099.876 us, codes 19 and 12, 61 cycles after release: pass",
     "end of bench: 2 cases",
     "failures = 2",
 ]
@@ -79,15 +81,15 @@ def test_bench_failed_case_without_reason():
 # ============================================================================
 
 RESET_PASS = [
-    "check por_n asserted, other inputs unknown: 0 unknown",
-    "check core_ok asserted, other inputs unknown: 0 unknown",
+    "check por_n ov_en 1, asserted, other inputs unknown: 0 unknown",
+    "check core_ok ov_en 1, asserted, other inputs unknown: 0 unknown",
     "end of reset test: 2 checks",
     "unknown_outputs = 0",
 ]
 
 RESET_UNKNOWN = [
-    "check por_n asserted, other inputs unknown: 1 unknown: rst_n",
-    "check core_ok asserted, other inputs unknown: 2 unknown: rst_n cal_fail",
+    "check por_n ov_en 1, asserted, other inputs unknown: 1 unknown: ov",
+    "check core_ok ov_en 0, asserted, other inputs unknown: 2 unknown: rst_n code_ov[4]",
     "end of reset test: 2 checks",
     "unknown_outputs = 3",
 ]
