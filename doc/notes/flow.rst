@@ -40,8 +40,8 @@ CORNERS                           slow fast
 SLOW_LIB_FILES                    sg13g2_stdcell_slow_1p08V_125C.lib
 FAST_LIB_FILES                    sg13g2_stdcell_fast_1p32V_m40C.lib
 HOLD_SLACK_MARGIN                 0.1 ns
-DIE_AREA                          0 0 120 120 (um)
-CORE_AREA                         17.76 18.9 102.24 102.06 (um)
+DIE_AREA                          0 0 136 136 (um)
+CORE_AREA                         17.76 18.9 118.08 117.18 (um)
 PLACE_DENSITY                     0.6
 CTS_CLUSTER_SIZE                  8
 CTS_BUF_DISTANCE                  100 um
@@ -53,8 +53,8 @@ NUM_CORES                         2
 ================================  ==========================================
 
 The core corners lie on the site grid (0.48 um by 3.78 um), so the floorplan
-keeps them as written. The core is 84.48 um by 83.16 um (22 rows), which
-holds the 3,269 um² of cells from synthesis at about half utilisation. The
+keeps them as written. The core is 100.32 um by 98.28 um (26 rows), which
+holds the 4,218 um² of cells from synthesis at about half utilisation. The
 default margin of 17.5 um is kept for the platform's TopMetal power ring.
 
 The Liberty fanout limit of 8 also holds on the clock net, so the clock tree
@@ -77,80 +77,85 @@ Clock uncertainty                      0.2 ns setup, 0.05 ns hold
 Inputs                                 driven by sg13g2_buf_4
 Outputs                                10 fF, output delay 0
 Fanout                                 at most 8
-por_n, core_ok, low                    input delay 0, at most 100 ns to any
+por_n, core_ok, low, high_b, ov_en     input delay 0, at most 100 ns to any
                                        endpoint, no hold check
 =====================================  =====================================
 
-por_n, core_ok and low are asynchronous. Each reaches only the two-stage
-synchronisers and the asynchronous clears of the registers, so each keeps a
-maximum delay and loses its hold check. The 100 ns bound is the part of the
-reset response budget that is given to the logic. The level shifters latch
-nothing, so every output only has to settle within the cycle that launched it.
+por_n, core_ok, low and high_b are asynchronous. Each reaches only the
+two-stage synchronisers and the asynchronous clears of the registers, so each
+keeps a maximum delay and loses its hold check. The 100 ns bound is the part
+of the reset response budget that is given to the logic. ov_en is a static
+strap. It also reaches the OV code's next-state logic and ov_off, and is
+bounded in the same way. The level shifters latch nothing, so every output
+only has to settle within the cycle that launched it.
 
 The STA enables OpenSTA's preset and clear arcs (`sta_preset_clear_arcs_enabled`).
-Otherwise the path from low through the clears of the release chain to rst_n
-is not timed at all. With the arcs enabled, the assertion of rst_n from low
-takes 0.98 ns at the slow corner, against the 100 ns bound. The flow itself
-does not enable them, which is why its own last setup slack (99.07 ns) is
-larger than the script's.
+Otherwise the paths from low and high_b through the clears of the two release
+chains to rst_n and ov are not timed at all. With the arcs enabled, a
+separate session with the script's settings on the routed design of section 4
+gives 1.01 ns for the assertion of rst_n from low and 1.38 ns for that of ov
+from high_b at the slow corner, against the 100 ns bound. The flow itself does not enable
+them, which is why its own last setup slack (98.20 ns) is larger than the
+script's.
 
 4. Results
 ==========
 
-The figures below come from one run of the following command, in 71 s of
-wall time on 2 cores (the flow took 69 s of it).
+The figures below come from one run of the following command, in 164 s of
+wall time on 2 cores.
 
 ::
 
     flow/run.sh
 
-The same figures came from the bench under the sign-off, in 75 s, with the
+The same figures came from the bench under the sign-off, in 174 s, with the
 command below.
 
 ::
 
-    signoff sim build/work/flow/config.toml flow --corner typ --out build/work/flow/sim
+    signoff sim signoff/fustrim.toml flow --corner typ
 
-These runs were made on the flow files of commit b704dc8, which have not
-changed since, and the CI run of commit 910376b gave the same violation
-count and slacks.
+Both runs were made on the RTL and flow files of commit eaa56e1, the first
+with the over-voltage channel.
 
 The routed design is summarised in the table below.
 
 ================================  ==========================================
 Item                              Value
 ================================  ==========================================
-Die                               120 um by 120 um
-Cell area after synthesis         3,269 um² (181 cells, 36 registers)
-Cell area after routing           3,560 um², 51 % of the core
-Cells after routing               219, and 996 fillers
-Clock tree                        9 buffers, 2 on every path, 4 dummy loads
-Buffers from synthesis            11, all removed before placement
-Buffers inserted by the flow      3 input, 12 output, 14 for fanout, 9 hold
-Wire length                       4,814 um, on Metal2 to Metal4
+Die                               136 um by 136 um
+Cell area after synthesis         4,218 um² (235 cells, 51 registers)
+Cell area after routing           4,703 um², 48 % of the core
+Cells after routing               288, and 1,462 fillers
+Clock tree                        9 buffers, 2 on every path, 5 dummy loads
+Buffers from synthesis            13, all removed before placement
+Buffers inserted by the flow      5 input, 19 output, 21 for fanout, 10 hold
+Wire length                       6,399 um, on Metal2 to Metal4
 ================================  ==========================================
 
-The detailed router ended with 0 violations after 4 iterations (32, 18, 4
-and 0 violations). Global and detailed routing found no antenna violation.
-The parasitics are those that the flow extracted with OpenRCX from the routed
-design, with the platform's only rule set (nominal), for both corners. Every
-loaded net is annotated, and only the outputs of the 4 dummy clock loads,
-which drive nothing, are not. The derate is applied to cell and net delays
-alike. The slacks at each corner are given in the table below.
+The detailed router ended with 0 violations after 4 iterations (94, 34, 38
+and 0 violations). Global routing found no antenna violation, and the
+detailed router's antenna report is empty. The parasitics are those that the
+flow extracted with OpenRCX from the routed design, with the platform's only
+rule set (nominal), for both corners. Every loaded net is annotated, and only
+the outputs of the 5 dummy clock loads, which drive nothing, are not. The
+derate is applied to cell and net delays alike. The slacks at each corner are
+given in the table below.
 
 ================================  ============  ============
 Figure                            Slow          Fast
 ================================  ============  ============
-Setup slack                       96.141 ns     98.410 ns
-Hold slack                        0.386 ns      0.134 ns
+Setup slack                       95.667 ns     98.214 ns
+Hold slack                        0.346 ns      0.118 ns
 ================================  ============  ============
 
 The worst setup path runs from core_ok through the clear of the reset
-synchroniser to a register of the sequencer (3.86 ns against the 100 ns
-bound). The worst clocked setup slack is 246.3 ns. The worst hold path is the
-feedback of the cal_fail register through its enable at the fast corner. It
-keeps 0.134 ns after the flow added 9 hold buffers against its own margin of
-0.1 ns, and the flow's own final report gives 0.14 ns on the same path.
+synchroniser to the attempts register of the sequencer (4.14 ns against the
+100 ns bound). The worst clocked setup slack is 245.79 ns. The worst hold
+path is the step from ov_chain[6] to ov_chain[7] through the chain's fill
+gate at the fast corner. It keeps 0.118 ns after the flow added 10 hold
+buffers against its own margin of 0.1 ns, and the flow's own final report,
+without the derate, gives 0.13 ns on the same chain.
 
 The flow also makes a picture of the routed block, at
 `build/flow/reports/ihp-sg13g2/fustrim_ctrl/base/final_routing.webp.png`
@@ -159,8 +164,9 @@ The flow also makes a picture of the routed block, at
 5. Checks of the script
 =======================
 
-A detailed route of the same global route stopped after its second iteration
-logged 18 violations, and its report listed 18. That is the count and report
+The checks in this section were made on the first revision's single-channel
+logic and have not been repeated. A detailed route of the same global route
+stopped after its second iteration logged 18 violations, and its report listed 18. That is the count and report
 pair that the script compares, so a non-zero count is read as such. With the
 output delays removed from a copy of the constraints, `sta.tcl` stopped with
 12 unconstrained endpoints and a non-zero exit.
@@ -189,3 +195,13 @@ design's `config.mk`, so a path built on it was empty. The folder of
 The floorplan moved the core's lower corner from (17.5, 17.5) to
 (17.76, 18.9) with warning IFP-0028. The core corners are now written on the
 site grid, so the floorplan keeps them.
+
+6.3 Placement density exceeded
+------------------------------
+
+The first flow run with the over-voltage channel, on the former 120 um die,
+routed with 0 violations and met both slacks, but global placement warned
+that the target density of 0.6 was too low for the free area (GPL-0302) and
+raised it to 0.68 itself. The 51 registers and their logic fill 67 % of the
+84.48 um by 83.16 um core. The die is now 136 um square, which brings the
+utilisation back to 48 % under the configured density.
