@@ -260,8 +260,9 @@ module fustrim_ctrl (
     // gates the flag.
     assign ov = run_n & ready & ov_en & ~ov_chain[RELEASE_CYCLES-1];
 
-    // ov_off is not registered, because its level shifter wakes low and so
-    // runs the OV bias from the moment avdd rises, whatever ov_en is
+    // ov_off follows the strap without a register, so it holds in reset too.
+    // Its level shifter wakes low, which runs the OV bias from the moment
+    // avdd rises.
     assign ov_off = ~ov_en;
 
 endmodule

@@ -816,7 +816,7 @@ module fustrim_ctrl_tb;
         #1;
         check_reset_outputs($sformatf("3 edges after %s fell", source));
 
-        // the rail stays over the OV threshold through the new calibration
+        // in ARMED_ov_asserted the rail stays at 1.40 V through the new calibration
         offset_uv = -5.0e-3;
         offset_ov = 7.0e-3;
         release_reset();
