@@ -36,7 +36,7 @@ REPORTED = {
     "divider": ["ratio_error_pct"],
     "comparator": ["offset_mv"],
     "trim_dac": ["unit_ua"],
-    "monitor": ["code"],
+    "monitor": ["code", "code_ov"],
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

@@ -311,10 +311,8 @@ The second revision of the plan (the trim DAC at half the current on
 ratioed segments, drawn compact, and the over-voltage channel from the same
 cells) was reviewed in the same way, from the specification, the revised
 plan and the first revision's netlists, logic and notes. Nothing was
-simulated in the review. The table gives the findings that concern the
-under-voltage channel and the DAC built here. R9, the over-voltage
-channel's bias at power-up with avdd first, concerns a channel that is not
-built yet and stands in ``signoff/pending``.
+simulated in the review. The table gives every finding and the tests
+that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +339,25 @@ built yet and stands in ``signoff/pending``.
        bias settled, within 0.2 mV). Row dac_settle (bench trim_dac, refin
        within 0.1 step of its operating point at the bit time after a
        code change, every corner).
+   * - R9
+     - avdd first and vcore later, slow corner. Had ov_en crossed to avdd
+       as it is, the shifter's power-up state (low) would have kept the OV
+       bias off until vcore passed about 0.9 V, too late for the OV
+       references to settle before the OV channel's first decision. Every
+       OV bit would lean to clear, and a low code such as 2, which is not
+       retried, would flag OV near 1.32 V for good.
+     - Major
+     - ov_en crosses inverted, as ov_off, so the shifter's power-up state
+       runs the OV bias from the moment avdd rises. ov_off_h also cuts the
+       OV comparator's bias and DAC reference copy in bias_tree and holds
+       the OV DAC's sink gate line at avss.
+     - Row ov_avdd_first_threshold (bench avdd_first, the OV release
+       threshold after the avdd-first power-up, every corner, 1.338 to
+       1.362 V). Rows ov_off_vref_current (vref pin current with ov_en
+       low, within 10 nA), ov_off_threshold, ov_off_code, ov_off_flag and
+       ov_off_supply_current (benches monitor_ov_off and supply, typical
+       corner). The tail of the OV sources after ov_off rises is in the OV
+       channel notes, section 2.
    * - R10
      - The first revision's CI took about 380 CPU-minutes, 300 of them in
        whole-circuit runs on the extracted DAC, past the 120 minutes that a

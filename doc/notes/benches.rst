@@ -462,3 +462,42 @@ with its sheet resistance, heads and area capacitance. Neither the clock,
 the bridge delay nor the rppd model is the cause, although the rppd model
 may add to it, and the device that returns the NaN was not found. Every
 whole-circuit deck keeps reltol 1e-4.
+
+10. The window crossing in the monitor runs
+===========================================
+
+The monitor deck now crosses the OV window before the UV ramp. Once armed,
+the rail climbs to 1.40 V, which raises the OV flag, falls to 1.365 V and
+then at 1 mV/us to 1.335 V, and the OV release is read where high_b rises.
+The rail then falls to 1.095 V and on to the UV ramp as before. The
+calibration of the typical deck on the extracted blocks, cut at 17.5 us,
+took 145 s of CPU against 76 s for the one-channel deck of commit c78cc26,
+both run on the same shared machine. Both DACs switch at the same clock
+edges in the search, so the time points hardly changed (3,011 against
+2,940 accepted), but each costs about 1.8 times as much with the second DAC,
+and the armed part is longer by the OV crossing.
+
+Each variant below ran the same typical deck to its end, two or three at a
+time on a machine shared with other work, with ``rusage all``.
+
+=============================  =========  ===========  ========  =========
+Deck                           Accepted   Iterations   CPU (s)   OV, UV
+                               points                            (V)
+=============================  =========  ===========  ========  =========
+maximum step 20 ns, trtol 1    6,254      not printed  232       1.351758,
+                                                                 1.081365
+maximum step 50 ns, trtol 1    4,251      20,212       206       1.351758,
+                                                                 1.081365
+maximum step 100 ns, trtol 1   3,627      19,087       216       the same
+maximum step 50 ns, trtol 7    2,985      15,846       145       1.351759,
+                                                                 1.081366
+=============================  =========  ===========  ========  =========
+
+The calibration takes most of the iterations, at the level shifters' and
+DACs' switching, and the armed ramps are limited by the maximum step. The
+deck now takes 50 ns. trtol 7 (``option xtrtol=7``) was tried on the 60
+mismatch runs of the threshold rows, and sample 3 at the typical corner
+stopped with "timestep too small" at 38.32 us, on the OV ramp where that
+sample's OV comparator decides, as reltol 1e-3 had stopped one run at the
+UV decision (section 8). The screen was stopped there and the deck keeps
+trtol 1.
