@@ -23,7 +23,8 @@ save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 * analysis is resumed only when the trip stopped it, because resume after an
 * analysis that ended or failed starts it again.
 stop when v(low) < 0.6 when time > 50u
-tran 5n 84u 0 20n
+* the step may reach 50 ns on the ramps, as in the monitor testbench
+tran 5n 84u 0 50n
 let trip_end = time[length(time) - 1] + 1u
 let low_end = v(low)[length(time) - 1]
 if trip_end > 51u and trip_end < 84u and low_end < 0.6

@@ -22,7 +22,8 @@ save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(ov) v(cal_fail)
 +    v(avdd) v(core_ok) v(xdut.avdd_ok_h) v(xdut.ov_off_h) i(Vref_pin)
 
 stop when v(low) > 0.6 when v(vcore) < 1.0951
-tran 5n 50u 0 20n
+* the step may reach 50 ns on the ramps, as in the monitor testbench
+tran 5n 50u 0 50n
 let trip_end = time[length(time) - 1] + 1u
 let low_end = v(low)[length(time) - 1]
 let rail_end = v(vcore)[length(time) - 1]

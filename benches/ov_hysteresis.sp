@@ -20,7 +20,8 @@ set num_threads=1
 save v(vcore) v(high_b) v(clk) v(por_n) v(ready) v(rst_n) v(ov) v(cal_fail)
 
 stop when v(high_b) > 0.6 when time > 50u
-tran 5n 81u 0 20n
+* the step may reach 50 ns on the ramps, as in the monitor testbench
+tran 5n 81u 0 50n
 let trip_end = time[length(time) - 1] + 1u
 let high_end = v(high_b)[length(time) - 1]
 if trip_end > 51u and trip_end < 81u and high_end > 0.6
