@@ -30,11 +30,17 @@ DPI      = 100
 
 EXTRACTED = "extracted comparator and trim DAC, other blocks schematic"
 
-LIMIT_LOW,   LIMIT_HIGH   = 1.068, 1.092
-STRETCH_LOW, STRETCH_HIGH = 1.074, 1.086
+LIMIT_LOW,      LIMIT_HIGH      = 1.068, 1.092
+STRETCH_LOW,    STRETCH_HIGH    = 1.074, 1.086
+OV_LIMIT_LOW,   OV_LIMIT_HIGH   = 1.338, 1.362
+OV_STRETCH_LOW, OV_STRETCH_HIGH = 1.344, 1.356
 
 
 class PlotError(Exception):
+    pass
+
+
+class DriftMissing(PlotError):
     pass
 
 
@@ -139,6 +145,35 @@ def threshold(run, name, out):
     save(fig, out, "threshold.png")
 
 
+def ov_threshold(run, name, out):
+    monitor = bench_folder(run, "fustrim", "monitor")
+
+    fig, axis = plt.subplots(figsize=(WIDTH_IN, 3.8))
+    axis.axhspan(OV_LIMIT_LOW, OV_LIMIT_HIGH, color="0.92", zorder=0)
+    for level in (OV_STRETCH_LOW, OV_STRETCH_HIGH):
+        axis.axhline(level, color="0.5", linestyle="--", linewidth=0.8)
+
+    for index, corner in enumerate(CORNERS):
+        trimmed = samples(monitor, corner, "post.log", "ov_release_v")
+        nominal = figure(os.path.join(monitor, corner, "post.log"), "ov_release_v")
+        base = index * 25
+        axis.plot(base + np.arange(1, trimmed.size + 1), trimmed, "o", color=COLOURS[corner],
+                  markersize=4, label="after calibration" if index == 0 else None)
+        axis.plot(base - 1, nominal, "*", color=COLOURS[corner], markersize=10,
+                  label="no mismatch" if index == 0 else None)
+        axis.text(base + 10.5, 1.3635, corner, ha="center", color=COLOURS[corner])
+
+    axis.set_ylim(1.334, 1.367)
+    axis.set_xticks([])
+    axis.set_xlabel("mismatch samples 1 to 20 at each corner")
+    axis.set_ylabel("OV release threshold (V)")
+    axis.legend(loc="lower right", fontsize=8, ncol=2)
+    axis.set_title(f"OV release threshold, {EXTRACTED}\n{name}; shaded: specification, "
+                   "dashed: stretch", fontsize=9)
+    fig.tight_layout()
+    save(fig, out, "ov_threshold.png")
+
+
 # ============================================================================
 # Trim DAC transfer
 # ============================================================================
@@ -180,35 +215,41 @@ def calibration(run, name, out):
     time = waves["scale"] * 1e6
     rail = waves["vcore"]
     logic_high = 0.5 * np.maximum(rail, measure.RAIL_PRESENT)
-    code = sum((waves[f"c_uv{bit}"] > logic_high).astype(int) << bit for bit in range(5))
+    codes = {channel: sum((waves[f"c_{channel}{bit}"] > logic_high).astype(int) << bit
+                          for bit in range(5))
+             for channel in ("uv", "ov")}
 
-    fig, axes = plt.subplots(4, 1, figsize=(WIDTH_IN, 6.4), sharex=True,
-                             gridspec_kw={"height_ratios": [1.2, 2.6, 1, 1.2]})
+    fig, axes = plt.subplots(3, 1, figsize=(WIDTH_IN, 6.6), sharex=True,
+                             gridspec_kw={"height_ratios": [1.6, 3.2, 1.1]})
     axes[0].plot(time, rail, color="k")
     axes[0].set_ylabel("vcore (V)")
+    axes[0].set_ylim(1.04, 1.43)
 
-    traces = ("clk", "por_n", "low", "ready", "rst_n")
+    ready = measure.calibration(waves)[1]
+    flag = measure.first_after(measure.edges(waves, "ov", rising=True), ready, "an OV flag")
+    marks = [measure.ov_release(waves, flag), measure.falling_trip(waves, ready)]
+    for (when, level), label, side in zip(marks, ("OV release", "UV trip"), ("left", "right")):
+        axes[0].plot(when * 1e6, level, "o", color="tab:red")
+        axes[0].annotate(f"{label} {level:.4f} V", (when * 1e6, level), ha=side,
+                         xytext=(6 if side == "left" else -6, 6), textcoords="offset points",
+                         fontsize=8)
+
+    traces = ("clk", "por_n", "low", "high_b", "ready", "rst_n", "ov")
     for offset, trace in enumerate(reversed(traces)):
         axes[1].plot(time, offset * 1.5 + waves[trace], linewidth=0.6 if trace == "clk" else 1.0)
     axes[1].set_yticks([offset * 1.5 + 0.6 for offset in range(len(traces))])
     axes[1].set_yticklabels(list(reversed(traces)))
 
-    axes[2].step(time, code, where="post", color="tab:purple")
+    for channel, colour, style in (("uv", "tab:purple", "-"), ("ov", "tab:orange", "--")):
+        axes[2].step(time, codes[channel], style, where="post", color=colour,
+                     label=f"code_{channel}")
     axes[2].set_ylabel("code")
     axes[2].set_ylim(-1, 32)
     axes[2].set_yticks([0, 16, 31])
+    axes[2].legend(fontsize=8, loc="lower right", ncol=2)
+    axes[2].set_xlabel("time (us)")
 
-    rail_zoom = np.where(time > 20, rail, np.nan)
-    axes[3].plot(time, rail_zoom, color="k")
-    axes[3].set_ylabel("vcore (V)")
-    axes[3].set_ylim(1.06, 1.10)
-    trip = measure.falling_trip(waves, measure.calibration(waves)[1])
-    axes[3].plot(trip[0] * 1e6, trip[1], "o", color="tab:red")
-    axes[3].annotate(f"trip {trip[1]:.4f} V", (trip[0] * 1e6, trip[1]), xytext=(8, 8),
-                     textcoords="offset points", fontsize=8)
-    axes[3].set_xlabel("time (us)")
-
-    axes[0].set_title(f"Calibration and falling trip, monitor testbench, typical corner\n"
+    axes[0].set_title(f"Calibration, OV release and UV trip, monitor testbench, typical corner\n"
                       f"{EXTRACTED}, {name}", fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
@@ -246,6 +287,65 @@ def hysteresis(run, name, out):
 
 
 # ============================================================================
+# Window transfer
+# ============================================================================
+
+def armed_ramps(waves, ready, turn):
+    """The armed part of a run, split where the rail turns at its lowest
+    (turn = "low") or highest (turn = "high") point."""
+    armed = waves["scale"] > ready
+    rail = waves["vcore"]
+    index = np.flatnonzero(armed)
+    pivot = index[np.argmin(rail[index]) if turn == "low" else np.argmax(rail[index])]
+    return slice(index[0], pivot + 1), slice(pivot, index[-1] + 1)
+
+
+def window(run, name, out):
+    under = measure.load(os.path.join(bench_folder(run, "fustrim", "hysteresis"), "typ",
+                                      "hysteresis.dat"))
+    over = measure.load(os.path.join(bench_folder(run, "fustrim", "ov_hysteresis"), "typ",
+                                     "ov_hysteresis.dat"))
+
+    ready = measure.calibration(under)[1]
+    fall_time, fall = measure.falling_trip(under, ready)
+    rise = measure.rising_trip(under, fall_time)[1]
+    first, second = armed_ramps(under, ready, "low")
+    uv = (under, ("low", "rst_n"), (first, "rail falling"), (second, "rail rising"),
+          ((fall, "falling"), (rise, "rising")), (1.060, 1.120))
+
+    ready = measure.calibration(over)[1]
+    trip_time, trip = measure.ov_trip(over, ready)
+    release = measure.ov_release(over, trip_time)[1]
+    first, second = armed_ramps(over, ready, "high")
+    ov = (over, ("high_b", "ov"), (second, "rail falling"), (first, "rail rising"),
+          ((trip, "rising"), (release, "release")), (1.330, 1.395))
+
+    fig, axes = plt.subplots(1, 2, figsize=(WIDTH_IN, 4.2))
+    for axis, (waves, traces, falling, rising, trips, span) in zip(axes, (uv, ov)):
+        rail = waves["vcore"]
+        for (part, label), colour in ((falling, "tab:blue"), (rising, "tab:red")):
+            for offset, trace in enumerate(traces):
+                axis.plot(rail[part], offset * 1.5 + waves[trace][part] / rail[part],
+                          color=colour, label=label if offset == 0 else None)
+        for level, label in trips:
+            axis.axvline(level, color="0.5", linestyle=":", linewidth=0.8)
+            axis.text(level, 2.7, f"{label}\n{level:.4f} V", ha="center", fontsize=7)
+        axis.set_xlim(*span)
+        axis.set_ylim(-0.2, 3.1)
+        axis.set_xlabel("vcore (V)")
+        axis.set_yticks([0.5, 2.0])
+        axis.set_yticklabels(traces)
+        axis.grid(alpha=0.3)
+    fig.legend(*axes[0].get_legend_handles_labels(), loc="lower center", ncol=2, fontsize=8)
+    axes[0].set_title(f"UV, hysteresis {(rise - fall) * 1e3:.1f} mV", fontsize=9)
+    axes[1].set_title(f"OV, hysteresis {(trip - release) * 1e3:.1f} mV", fontsize=9)
+    fig.suptitle(f"Window at 1 mV/us, typical corner, hysteresis and ov_hysteresis testbenches\n"
+                 f"{EXTRACTED}, {name}", fontsize=9)
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    save(fig, out, "window.png")
+
+
+# ============================================================================
 # Drift at a fixed code
 # ============================================================================
 
@@ -258,6 +358,9 @@ def drift_points(base):
     A run that printed no threshold maps to None, so the figure can show the gap.
     """
     points = {}
+    # make drift runs outside CI, so a checkout without its runs keeps the committed figure
+    if not os.path.isdir(base):
+        raise DriftMissing(f"no drift runs in {base}, drift.png left as it is")
     for run in ("grid", "samples_temp", "samples_vdd"):
         folder = os.path.join(base, run, "spec", "drift")
         if not os.path.isdir(folder):
@@ -374,9 +477,11 @@ def main(argv=None):
     name = options.name or run_name(options.run)
     status = 0
     jobs = [(threshold, (options.run, name, options.out)),
+            (ov_threshold, (options.run, name, options.out)),
             (dac_transfer, (options.run, name, options.out)),
             (calibration, (options.run, name, options.out)),
-            (hysteresis, (options.run, name, options.out))]
+            (hysteresis, (options.run, name, options.out)),
+            (window, (options.run, name, options.out))]
     if options.drift:
         jobs.append((drift, (options.drift, options.drift_name or run_name(options.drift),
                              options.out)))
@@ -388,6 +493,8 @@ def main(argv=None):
     for job, arguments in jobs:
         try:
             job(*arguments)
+        except DriftMissing as error:
+            print(f"plots {job.__name__}: {error}", file=sys.stderr)
         except (PlotError, measure.MeasureError) as error:
             print(f"plots {job.__name__}: {error}", file=sys.stderr)
             status = 1

@@ -37,12 +37,14 @@ and a monitor run that starts settled stopped once in 60 under 1e-3 at the
 comparator's decision on the ramp. The testbench notes (sections 3, 8 and 9)
 give the screens.
 
-The monitor, hysteresis, disturb and fall testbenches start with both
-supplies settled and power-on reset low at the operating point, because the
-power-up orders have testbenches of their own (powerup, powerup_ramp and
-avdd_first). The monitor measurement fails unless every level shifter
-output and the supply check's latches start at their rails with core_ok high.
-The monitor and hysteresis decks end 1 us after the trip that they measure.
+The monitor, monitor_ov_off, hysteresis, ov_hysteresis, disturb and fall
+testbenches start with both supplies settled and power-on reset low at the
+operating point, because the power-up orders have testbenches of their own
+(powerup, powerup_ramp and avdd_first). The monitor measurement fails
+unless every level shifter output and the supply check's latches start at
+their rails with core_ok high. The monitor, hysteresis and ov_hysteresis
+decks end 1 us after the trip that they measure, which is before the
+8-cycle release of rst_n or ov.
 
 The kit's MOS models compute junction areas and perimeters from w and ng when
 they are left at zero, as in every hand-written block here. An operating
@@ -87,7 +89,11 @@ falls at 1 mV/us from 1.095 V to 1.065 V for a falling trip, and rises at
 1 mV/us from 1.085 V to 1.115 V for a rising one. A deck that ends on the
 falling ramp stops 1 us after it with the rail held at 1.065 V, so the rail
 never reaches core_ok's level of about 1.007 V after the measurement. A
-falling trip below 1.065 V is then a failed measurement. The fall and
+falling trip below 1.065 V is then a failed measurement. OV thresholds are
+read on high_b in the same way. The OV release is read with the rail
+falling at 1 mV/us from 1.365 V to 1.335 V after a climb over the trip, and
+the OV rising trip with the rail rising at 1 mV/us from 1.36 V to 1.39 V.
+The monitor deck crosses the OV window before its UV ramp. The fall and
 fall_stopped testbenches instead take the armed rail from 1.095 V to 0.95 V
 in 1 us, through the trip and core_ok's level, with the clock running and
 stopped, and read that reset is asserted and stays asserted.
@@ -120,6 +126,13 @@ holds the earlier figures on its extracted comparator and trim DAC, with the
 decks and settings of commits 296aec1 and bc1f178 (910376b for the model,
 noise, logic and flow benches, the flow as the wall time of its two-core
 run). The budget is the plan's where it gives one.
+
+Every figure of the table was measured on the one-channel decks, before the
+OV channel was added. ov_hysteresis and monitor_ov_off came with the OV
+channel and have not been timed in this way yet. The monitor deck with both
+channels and the OV crossing took 206 s of CPU at the typical corner on the
+extracted blocks, two or three decks at a time on a shared machine
+(testbench notes, section 10).
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +231,22 @@ run). The budget is the plan's where it gives one.
      - 25.7
      - 41.6
      - 33.3
+     -
+     -
+   * - ov_hysteresis
+     - whole circuit
+     - 3
+     -
+     -
+     -
+     -
+     -
+   * - monitor_ov_off
+     - whole circuit
+     - 1
+     -
+     -
+     -
      -
      -
    * - untrimmed
@@ -382,6 +411,128 @@ rppd_thermal_noise holds the noise power of a lone rppd resistor in
 resistors' thermal noise. comparator_noise holds the 3 sigma estimate at
 the rail to the plan's budget of 0.5 mV (comparator design notes, section
 5).
+
+The OV channel added the rows in the table below, all of them the
+project's own. The supply testbench's locked row supply_current now holds
+the current of both channels at code 16. No sign-off run of the two-channel
+monitor has completed yet, so none of these rows has a figure. The design
+review (R9) and the OV channel design notes give the reasons for the
+ov_en rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners and samples
+   * - ov_threshold
+     - monitor.ov_release_v
+     - 1.338 to 1.362 V
+     - every corner, 20 samples
+   * - ov_threshold_stretch
+     - monitor.ov_release_v
+     - 1.344 to 1.356 V, printed
+     - every corner, 20 samples
+   * - ov_function
+     - monitor.ov_release_v
+     - 1.338 to 1.362 V
+     - every corner
+   * - ov_flag_before_ready
+     - monitor.ov_before_ready
+     - 0
+     - every corner
+   * - ov_calibration_time
+     - monitor.cal_cycles
+     - at most 64 cycles
+     - every corner
+   * - ov_hysteresis
+     - ov_hysteresis.ov_hysteresis_v
+     - 17 to 33 mV
+     - every corner
+   * - ov_response
+     - disturb.ov_delay_us
+     - at most 2 us
+     - every corner
+   * - ov_ripple_immunity
+     - disturb.false_ov_flags
+     - 0
+     - every corner
+   * - ov_avdd_first_threshold
+     - avdd_first.ov_release_v
+     - 1.338 to 1.362 V
+     - every corner
+   * - ov_first_decision
+     - powerup.ov_refin_first_error_mv
+     - −0.2 to 0.2 mV
+     - slow, 5 samples
+   * - ov_off_supply_current
+     - supply.idd_ov_off_ua
+     - reported
+     - typ
+   * - ov_off_threshold
+     - monitor_ov_off.threshold_fall_v
+     - 1.068 to 1.092 V
+     - typ
+   * - ov_off_code
+     - monitor_ov_off.code_ov
+     - 16
+     - typ
+   * - ov_off_flag
+     - monitor_ov_off.ov_high_us
+     - 0 us
+     - typ
+   * - ov_off_vref_current
+     - monitor_ov_off.ivref_op_na
+     - −10 to 10 nA
+     - typ
+   * - ov_divider_ratio
+     - divider.ov_ratio_error_pct
+     - −0.1 to 0.1 %
+     - every corner
+   * - ov_divider_mismatch
+     - divider.ov_ratio_error_pct, 3 sigma
+     - −0.1 to 0.1 %
+     - every corner, 20 samples
+   * - ov_model_threshold
+     - model.ov_threshold_error_mv
+     - at most 3 mV
+     - every corner
+   * - ov_model_divider_ratio
+     - model.divider_ratio_ov
+     - 0.443999 to 0.444889
+     - every corner
+
+The planted faults of the monitor's configuration are listed below, with
+the row that each must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Row that must fail
+   * - tests/faults/rs_length.patch
+     - RS of the wrong length
+     - dac_step
+   * - tests/faults/dac_segment.patch
+     - A trim DAC group with one segment too many
+     - dac_dnl
+   * - tests/faults/divider_tap.patch
+     - UV tap one unit up (6/9)
+     - model_divider_ratio
+   * - tests/faults/ov_tap.patch
+     - OV tap one unit down (3/9)
+     - ov_divider_ratio
+   * - tests/faults/logic_bit_set.patch
+     - The search bit set instead of cleared
+     - logic_bench
+
+The OV tap fault was added with the OV channel, and the divider-tap fault
+was written again for the two-tap divider. In a patched copy of commit
+7adbd9a the model bench missed model_divider_ratio at 0.666666 with the
+divider-tap fault (model design notes, section 3). Neither patch has been
+through signoff's fault run yet.
 
 4. Corner crossings
 ===================
@@ -688,6 +839,9 @@ their figures are given without a row.
      - 13
 
 Every row held at every crossing.
+
+These runs were made on the one-channel monitor and have not been made
+again with the OV channel.
 
 5. Kit-rule margins of the drawn cells
 ======================================
