@@ -11,8 +11,7 @@
 * holds the logic, so the run carries no power-up decision. Reset releases
 * at 1 us and calibration ends near 17 us. The rail then climbs over the OV
 * trip, falls at 1 mV/us within 15 mV either side of the 1.350 V release,
-* and falls on to the UV ramp at 1 mV/us within 15 mV of 1.080 V. The
-* control section cuts the OV ramp short once the release has been read.
+* and falls on to the UV ramp at 1 mV/us within 15 mV of 1.080 V.
 Vavdd      avdd_src  0  DC {vdd}
 Vvcore     vcore_src 0  PWL(0 {vcore}  17.5u {vcore}  19u 1.40  21u 1.40  22u 1.365
 +                           52u 1.335  56u 1.095  86u 1.065)
@@ -34,29 +33,10 @@ save v(vcore) v(low) v(high_b) v(clk) v(por_n) v(ready) v(rst_n) v(ov) v(cal_fai
 * 13 with "timestep too small" at the OV comparator's decision (testbench
 * notes, section 10), so the deck keeps trtol 1.
 
-* The analysis stops when high_b rises on the OV ramp. The rail then goes on
-* at 1 mV/us for 2.5 us, in which ov is released, and falls at 60 mV/us to
-* the UV ramp, rather than waiting out the ramp's 15 mV under the release.
-* That takes about 11 us off a run. A run that never releases keeps the
-* stimulus above and fails in the measurement.
-stop when v(high_b) > 0.6 when time > 22.5u
+stop when v(low) > 0.6 when v(vcore) < 1.0951
 tran 5n 87u 0 50n
-let release = time[length(time) - 1]
-let high_end = v(high_b)[length(time) - 1]
-if release < 52u and high_end > 0.6
-  let rail = v(vcore)[0]
-  let level = 1.365 - (release - 22u) * 1e3
-  let slow_end = release + 2.5u
-  let slow_level = level - 2.5m
-  let ramp_start = slow_end + (slow_level - 1.095) / 60e3
-  let ramp_end = ramp_start + 30u
-  alter @vvcore[pwl] = [ 0 $&rail 17.5u $&rail 19u 1.40 21u 1.40 22u 1.365 $&release $&level $&slow_end $&slow_level $&ramp_start 1.095 $&ramp_end 1.065 ]
-  delete all
-  stop when v(low) > 0.6 when v(vcore) < 1.0951
-  resume
-end
 
-* The run ends 1 us after low trips on the UV ramp, or when the analysis
+* The run ends 1 us after low trips on the UV ramp, or 1 us after the ramp
 * ends with the rail held at 1.065 V. The analysis is resumed only when the
 * trip stopped it, because resume after an analysis that ended or failed
 * starts it again.
