@@ -34,7 +34,7 @@ Vvcore     vcore      0         DC 1.08 AC 1
 * DAC is left out, because its extracted array makes each operating point
 * take minutes without KLU, and KLU breaks .noise. Its unit noise is added in
 * the figure by hand (comparator notes, section 5).
-Xdivider   vcore 0 sense                                        divider
+Xdivider   vcore 0 sense tap_ov                                 divider
 Xrs        vref refin 0                                         rs
 Xcomp      avdd 0 ibias sense refin avdd ok_h hyst_h hyst_b_h   comparator
 
@@ -48,7 +48,7 @@ XLok       0 ok_h 0 0 sg13_hv_nmos w=1u l=0.5u
 * an ideal current source is noiseless, so the node's noise is the
 * resistor's own
 Itest      0          rtest     DC 1u AC 1
-XRtest     rtest      0         0  rppd w=1u l=430u
+XRtest     rtest      0         0  rppd w=1.4u l=602u
 
 * ============================================================================
 * Resistances for the trim DAC's share, added by hand

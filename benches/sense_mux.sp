@@ -45,7 +45,7 @@ Vsns_l  sense_l 0 0.6
 * ----------------------------------------------------------------------------
 * One input device at its tail voltage, the rest of the load as a MIM cap
 * ----------------------------------------------------------------------------
-XDQ vcore 0 tap_q divider
+XDQ vcore 0 tap_q tap_q_ov divider
 Vvref_q vref_src 0 0.6
 Rvref_q vref_src vref_q 1k
 XMQ 0 tap_q vref_q sense_q sel_div sel_ref sense_mux
