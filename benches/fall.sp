@@ -2,6 +2,7 @@
 
 .include whole_circuit.inc
 .include control.inc
+.include settled_start.inc
 
 * ============================================================================
 * Stimulus

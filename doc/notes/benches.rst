@@ -501,3 +501,20 @@ stopped with "timestep too small" at 38.32 us, on the OV ramp where that
 sample's OV comparator decides, as reltol 1e-3 had stopped one run at the
 UV decision (section 8). The screen was stopped there and the deck keeps
 trtol 1.
+
+Two more variants were tried on the typical deck and left. Cutting the OV
+ramp short in the control section (stop when high_b rises, ``alter`` the
+rail's PWL to go on for 2.5 us and then fall to the UV ramp, ``resume``)
+took the run's end from 70.7 us to 56.7 us and its time points from 4,245
+to 3,962, with the same thresholds, but its CPU time (206.8 s) could not be
+told from the plain deck's (202.6 s), because the calibration holds most of
+the iterations. Its first stop also met a step that did not converge, so
+the plain stimulus stays. The trapezoidal method (``method=trap`` in place
+of gear) took 160 s of analysis against about 200 s, with the same code,
+thresholds (1.08131 V, 1.3517 V) and cycle count, but it was run once and
+not screened over the mismatch samples, so the decks keep gear.
+
+The CPU time on this machine is about twice that of the earlier CI runs'.
+The one-channel monitor deck of commit c78cc26 took 88.3 s of user time
+here at the typical corner, run beside the two-channel deck (202.6 s) and
+nothing else, where the CI run of commit 21e0d43 gave it 39.6 s.
