@@ -369,6 +369,11 @@ that cover it.
        moves slowly only within 15 mV of the trip.
      - The CPU time that ``.ci/run`` prints, and the table of each
        testbench's CPU time in the verification document, section 2.
+       Not met with the OV channel: the CI run of commit 40e7197 took
+       552 CPU-minutes on this machine, which runs the one-channel
+       monitor deck 2.2 times slower than the machine of the earlier CI
+       runs. It stands in ``signoff/pending`` as ci_time, with its
+       attempts in the testbench notes, section 10.
    * - R11
      - The plan's area budget counted only the resistors and its 0.05 V of
        degeneration left gm·Rdeg under its own bound.

@@ -518,3 +518,41 @@ The CPU time on this machine is about twice that of the earlier CI runs'.
 The one-channel monitor deck of commit c78cc26 took 88.3 s of user time
 here at the typical corner, run beside the two-channel deck (202.6 s) and
 nothing else, where the CI run of commit 21e0d43 gave it 39.6 s.
+
+
+11. Operating point of the settled decks
+========================================
+
+The settled decks solve their operating point with the logic in reset. In
+the one-channel decks and in the first two-channel ones, ngspice's direct
+Newton solve failed and dynamic gmin stepping completed it. In the CI run of
+commit 40e7197, typical mismatch sample 19 of the monitor failed dynamic and
+true gmin stepping and source stepping, with "singular matrix" at an
+internal node of an rppd segment in the OV DAC's reference chain (the
+degeneration of the NMOS that feeds its PMOS diodes) and voltages over the
+rppd model's vmax on many DAC segments. Its transient fallback converged,
+but the first time step then failed, and the run gave no value.
+
+The order in which the solver meets the level shifters' latches decides
+this, so nodesets that start the latches on the side of the reset were
+tried, each as an operating point alone on every settled run of that CI
+run (63 monitor runs and the hysteresis, OV hysteresis, disturb, fall and
+ov_en-low decks at their corners), run from the run folders with ``op`` in
+place of the transient.
+
+=====================================  =========  ===============================
+Nodesets                               Runs       Runs that failed every stepping
+=====================================  =========  ===============================
+none (commit 40e7197, its CI run)      79 of 79   typical sample 19
+all fifteen shifters (eac8f2e)         64 of 79   typical sample 11
+ov_off's shifter alone                 40 of 79   typical sample 17
+the ten trim shifters at code 16       79 of 79   none
+=====================================  =========  ===============================
+
+The Runs column counts the runs that had finished when each screen was
+stopped or ended, and every run that converged did so by dynamic gmin
+stepping.
+
+The settled decks now set the ten trim shifters (``settled_start.inc``).
+The CI run of commit eac8f2e still had the nodesets of all fifteen shifters,
+and its typical sample 11 gave no value.
