@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from typing import NamedTuple, Optional, Tuple
 
 import numpy as np
 
@@ -29,11 +30,6 @@ WIDTH_IN = 7.5
 DPI      = 100
 
 EXTRACTED = "extracted comparator and trim DAC, other blocks schematic"
-
-LIMIT_LOW,      LIMIT_HIGH      = 1.068, 1.092
-STRETCH_LOW,    STRETCH_HIGH    = 1.074, 1.086
-OV_LIMIT_LOW,   OV_LIMIT_HIGH   = 1.338, 1.362
-OV_STRETCH_LOW, OV_STRETCH_HIGH = 1.344, 1.356
 
 
 class PlotError(Exception):
@@ -87,13 +83,23 @@ def figure(path, name):
 
 
 def samples(folder, corner, log, name):
-    """One figure from every mismatch sample of a corner, in sample order."""
+    """Sample numbers and one figure from every mismatch sample of a corner.
+
+    A run that printed no figure gives NaN and a message, so the plot keeps its gap.
+    """
     pattern = re.compile(rf"^{corner}_sample_(\d+)$")
     numbered = sorted((int(match.group(1)), entry) for entry in os.listdir(folder)
                       if (match := pattern.match(entry)))
     if not numbered:
         raise PlotError(f"no {corner} samples in {folder}")
-    return np.array([figure(os.path.join(folder, entry, log), name) for _, entry in numbered])
+    values = []
+    for number, entry in numbered:
+        try:
+            values.append(figure(os.path.join(folder, entry, log), name))
+        except PlotError as error:
+            print(f"plots: {corner} sample {number} left out, {error}", file=sys.stderr)
+            values.append(np.nan)
+    return np.array([number for number, _ in numbered]), np.array(values)
 
 
 def save(fig, out, name):
@@ -111,67 +117,65 @@ def save(fig, out, name):
 # Threshold over samples and corners
 # ============================================================================
 
-def threshold(run, name, out):
-    monitor = bench_folder(run, "fustrim", "monitor")
-    untrimmed = bench_folder(run, "fustrim", "untrimmed")
+class Channel(NamedTuple):
+    figure:    str
+    untrimmed: Optional[str]
+    limits:    Tuple[float, float]
+    stretch:   Tuple[float, float]
+    span:      Tuple[float, float]
+    label:     str
+    height:    float
+    file:      str
 
-    fig, axis = plt.subplots(figsize=(WIDTH_IN, 4.2))
-    axis.axhspan(LIMIT_LOW, LIMIT_HIGH, color="0.92", zorder=0)
-    for level in (STRETCH_LOW, STRETCH_HIGH):
+
+UV = Channel(figure="threshold_fall_v", untrimmed="threshold_v",
+             limits=(1.068, 1.092), stretch=(1.074, 1.086), span=(1.064, 1.104),
+             label="Falling threshold", height=4.2, file="threshold.png")
+OV = Channel(figure="ov_release_v", untrimmed=None,
+             limits=(1.338, 1.362), stretch=(1.344, 1.356), span=(1.334, 1.367),
+             label="OV release threshold", height=3.8, file="ov_threshold.png")
+
+
+def threshold(run, name, out, channel):
+    monitor = bench_folder(run, "fustrim", "monitor")
+    untrimmed = channel.untrimmed and bench_folder(run, "fustrim", "untrimmed")
+    low, high = channel.span
+
+    fig, axis = plt.subplots(figsize=(WIDTH_IN, channel.height))
+    axis.axhspan(*channel.limits, color="0.92", zorder=0)
+    for level in channel.stretch:
         axis.axhline(level, color="0.5", linestyle="--", linewidth=0.8)
 
+    missing = []
     for index, corner in enumerate(CORNERS):
-        trimmed = samples(monitor, corner, "post.log", "threshold_fall_v")
-        before = samples(untrimmed, corner, "post.log", "threshold_v")
-        nominal = figure(os.path.join(monitor, corner, "post.log"), "threshold_fall_v")
         base = index * 25
-        axis.plot(base + np.arange(1, before.size + 1), before, "o", markerfacecolor="none",
-                  color=COLOURS[corner], markersize=5,
-                  label="before trim, code 16" if index == 0 else None)
-        axis.plot(base + np.arange(1, trimmed.size + 1), trimmed, "o", color=COLOURS[corner],
-                  markersize=4, label="after calibration" if index == 0 else None)
+        if untrimmed:
+            numbers, before = samples(untrimmed, corner, "post.log", channel.untrimmed)
+            axis.plot(base + numbers, before, "o", markerfacecolor="none", color=COLOURS[corner],
+                      markersize=5, label="before trim, code 16" if index == 0 else None)
+            missing += [f"{corner} sample {number} before trim" for number in numbers[np.isnan(before)]]
+        numbers, trimmed = samples(monitor, corner, "post.log", channel.figure)
+        axis.plot(base + numbers, trimmed, "o", color=COLOURS[corner], markersize=4,
+                  label="after calibration" if index == 0 else None)
+        missing += [f"{corner} sample {number}" for number in numbers[np.isnan(trimmed)]]
+        nominal = figure(os.path.join(monitor, corner, "post.log"), channel.figure)
         axis.plot(base - 1, nominal, "*", color=COLOURS[corner], markersize=10,
                   label="no mismatch" if index == 0 else None)
-        axis.text(base + 10.5, 1.1005, corner, ha="center", color=COLOURS[corner])
+        axis.text(base + 10.5, high - 0.1 * (high - low), corner, ha="center",
+                  color=COLOURS[corner])
 
-    axis.set_ylim(1.064, 1.104)
+    if missing:
+        axis.text(0.01, 0.03, "no value: " + ", ".join(missing), transform=axis.transAxes,
+                  fontsize=7)
+    axis.set_ylim(low, high)
     axis.set_xticks([])
     axis.set_xlabel("mismatch samples 1 to 20 at each corner")
-    axis.set_ylabel("falling threshold (V)")
-    axis.legend(loc="lower right", fontsize=8, ncol=3)
-    axis.set_title(f"Falling threshold, {EXTRACTED}\n{name}; shaded: specification, "
+    axis.set_ylabel(f"{channel.label} (V)")
+    axis.legend(loc="lower right", fontsize=8, ncol=3 if untrimmed else 2)
+    axis.set_title(f"{channel.label}, {EXTRACTED}\n{name}; shaded: specification, "
                    "dashed: stretch", fontsize=9)
     fig.tight_layout()
-    save(fig, out, "threshold.png")
-
-
-def ov_threshold(run, name, out):
-    monitor = bench_folder(run, "fustrim", "monitor")
-
-    fig, axis = plt.subplots(figsize=(WIDTH_IN, 3.8))
-    axis.axhspan(OV_LIMIT_LOW, OV_LIMIT_HIGH, color="0.92", zorder=0)
-    for level in (OV_STRETCH_LOW, OV_STRETCH_HIGH):
-        axis.axhline(level, color="0.5", linestyle="--", linewidth=0.8)
-
-    for index, corner in enumerate(CORNERS):
-        trimmed = samples(monitor, corner, "post.log", "ov_release_v")
-        nominal = figure(os.path.join(monitor, corner, "post.log"), "ov_release_v")
-        base = index * 25
-        axis.plot(base + np.arange(1, trimmed.size + 1), trimmed, "o", color=COLOURS[corner],
-                  markersize=4, label="after calibration" if index == 0 else None)
-        axis.plot(base - 1, nominal, "*", color=COLOURS[corner], markersize=10,
-                  label="no mismatch" if index == 0 else None)
-        axis.text(base + 10.5, 1.3635, corner, ha="center", color=COLOURS[corner])
-
-    axis.set_ylim(1.334, 1.367)
-    axis.set_xticks([])
-    axis.set_xlabel("mismatch samples 1 to 20 at each corner")
-    axis.set_ylabel("OV release threshold (V)")
-    axis.legend(loc="lower right", fontsize=8, ncol=2)
-    axis.set_title(f"OV release threshold, {EXTRACTED}\n{name}; shaded: specification, "
-                   "dashed: stretch", fontsize=9)
-    fig.tight_layout()
-    save(fig, out, "ov_threshold.png")
+    save(fig, out, channel.file)
 
 
 # ============================================================================
@@ -476,8 +480,8 @@ def main(argv=None):
 
     name = options.name or run_name(options.run)
     status = 0
-    jobs = [(threshold, (options.run, name, options.out)),
-            (ov_threshold, (options.run, name, options.out)),
+    jobs = [(threshold, (options.run, name, options.out, UV)),
+            (threshold, (options.run, name, options.out, OV)),
             (dac_transfer, (options.run, name, options.out)),
             (calibration, (options.run, name, options.out)),
             (hysteresis, (options.run, name, options.out)),
