@@ -153,11 +153,11 @@ def threshold(run, name, out, channel):
             numbers, before = samples(untrimmed, corner, "post.log", channel.untrimmed)
             axis.plot(base + numbers, before, "o", markerfacecolor="none", color=COLOURS[corner],
                       markersize=5, label="before trim, code 16" if index == 0 else None)
-            missing += [f"{corner} sample {number} before trim" for number in numbers[np.isnan(before)]]
+            missing += [f"{corner} {number} before trim" for number in numbers[np.isnan(before)]]
         numbers, trimmed = samples(monitor, corner, "post.log", channel.figure)
         axis.plot(base + numbers, trimmed, "o", color=COLOURS[corner], markersize=4,
                   label="after calibration" if index == 0 else None)
-        missing += [f"{corner} sample {number}" for number in numbers[np.isnan(trimmed)]]
+        missing += [f"{corner} {number}" for number in numbers[np.isnan(trimmed)]]
         nominal = figure(os.path.join(monitor, corner, "post.log"), channel.figure)
         axis.plot(base - 1, nominal, "*", color=COLOURS[corner], markersize=10,
                   label="no mismatch" if index == 0 else None)
@@ -165,8 +165,8 @@ def threshold(run, name, out, channel):
                   color=COLOURS[corner])
 
     if missing:
-        axis.text(0.01, 0.03, "no value: " + ", ".join(missing), transform=axis.transAxes,
-                  fontsize=7)
+        axis.text(0.01, 0.03, "no value, sample " + ", ".join(missing), transform=axis.transAxes,
+                  fontsize=7, wrap=True)
     axis.set_ylim(low, high)
     axis.set_xticks([])
     axis.set_xlabel("mismatch samples 1 to 20 at each corner")
