@@ -117,22 +117,28 @@ not run again. Runs in CI counts the corners and mismatch samples that the
 rows of the configuration call for, with the fall testbenches added. The
 extracted column is the user and system time of the same command without
 ``--schematic``, on the drawn compact DAC of this version, three at a time
-while four more cores ran the model records and the drift grid. The CI
-column is the wall time of the typical run of each testbench in the CI run
-of section 6, from the times of its run folder's first and last files. Each
-run is one ngspice thread on a core of its own there, so its wall time is
-its CPU time to within a few per cent. The first revision's column
-holds the earlier figures on its extracted comparator and trim DAC, with the
-decks and settings of commits 296aec1 and bc1f178 (910376b for the model,
-noise, logic and flow benches, the flow as the wall time of its two-core
-run). The budget is the plan's where it gives one.
+while four more cores ran the model records and the drift grid. The column
+of the CI run of commit 21e0d43 is the wall time of the typical run of each
+testbench in the CI run of section 6, from the times of its run folder's
+first and last files. Each run was one ngspice thread on a core of its own
+there, so its wall time is its CPU time to within a few per cent. The column
+of the CI run of commit 6ae6903, on the two-channel monitor, is read in the
+same way (``stat`` of the files in each testbench's ``typ`` folder). In that
+run signoff ran eight testbench runs at a time, which shared the eight cores
+with other work on the machine (a load average of about 12 during the
+monitor runs). Its wall times therefore include waits for a core and are not
+the CPU time of each run. The first revision's column holds the earlier
+figures on its extracted comparator and trim DAC, with the decks and
+settings of commits 296aec1 and bc1f178 (910376b for the model, noise, logic
+and flow benches, the flow as the wall time of its two-core run). The budget
+is the plan's where it gives one.
 
-Every figure of the table was measured on the one-channel decks, before the
-OV channel was added. ov_hysteresis and monitor_ov_off came with the OV
-channel and have not been timed in this way yet. The monitor deck with both
-channels and the OV crossing took 206 s of CPU at the typical corner on the
-extracted blocks, two or three decks at a time on a shared machine
-(testbench notes, section 10).
+Every figure of the table except the last CI column was measured on the
+one-channel decks, before the OV channel was added. ov_hysteresis and
+monitor_ov_off came with the OV channel and have figures in that column
+only. The monitor deck with both channels and the OV crossing took 206 s of
+CPU at the typical corner on the extracted blocks, two or three decks at a
+time on a shared machine (testbench notes, section 10).
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +148,8 @@ extracted blocks, two or three decks at a time on a shared machine
      - Runs in CI
      - Schematic (s)
      - Extracted (s)
-     - CI run (s)
+     - CI run of commit 21e0d43 (s)
+     - CI run of commit 6ae6903, wall (s)
      - First revision, extracted (s)
      - Budget (s)
    * - monitor
@@ -151,6 +158,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 27.1
      - 41.5
      - 39.6
+     -
      - 203
      - 60
    * - hysteresis
@@ -159,6 +167,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 35.7
      - 57.4
      - 51.8
+     -
      - 282
      - 100
    * - disturb
@@ -167,6 +176,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 34.6
      - 49.7
      - 49.0
+     -
      - 211
      - 60
    * - powerup
@@ -175,6 +185,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 48.1
      - 72.1
      - 66.6
+     -
      - 255
      - 100
    * - powerup_ramp
@@ -183,6 +194,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 51.3
      - 81.9
      - 72.8
+     -
      - 413
      -
    * - avdd_first
@@ -191,6 +203,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 40.5
      - 60.0
      - 49.2
+     -
      - 255
      -
    * - collapse
@@ -199,6 +212,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 57.7
      - 87.3
      - 73.6
+     -
      - 146
      -
    * - collapse_both
@@ -207,6 +221,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 66.9
      - 99.2
      - 84.2
+     -
      - 167
      -
    * - collapse_search
@@ -215,6 +230,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 56.8
      - 85.7
      - 74.9
+     -
      - 176
      -
    * - fall
@@ -225,6 +241,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 34.5
      -
      -
+     -
    * - fall_stopped
      - whole circuit
      - 3
@@ -233,9 +250,11 @@ extracted blocks, two or three decks at a time on a shared machine
      - 33.3
      -
      -
+     -
    * - ov_hysteresis
      - whole circuit
      - 3
+     -
      -
      -
      -
@@ -249,12 +268,14 @@ extracted blocks, two or three decks at a time on a shared machine
      -
      -
      -
+     -
    * - untrimmed
      - analog part
      - 60
      - 4.8
      - 9.1
      - 6.7
+     -
      - 15
      - 10
    * - supply
@@ -263,6 +284,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 6.0
      - 10.1
      - 7.1
+     -
      - 19
      - 30
    * - trim_dac
@@ -271,6 +293,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 5.5
      - 9.4
      - 6.4
+     -
      - 148
      -
    * - trim_dac_unit
@@ -279,6 +302,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 1.6
      - 3.3
      - 1.1
+     -
      - 10
      -
    * - supply_check
@@ -287,6 +311,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 11.4
      - 12.3
      - 9.7
+     -
      - 10
      -
    * - comparator
@@ -295,6 +320,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 4.4
      - 7.8
      - 4.6
+     -
      - 6
      -
    * - level_shifter
@@ -303,6 +329,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 3.5
      - 3.7
      - 2.3
+     -
      - 3
      -
    * - sense_mux
@@ -311,6 +338,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 2.2
      - 2.2
      - 1.2
+     -
      - 3
      -
    * - divider
@@ -319,6 +347,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 1.1
      - 1.1
      - 0.2
+     -
      - 1
      -
    * - down_shifter
@@ -327,6 +356,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 1.7
      - 1.7
      - 0.7
+     -
      - 2
      -
    * - model
@@ -335,6 +365,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 16.8
      - 25.5
      - 20.0
+     -
      - 41
      - 60
    * - noise
@@ -343,6 +374,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 2.3
      - 3.4
      - 1.9
+     -
      - 3
      -
    * - logic
@@ -351,6 +383,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 4.4
      - 4.7
      - 3.5
+     -
      - 3
      - 60
    * - flow
@@ -361,6 +394,7 @@ extracted blocks, two or three decks at a time on a shared machine
      - 67.2 (wall, 2 cores)
      - 75 (wall, 2 cores)
      - 360
+     -
 
 The whole CI run of section 6 took 99.0 CPU-minutes, as ``.ci/run`` prints
 it, against the budget of 200, and 13.7 minutes of wall time on eight
@@ -412,12 +446,12 @@ resistors' thermal noise. comparator_noise holds the 3 sigma estimate at
 the rail to the plan's budget of 0.5 mV (comparator design notes, section
 5).
 
-The OV channel added the rows in the table below, all of them the
-project's own. The supply testbench's locked row supply_current now holds
-the current of both channels at code 16. No sign-off run of the two-channel
-monitor has completed yet, so none of these rows has a figure. The design
-review (R9) and the OV channel design notes give the reasons for the
-ov_en rows.
+The OV channel added the rows in the table below, all of them the project's
+own. The supply testbench's locked row supply_current now holds the current
+of both channels at code 16. The results are those of the CI run of commit
+6ae6903, over every corner and sample that the row calls for. The design
+review (R9) and the OV channel design notes give the reasons for the ov_en
+rows.
 
 .. list-table::
    :header-rows: 1
@@ -426,82 +460,102 @@ ov_en rows.
      - Figure
      - Limit
      - Corners and samples
+     - Result
    * - ov_threshold
      - monitor.ov_release_v
      - 1.338 to 1.362 V
      - every corner, 20 samples
+     - 1.3474 to 1.3518 V
    * - ov_threshold_stretch
      - monitor.ov_release_v
      - 1.344 to 1.356 V, printed
      - every corner, 20 samples
+     - met in all 60 samples
    * - ov_function
      - monitor.ov_release_v
      - 1.338 to 1.362 V
      - every corner
+     - no figure yet
    * - ov_flag_before_ready
      - monitor.ov_before_ready
      - 0
      - every corner
+     - 0 in 60 mismatch samples
    * - ov_calibration_time
      - monitor.cal_cycles
      - at most 64 cycles
      - every corner
+     - 61 to 62 cycles (mismatch samples)
    * - ov_hysteresis
      - ov_hysteresis.ov_hysteresis_v
      - 17 to 33 mV
      - every corner
+     - no figure yet
    * - ov_response
      - disturb.ov_delay_us
      - at most 2 us
      - every corner
+     - no figure yet
    * - ov_ripple_immunity
      - disturb.false_ov_flags
      - 0
      - every corner
+     - no figure yet
    * - ov_avdd_first_threshold
      - avdd_first.ov_release_v
      - 1.338 to 1.362 V
      - every corner
+     - no figure yet
    * - ov_first_decision
      - powerup.ov_refin_first_error_mv
      - −0.2 to 0.2 mV
      - slow, 5 samples
+     - no figure yet
    * - ov_off_supply_current
      - supply.idd_ov_off_ua
      - reported
      - typ
+     - no figure yet
    * - ov_off_threshold
      - monitor_ov_off.threshold_fall_v
      - 1.068 to 1.092 V
      - typ
+     - no figure yet
    * - ov_off_code
      - monitor_ov_off.code_ov
      - 16
      - typ
+     - no figure yet
    * - ov_off_flag
      - monitor_ov_off.ov_high_us
      - 0 us
      - typ
+     - no figure yet
    * - ov_off_vref_current
      - monitor_ov_off.ivref_op_na
      - −10 to 10 nA
      - typ
+     - no figure yet
    * - ov_divider_ratio
      - divider.ov_ratio_error_pct
      - −0.1 to 0.1 %
      - every corner
+     - no figure yet
    * - ov_divider_mismatch
      - divider.ov_ratio_error_pct, 3 sigma
      - −0.1 to 0.1 %
      - every corner, 20 samples
+     - no figure yet
    * - ov_model_threshold
      - model.ov_threshold_error_mv
      - at most 3 mV
      - every corner
+     - no figure yet
    * - ov_model_divider_ratio
      - model.divider_ratio_ov
      - 0.443999 to 0.444889
      - every corner
+     - no figure yet
 
 The planted faults of the monitor's configuration are listed below, with
 the row that each must fail.

@@ -119,84 +119,87 @@ The IP's pins are listed below. Core-domain pins swing between 0 and vcore.
 
 ## 3. Results
 
-No sign-off run of the two-channel monitor has completed yet, so the rows
-of the OV channel have no figure. The UV figures are those of the one-channel
-monitor before the OV channel was added, from the `.ci/run` of commit
-21e0d43 on a fresh clone on this machine, which took 13.7 minutes of wall
-time on eight cores and 99.0 CPU-minutes. All three configurations ended
-SIGNOFF PASS: the monitor's with all 53 items of its specification check
-met, and the comparator's and the trim DAC's, which add DRC, LVS and
-extraction of each drawn block. The comparator and the trim DAC are
+The figures below come from the CI run of commit 6ae6903, a whole `.ci/run`
+of the two-channel monitor on a fresh clone on this machine (eight cores).
+The run was still going when these figures were taken. The comparator's
+configuration ended SIGNOFF PASS, and the monitor's configuration had not
+printed its verdict. The figures taken from the run are those of the monitor
+and the untrimmed testbenches. A row whose testbench had not finished gives
+the figure of the one-channel CI run of commit 21e0d43 where it has one,
+marked (commit 21e0d43), or none. The comparator and the trim DAC are
 simulated as extracted (capacitance only), every other block as its
 schematic with estimated wire loads, and the logic as RTL. Each row was run
 at the typical, slow and fast corners, and the threshold rows over 20
-mismatch samples at each corner. The datasheet gives every figure by
-corner.
+mismatch samples at each corner. The datasheet gives every figure by corner.
 
-The UV rows of that run are listed below.
+The UV rows are listed below.
 
 | Row | Limit | Result over corners and samples |
 |---|---|---|
-| Falling threshold after calibration, under mismatch | 1.068 to 1.092 V | 1.0777 to 1.0821 V (60 samples, extracted comparator and trim DAC) |
-| Falling threshold, stretch | 1.074 to 1.086 V | met, same figures |
-| Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0796 to 1.0814 V (extracted comparator and trim DAC) |
-| Hysteresis | 12 to 28 mV | 20.34 to 20.88 mV (extracted comparator and trim DAC) |
-| Calibration time | at most 64 cycles | 61 cycles |
-| Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.161 to 0.169 us |
-| False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 |
-| Early releases, avdd 20 us after vcore | 0 | 0 |
-| Falling threshold after that power-up | 1.068 to 1.092 V | 1.0796 to 1.0814 V |
-| avdd supply current, code 16, typical | at most 24 uA | 13.34 uA, one channel |
-| Threshold before trim, mean ± 3 sigma of 20 samples | reported | 1.0785 to 1.1004 V (the bands at the three corners) |
-| Model against transistors, code 16, no mismatch | at most 3 mV | 0.004 to 0.041 mV (Verilog-A model against extracted comparator and trim DAC) |
-| Logic bench and reset test | 0 failures, 0 unknowns | 0 failures in 56 cases, 0 unknown outputs (RTL in Icarus) |
-| Flow routing and slack, slow and fast, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 96.141 ns, hold 0.134 ns |
+| Falling threshold after calibration, under mismatch | 1.068 to 1.092 V | 1.0779 to 1.0814 V (60 samples) |
+| Falling threshold, stretch | 1.074 to 1.086 V | met in all 60 samples |
+| Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0796 to 1.0814 V (commit 21e0d43) |
+| Hysteresis | 12 to 28 mV | 20.34 to 20.88 mV (commit 21e0d43) |
+| Calibration time | at most 64 cycles | 61 to 62 cycles (mismatch samples) |
+| Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.161 to 0.169 us (commit 21e0d43) |
+| False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 (commit 21e0d43) |
+| Early releases, avdd 20 us after vcore | 0 | 0 (commit 21e0d43) |
+| Falling threshold after that power-up | 1.068 to 1.092 V | 1.0796 to 1.0814 V (commit 21e0d43) |
+| avdd supply current, both channels, codes 16, typical | at most 24 uA | 13.34 uA, one channel (commit 21e0d43) |
+| Threshold before trim, mean ± 3 sigma of 20 samples | reported | 1.0797 to 1.0973 V, the bands at the three corners |
+| Model against transistors, code 16, no mismatch | at most 3 mV | 0.004 to 0.041 mV (commit 21e0d43) |
+| Logic bench and reset test | 0 failures, 0 unknowns | 0 failures in 56 cases, 0 unknown outputs (commit 21e0d43) |
+| Flow routing and slack, slow and fast, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 96.141 ns, hold 0.134 ns (commit 21e0d43) |
 
-The project's own rows were all met in the same run. They hold the block
-budgets, the review's findings, the supply faults, the trim DAC's
-differential non-linearity (within 0.163 of a step over 60 samples) and
-settling, refin at the first decision after a power-up with avdd last
-(within 0.033 mV), reset after a fast rail fall with the clock running and
-stopped, the model's fitted divider ratio and decision time, and the
-comparator noise estimate of 0.37 to 0.46 mV at the rail, 3 sigma, from
-.noise. All five planted faults were caught: a wrong RS length, a comparator
-dummy on a signal net, a trim DAC group with one segment too many (caught on
-the differential non-linearity), the divider tap one unit off (caught on the
-model's fitted ratio) and the search bit set instead of cleared (caught by
-the logic bench). The trim DAC is drawn in 17,608 um² against the budget of
-25,000 um².
+The project's own rows hold the block budgets, the review's findings, the
+supply faults, the trim DAC's differential non-linearity and settling, refin
+at the first decision after a power-up with avdd last, reset after a fast
+rail fall with the clock running and stopped, the model's fitted divider
+ratio and decision time, and the comparator noise estimate from .noise.
+Their testbenches had not finished in this run when these figures were
+taken. In the one-channel CI run of commit 21e0d43 they were all met, with
+the differential non-linearity within 0.163 of a step over 60 samples, refin
+at the first decision within 0.033 mV and a noise estimate of 0.37 to 0.46
+mV at the rail (3 sigma). All five planted faults of that run were caught: a
+wrong RS length, a comparator dummy on a signal net, a trim DAC group with
+one segment too many (caught on the differential non-linearity), the divider
+tap one unit off (caught on the model's fitted ratio) and the search bit set
+instead of cleared (caught by the logic bench). The trim DAC is drawn in
+17,608 um² against the budget of 25,000 um².
 
 The rows of the OV channel and of the two channels together are the
 project's own. They are listed below with the testbench that judges each.
 
-| Row | Limit | Testbench, corners and samples |
-|---|---|---|
-| OV release threshold after calibration, under mismatch | 1.338 to 1.362 V | monitor, every corner, 20 samples |
-| OV release threshold, stretch | 1.344 to 1.356 V | the same, printed, gates nothing |
-| OV release threshold, no mismatch | 1.338 to 1.362 V | monitor, every corner |
-| ov raised before ready | 0 | monitor, every corner |
-| Calibration time of both channels | at most 64 cycles | monitor, every corner |
-| OV hysteresis | 17 to 33 mV | ov_hysteresis, every corner |
-| ov delay after a 1.30 V to 1.45 V step | at most 2 us | disturb, every corner |
-| False OV flags, 30 mV 10 MHz ripple on 1.30 V | 0 | disturb, every corner |
-| OV release threshold after a power-up with avdd first | 1.338 to 1.362 V | avdd_first, every corner |
-| OV refin at the first decision, avdd last | within ±0.2 mV of its settled value | powerup, slow, 5 samples |
-| avdd supply current, both channels, both codes 16 | at most 24 uA | supply, typical |
-| avdd supply current, ov_en low | reported | supply, typical |
-| UV falling threshold, ov_en low | 1.068 to 1.092 V | monitor_ov_off, typical |
-| code_ov and time with ov raised, ov_en low | 16, and 0 us | monitor_ov_off, typical |
-| vref pin current, ov_en low, supplies settled | within 10 nA | monitor_ov_off, typical |
-| OV tap ratio against 4/9, and its 3 sigma over 20 samples | within 0.1 % | divider, every corner |
-| OV model against transistors, code 16, no mismatch | at most 3 mV | model, every corner |
-| OV divider ratio fitted for the model | 4/9 within 0.1 % | model, every corner |
+| Row | Limit | Testbench, corners and samples | Result |
+|---|---|---|---|
+| OV release threshold after calibration, under mismatch | 1.338 to 1.362 V | monitor, every corner, 20 samples | 1.3474 to 1.3518 V (60 samples) |
+| OV release threshold, stretch | 1.344 to 1.356 V | the same, printed, gates nothing | met in all 60 samples |
+| OV release threshold, no mismatch | 1.338 to 1.362 V | monitor, every corner | no figure yet |
+| ov raised before ready | 0 | monitor, every corner | 0 in 60 mismatch samples |
+| Calibration time of both channels | at most 64 cycles | monitor, every corner | 61 to 62 cycles (mismatch samples) |
+| OV hysteresis | 17 to 33 mV | ov_hysteresis, every corner | no figure yet |
+| ov delay after a 1.30 V to 1.45 V step | at most 2 us | disturb, every corner | no figure yet |
+| False OV flags, 30 mV 10 MHz ripple on 1.30 V | 0 | disturb, every corner | no figure yet |
+| OV release threshold after a power-up with avdd first | 1.338 to 1.362 V | avdd_first, every corner | no figure yet |
+| OV refin at the first decision, avdd last | within ±0.2 mV of its settled value | powerup, slow, 5 samples | no figure yet |
+| avdd supply current, both channels, both codes 16 | at most 24 uA | supply, typical | no figure yet |
+| avdd supply current, ov_en low | reported | supply, typical | no figure yet |
+| UV falling threshold, ov_en low | 1.068 to 1.092 V | monitor_ov_off, typical | no figure yet |
+| code_ov and time with ov raised, ov_en low | 16, and 0 us | monitor_ov_off, typical | no figure yet |
+| vref pin current, ov_en low, supplies settled | within 10 nA | monitor_ov_off, typical | no figure yet |
+| OV tap ratio against 4/9, and its 3 sigma over 20 samples | within 0.1 % | divider, every corner | no figure yet |
+| OV model against transistors, code 16, no mismatch | at most 3 mV | model, every corner | no figure yet |
+| OV divider ratio fitted for the model | 4/9 within 0.1 % | model, every corner | no figure yet |
 
 A planted fault that moves the OV tap one unit down is caught by the OV tap
 ratio row, and the divider-tap fault now moves the UV tap. Neither has been
-through a fault run yet. `signoff/pending` lists one open question of the
-simulator settings. The design review names the row that covers each
-finding, and the verification document gives the CPU time of every
-testbench, the crossings of the specification's ranges and the kit-rule
-margins of the drawn cells.
+through a fault run yet, because the faults of this run come after its
+specification check. `signoff/pending` lists the open items: the cause of
+the simulator's NaN under the looser tolerance, the CI time and the corner
+crossings not run again with the OV channel. The design review names the row
+that covers each finding, and the verification document gives the CPU time
+of every testbench, the crossings of the specification's ranges and the
+kit-rule margins of the drawn cells.
 
 ## 4. Building and testing
 
