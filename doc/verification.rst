@@ -158,7 +158,7 @@ time on a shared machine (testbench notes, section 10).
      - 27.1
      - 41.5
      - 39.6
-     -
+     - 179
      - 203
      - 60
    * - hysteresis
@@ -167,7 +167,7 @@ time on a shared machine (testbench notes, section 10).
      - 35.7
      - 57.4
      - 51.8
-     -
+     - 174
      - 282
      - 100
    * - disturb
@@ -176,7 +176,7 @@ time on a shared machine (testbench notes, section 10).
      - 34.6
      - 49.7
      - 49.0
-     -
+     - 246
      - 211
      - 60
    * - powerup
@@ -284,7 +284,7 @@ time on a shared machine (testbench notes, section 10).
      - 6.0
      - 10.1
      - 7.1
-     -
+     - 56
      - 19
      - 30
    * - trim_dac
@@ -475,17 +475,17 @@ rows.
      - monitor.ov_release_v
      - 1.338 to 1.362 V
      - every corner
-     - no figure yet
+     - 1.3495 to 1.3517 V
    * - ov_flag_before_ready
      - monitor.ov_before_ready
      - 0
      - every corner
-     - 0 in 60 mismatch samples
+     - 0
    * - ov_calibration_time
      - monitor.cal_cycles
      - at most 64 cycles
      - every corner
-     - 61 to 62 cycles (mismatch samples)
+     - 61 to 62 cycles
    * - ov_hysteresis
      - ov_hysteresis.ov_hysteresis_v
      - 17 to 33 mV
@@ -495,12 +495,12 @@ rows.
      - disturb.ov_delay_us
      - at most 2 us
      - every corner
-     - no figure yet
+     - 0.233 to 0.251 us
    * - ov_ripple_immunity
      - disturb.false_ov_flags
      - 0
      - every corner
-     - no figure yet
+     - 0
    * - ov_avdd_first_threshold
      - avdd_first.ov_release_v
      - 1.338 to 1.362 V
@@ -515,7 +515,7 @@ rows.
      - supply.idd_ov_off_ua
      - reported
      - typ
-     - no figure yet
+     - 13.40 uA
    * - ov_off_threshold
      - monitor_ov_off.threshold_fall_v
      - 1.068 to 1.092 V

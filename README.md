@@ -123,14 +123,15 @@ The figures below come from the CI run of commit 6ae6903, a whole `.ci/run`
 of the two-channel monitor on a fresh clone on this machine (eight cores).
 The run was still going when these figures were taken. The comparator's
 configuration ended SIGNOFF PASS, and the monitor's configuration had not
-printed its verdict. The figures taken from the run are those of the monitor
-and the untrimmed testbenches. A row whose testbench had not finished gives
-the figure of the one-channel CI run of commit 21e0d43 where it has one,
-marked (commit 21e0d43), or none. The comparator and the trim DAC are
-simulated as extracted (capacitance only), every other block as its
-schematic with estimated wire loads, and the logic as RTL. Each row was run
-at the typical, slow and fast corners, and the threshold rows over 20
-mismatch samples at each corner. The datasheet gives every figure by corner.
+printed its verdict. The figures taken from the run are those of the
+disturb, the hysteresis, the monitor, the supply and the untrimmed
+testbenches. A row whose testbench had not finished gives the figure of the
+one-channel CI run of commit 21e0d43 where it has one, marked (commit
+21e0d43), or none. The comparator and the trim DAC are simulated as
+extracted (capacitance only), every other block as its schematic with
+estimated wire loads, and the logic as RTL. Each row was run at the typical,
+slow and fast corners, and the threshold rows over 20 mismatch samples at
+each corner. The datasheet gives every figure by corner.
 
 The UV rows are listed below.
 
@@ -138,14 +139,14 @@ The UV rows are listed below.
 |---|---|---|
 | Falling threshold after calibration, under mismatch | 1.068 to 1.092 V | 1.0779 to 1.0814 V (60 samples) |
 | Falling threshold, stretch | 1.074 to 1.086 V | met in all 60 samples |
-| Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0796 to 1.0814 V (commit 21e0d43) |
-| Hysteresis | 12 to 28 mV | 20.34 to 20.88 mV (commit 21e0d43) |
-| Calibration time | at most 64 cycles | 61 to 62 cycles (mismatch samples) |
-| Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.161 to 0.169 us (commit 21e0d43) |
-| False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 (commit 21e0d43) |
+| Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0796 to 1.0813 V |
+| Hysteresis | 12 to 28 mV | 20.47 to 20.99 mV |
+| Calibration time | at most 64 cycles | 61 to 62 cycles |
+| Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.220 to 0.232 us |
+| False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 |
 | Early releases, avdd 20 us after vcore | 0 | 0 (commit 21e0d43) |
 | Falling threshold after that power-up | 1.068 to 1.092 V | 1.0796 to 1.0814 V (commit 21e0d43) |
-| avdd supply current, both channels, codes 16, typical | at most 24 uA | 13.34 uA, one channel (commit 21e0d43) |
+| avdd supply current, both channels, codes 16, typical | at most 24 uA | 21.18 uA |
 | Threshold before trim, mean ± 3 sigma of 20 samples | reported | 1.0797 to 1.0973 V, the bands at the three corners |
 | Model against transistors, code 16, no mismatch | at most 3 mV | 0.004 to 0.041 mV (commit 21e0d43) |
 | Logic bench and reset test | 0 failures, 0 unknowns | 0 failures in 56 cases, 0 unknown outputs (commit 21e0d43) |
@@ -174,16 +175,16 @@ project's own. They are listed below with the testbench that judges each.
 |---|---|---|---|
 | OV release threshold after calibration, under mismatch | 1.338 to 1.362 V | monitor, every corner, 20 samples | 1.3474 to 1.3518 V (60 samples) |
 | OV release threshold, stretch | 1.344 to 1.356 V | the same, printed, gates nothing | met in all 60 samples |
-| OV release threshold, no mismatch | 1.338 to 1.362 V | monitor, every corner | no figure yet |
-| ov raised before ready | 0 | monitor, every corner | 0 in 60 mismatch samples |
-| Calibration time of both channels | at most 64 cycles | monitor, every corner | 61 to 62 cycles (mismatch samples) |
+| OV release threshold, no mismatch | 1.338 to 1.362 V | monitor, every corner | 1.3495 to 1.3517 V |
+| ov raised before ready | 0 | monitor, every corner | 0 |
+| Calibration time of both channels | at most 64 cycles | monitor, every corner | 61 to 62 cycles |
 | OV hysteresis | 17 to 33 mV | ov_hysteresis, every corner | no figure yet |
-| ov delay after a 1.30 V to 1.45 V step | at most 2 us | disturb, every corner | no figure yet |
-| False OV flags, 30 mV 10 MHz ripple on 1.30 V | 0 | disturb, every corner | no figure yet |
+| ov delay after a 1.30 V to 1.45 V step | at most 2 us | disturb, every corner | 0.233 to 0.251 us |
+| False OV flags, 30 mV 10 MHz ripple on 1.30 V | 0 | disturb, every corner | 0 |
 | OV release threshold after a power-up with avdd first | 1.338 to 1.362 V | avdd_first, every corner | no figure yet |
 | OV refin at the first decision, avdd last | within ±0.2 mV of its settled value | powerup, slow, 5 samples | no figure yet |
-| avdd supply current, both channels, both codes 16 | at most 24 uA | supply, typical | no figure yet |
-| avdd supply current, ov_en low | reported | supply, typical | no figure yet |
+| avdd supply current, both channels, both codes 16 | at most 24 uA | supply, typical | 21.18 uA |
+| avdd supply current, ov_en low | reported | supply, typical | 13.40 uA |
 | UV falling threshold, ov_en low | 1.068 to 1.092 V | monitor_ov_off, typical | no figure yet |
 | code_ov and time with ov raised, ov_en low | 16, and 0 us | monitor_ov_off, typical | no figure yet |
 | vref pin current, ov_en low, supplies settled | within 10 nA | monitor_ov_off, typical | no figure yet |
