@@ -185,7 +185,7 @@ time on a shared machine (testbench notes, section 10).
      - 48.1
      - 72.1
      - 66.6
-     -
+     - 325
      - 255
      - 100
    * - powerup_ramp
@@ -259,7 +259,7 @@ time on a shared machine (testbench notes, section 10).
      -
      -
      -
-     -
+     - 179
    * - monitor_ov_off
      - whole circuit
      - 1
@@ -268,7 +268,7 @@ time on a shared machine (testbench notes, section 10).
      -
      -
      -
-     -
+     - 135
    * - untrimmed
      - analog part
      - 60
@@ -490,12 +490,12 @@ rows.
      - ov_hysteresis.ov_hysteresis_v
      - 17 to 33 mV
      - every corner
-     - no figure yet
+     - 25.47 to 26.11 mV
    * - ov_response
      - disturb.ov_delay_us
      - at most 2 us
      - every corner
-     - 0.233 to 0.251 us
+     - 0.208 to 0.251 us
    * - ov_ripple_immunity
      - disturb.false_ov_flags
      - 0
@@ -520,22 +520,22 @@ rows.
      - monitor_ov_off.threshold_fall_v
      - 1.068 to 1.092 V
      - typ
-     - no figure yet
+     - 1.0814 V
    * - ov_off_code
      - monitor_ov_off.code_ov
      - 16
      - typ
-     - no figure yet
+     - 16
    * - ov_off_flag
      - monitor_ov_off.ov_high_us
      - 0 us
      - typ
-     - no figure yet
+     - 0 us
    * - ov_off_vref_current
      - monitor_ov_off.ivref_op_na
      - −10 to 10 nA
      - typ
-     - no figure yet
+     - −2.69 nA
    * - ov_divider_ratio
      - divider.ov_ratio_error_pct
      - −0.1 to 0.1 %

@@ -124,14 +124,15 @@ of the two-channel monitor on a fresh clone on this machine (eight cores).
 The run was still going when these figures were taken. The comparator's
 configuration ended SIGNOFF PASS, and the monitor's configuration had not
 printed its verdict. The figures taken from the run are those of the
-disturb, the hysteresis, the monitor, the supply and the untrimmed
-testbenches. A row whose testbench had not finished gives the figure of the
-one-channel CI run of commit 21e0d43 where it has one, marked (commit
-21e0d43), or none. The comparator and the trim DAC are simulated as
-extracted (capacitance only), every other block as its schematic with
-estimated wire loads, and the logic as RTL. Each row was run at the typical,
-slow and fast corners, and the threshold rows over 20 mismatch samples at
-each corner. The datasheet gives every figure by corner.
+disturb, the hysteresis, the monitor, the monitor_ov_off, the ov_hysteresis,
+the powerup, the supply and the untrimmed testbenches. A row whose testbench
+had not finished gives the figure of the one-channel CI run of commit
+21e0d43 where it has one, marked (commit 21e0d43), or none. The comparator
+and the trim DAC are simulated as extracted (capacitance only), every other
+block as its schematic with estimated wire loads, and the logic as RTL. Each
+row was run at the typical, slow and fast corners, and the threshold rows
+over 20 mismatch samples at each corner. The datasheet gives every figure by
+corner.
 
 The UV rows are listed below.
 
@@ -142,10 +143,10 @@ The UV rows are listed below.
 | Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0796 to 1.0813 V |
 | Hysteresis | 12 to 28 mV | 20.47 to 20.99 mV |
 | Calibration time | at most 64 cycles | 61 to 62 cycles |
-| Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.220 to 0.232 us |
+| Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.217 to 0.232 us |
 | False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 |
-| Early releases, avdd 20 us after vcore | 0 | 0 (commit 21e0d43) |
-| Falling threshold after that power-up | 1.068 to 1.092 V | 1.0796 to 1.0814 V (commit 21e0d43) |
+| Early releases, avdd 20 us after vcore | 0 | 0 |
+| Falling threshold after that power-up | 1.068 to 1.092 V | 1.0796 to 1.0813 V |
 | avdd supply current, both channels, codes 16, typical | at most 24 uA | 21.18 uA |
 | Threshold before trim, mean ± 3 sigma of 20 samples | reported | 1.0797 to 1.0973 V, the bands at the three corners |
 | Model against transistors, code 16, no mismatch | at most 3 mV | 0.004 to 0.041 mV (commit 21e0d43) |
@@ -178,16 +179,16 @@ project's own. They are listed below with the testbench that judges each.
 | OV release threshold, no mismatch | 1.338 to 1.362 V | monitor, every corner | 1.3495 to 1.3517 V |
 | ov raised before ready | 0 | monitor, every corner | 0 |
 | Calibration time of both channels | at most 64 cycles | monitor, every corner | 61 to 62 cycles |
-| OV hysteresis | 17 to 33 mV | ov_hysteresis, every corner | no figure yet |
-| ov delay after a 1.30 V to 1.45 V step | at most 2 us | disturb, every corner | 0.233 to 0.251 us |
+| OV hysteresis | 17 to 33 mV | ov_hysteresis, every corner | 25.47 to 26.11 mV |
+| ov delay after a 1.30 V to 1.45 V step | at most 2 us | disturb, every corner | 0.208 to 0.251 us |
 | False OV flags, 30 mV 10 MHz ripple on 1.30 V | 0 | disturb, every corner | 0 |
 | OV release threshold after a power-up with avdd first | 1.338 to 1.362 V | avdd_first, every corner | no figure yet |
 | OV refin at the first decision, avdd last | within ±0.2 mV of its settled value | powerup, slow, 5 samples | no figure yet |
 | avdd supply current, both channels, both codes 16 | at most 24 uA | supply, typical | 21.18 uA |
 | avdd supply current, ov_en low | reported | supply, typical | 13.40 uA |
-| UV falling threshold, ov_en low | 1.068 to 1.092 V | monitor_ov_off, typical | no figure yet |
-| code_ov and time with ov raised, ov_en low | 16, and 0 us | monitor_ov_off, typical | no figure yet |
-| vref pin current, ov_en low, supplies settled | within 10 nA | monitor_ov_off, typical | no figure yet |
+| UV falling threshold, ov_en low | 1.068 to 1.092 V | monitor_ov_off, typical | 1.0814 V |
+| code_ov and time with ov raised, ov_en low | 16, and 0 us | monitor_ov_off, typical | 16, and 0 us |
+| vref pin current, ov_en low, supplies settled | within 10 nA | monitor_ov_off, typical | −2.69 nA |
 | OV tap ratio against 4/9, and its 3 sigma over 20 samples | within 0.1 % | divider, every corner | no figure yet |
 | OV model against transistors, code 16, no mismatch | at most 3 mV | model, every corner | no figure yet |
 | OV divider ratio fitted for the model | 4/9 within 0.1 % | model, every corner | no figure yet |
