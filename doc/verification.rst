@@ -125,10 +125,11 @@ there, so its wall time is its CPU time to within a few per cent. The column
 of the CI run of commit 6ae6903, on the two-channel monitor, is read in the
 same way (``stat`` of the files in each testbench's ``typ`` folder). In that
 run signoff ran eight testbench runs at a time, which shared the eight cores
-with other work on the machine (a load average of about 12 during the
-monitor runs). Its wall times therefore include waits for a core and are not
-the CPU time of each run. The first revision's column holds the earlier
-figures on its extracted comparator and trim DAC, with the decks and
+with other work on the machine (load averages of 8 to 10 were read while it
+ran). Its wall times therefore include waits for a core and are not the CPU
+time of each run. A blank cell in that column is a testbench that had not
+finished when the times were taken. The first revision's column holds the
+earlier figures on its extracted comparator and trim DAC, with the decks and
 settings of commits 296aec1 and bc1f178 (910376b for the model, noise, logic
 and flow benches, the flow as the wall time of its two-core run). The budget
 is the plan's where it gives one.
@@ -203,7 +204,7 @@ time on a shared machine (testbench notes, section 10).
      - 40.5
      - 60.0
      - 49.2
-     -
+     - 269
      - 255
      -
    * - collapse
@@ -241,7 +242,7 @@ time on a shared machine (testbench notes, section 10).
      - 34.5
      -
      -
-     -
+     - 168
    * - fall_stopped
      - whole circuit
      - 3
@@ -250,7 +251,7 @@ time on a shared machine (testbench notes, section 10).
      - 33.3
      -
      -
-     -
+     - 160
    * - ov_hysteresis
      - whole circuit
      - 3
@@ -293,7 +294,7 @@ time on a shared machine (testbench notes, section 10).
      - 5.5
      - 9.4
      - 6.4
-     -
+     - 15
      - 148
      -
    * - trim_dac_unit
@@ -311,7 +312,7 @@ time on a shared machine (testbench notes, section 10).
      - 11.4
      - 12.3
      - 9.7
-     -
+     - 25
      - 10
      -
    * - comparator
@@ -320,7 +321,7 @@ time on a shared machine (testbench notes, section 10).
      - 4.4
      - 7.8
      - 4.6
-     -
+     - 12
      - 6
      -
    * - level_shifter
@@ -329,7 +330,7 @@ time on a shared machine (testbench notes, section 10).
      - 3.5
      - 3.7
      - 2.3
-     -
+     - 5
      - 3
      -
    * - sense_mux
@@ -338,7 +339,7 @@ time on a shared machine (testbench notes, section 10).
      - 2.2
      - 2.2
      - 1.2
-     -
+     - 3
      - 3
      -
    * - divider
@@ -347,7 +348,7 @@ time on a shared machine (testbench notes, section 10).
      - 1.1
      - 1.1
      - 0.2
-     -
+     - 0
      - 1
      -
    * - down_shifter
@@ -356,7 +357,7 @@ time on a shared machine (testbench notes, section 10).
      - 1.7
      - 1.7
      - 0.7
-     -
+     - 1
      - 2
      -
    * - model
@@ -505,12 +506,12 @@ rows.
      - avdd_first.ov_release_v
      - 1.338 to 1.362 V
      - every corner
-     - no figure yet
+     - 1.3495 to 1.3517 V
    * - ov_first_decision
      - powerup.ov_refin_first_error_mv
      - −0.2 to 0.2 mV
      - slow, 5 samples
-     - no figure yet
+     - +0.013 to +0.043 mV (slow, 5 samples)
    * - ov_off_supply_current
      - supply.idd_ov_off_ua
      - reported
@@ -540,12 +541,12 @@ rows.
      - divider.ov_ratio_error_pct
      - −0.1 to 0.1 %
      - every corner
-     - no figure yet
+     - −0.00011 / −0.00010 / −0.00012 %
    * - ov_divider_mismatch
      - divider.ov_ratio_error_pct, 3 sigma
      - −0.1 to 0.1 %
      - every corner, 20 samples
-     - no figure yet
+     - −0.077 to +0.073 % (typ)
    * - ov_model_threshold
      - model.ov_threshold_error_mv
      - at most 3 mV

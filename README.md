@@ -123,16 +123,16 @@ The figures below come from the CI run of commit 6ae6903, a whole `.ci/run`
 of the two-channel monitor on a fresh clone on this machine (eight cores).
 The run was still going when these figures were taken. The comparator's
 configuration ended SIGNOFF PASS, and the monitor's configuration had not
-printed its verdict. The figures taken from the run are those of the
-disturb, the hysteresis, the monitor, the monitor_ov_off, the ov_hysteresis,
-the powerup, the supply and the untrimmed testbenches. A row whose testbench
-had not finished gives the figure of the one-channel CI run of commit
-21e0d43 where it has one, marked (commit 21e0d43), or none. The comparator
-and the trim DAC are simulated as extracted (capacitance only), every other
-block as its schematic with estimated wire loads, and the logic as RTL. Each
-row was run at the typical, slow and fast corners, and the threshold rows
-over 20 mismatch samples at each corner. The datasheet gives every figure by
-corner.
+printed its verdict. The figures taken from the run are those of every
+testbench that had finished, which is all but the collapse, powerup_ramp,
+collapse_both, collapse_search, model, noise, logic and flow. A row whose
+testbench had not finished gives the figure of the one-channel CI run of
+commit 21e0d43 where it has one, marked (commit 21e0d43), or none. The
+comparator and the trim DAC are simulated as extracted (capacitance only),
+every other block as its schematic with estimated wire loads, and the logic
+as RTL. Each row was run at the typical, slow and fast corners, and the
+threshold rows over 20 mismatch samples at each corner. The datasheet gives
+every figure by corner.
 
 The UV rows are listed below.
 
@@ -157,17 +157,19 @@ The project's own rows hold the block budgets, the review's findings, the
 supply faults, the trim DAC's differential non-linearity and settling, refin
 at the first decision after a power-up with avdd last, reset after a fast
 rail fall with the clock running and stopped, the model's fitted divider
-ratio and decision time, and the comparator noise estimate from .noise.
-Their testbenches had not finished in this run when these figures were
-taken. In the one-channel CI run of commit 21e0d43 they were all met, with
-the differential non-linearity within 0.163 of a step over 60 samples, refin
-at the first decision within 0.033 mV and a noise estimate of 0.37 to 0.46
-mV at the rail (3 sigma). All five planted faults of that run were caught: a
-wrong RS length, a comparator dummy on a signal net, a trim DAC group with
-one segment too many (caught on the differential non-linearity), the divider
-tap one unit off (caught on the model's fitted ratio) and the search bit set
-instead of cleared (caught by the logic bench). The trim DAC is drawn in
-17,608 um² against the budget of 25,000 um².
+ratio and decision time, and the comparator noise estimate from .noise. The
+datasheet (sections 4 and 5) gives their figures where the testbench had
+finished in this run, among them a differential non-linearity of −0.106 to
++0.078, −0.114 to +0.083, −0.097 to +0.072 step (typ, slow and fast, 20
+samples each) and refin at the UV channel's first decision +0.015 to +0.042
+mV from its settled value (slow, 5 samples). The model, noise, logic and
+flow benches had not finished. In the one-channel CI run of commit 21e0d43
+all these rows were met, and all five planted faults of that run were
+caught: a wrong RS length, a comparator dummy on a signal net, a trim DAC
+group with one segment too many (caught on the differential non-linearity),
+the divider tap one unit off (caught on the model's fitted ratio) and the
+search bit set instead of cleared (caught by the logic bench). The trim DAC
+is drawn in 17,608 um² against the budget of 25,000 um².
 
 The rows of the OV channel and of the two channels together are the
 project's own. They are listed below with the testbench that judges each.
@@ -182,14 +184,14 @@ project's own. They are listed below with the testbench that judges each.
 | OV hysteresis | 17 to 33 mV | ov_hysteresis, every corner | 25.47 to 26.11 mV |
 | ov delay after a 1.30 V to 1.45 V step | at most 2 us | disturb, every corner | 0.208 to 0.251 us |
 | False OV flags, 30 mV 10 MHz ripple on 1.30 V | 0 | disturb, every corner | 0 |
-| OV release threshold after a power-up with avdd first | 1.338 to 1.362 V | avdd_first, every corner | no figure yet |
-| OV refin at the first decision, avdd last | within ±0.2 mV of its settled value | powerup, slow, 5 samples | no figure yet |
+| OV release threshold after a power-up with avdd first | 1.338 to 1.362 V | avdd_first, every corner | 1.3495 to 1.3517 V |
+| OV refin at the first decision, avdd last | within ±0.2 mV of its settled value | powerup, slow, 5 samples | +0.013 to +0.043 mV (slow, 5 samples) |
 | avdd supply current, both channels, both codes 16 | at most 24 uA | supply, typical | 21.18 uA |
 | avdd supply current, ov_en low | reported | supply, typical | 13.40 uA |
 | UV falling threshold, ov_en low | 1.068 to 1.092 V | monitor_ov_off, typical | 1.0814 V |
 | code_ov and time with ov raised, ov_en low | 16, and 0 us | monitor_ov_off, typical | 16, and 0 us |
 | vref pin current, ov_en low, supplies settled | within 10 nA | monitor_ov_off, typical | −2.69 nA |
-| OV tap ratio against 4/9, and its 3 sigma over 20 samples | within 0.1 % | divider, every corner | no figure yet |
+| OV tap ratio against 4/9, and its 3 sigma over 20 samples | within 0.1 % | divider, every corner | −0.00011 / −0.00010 / −0.00012 %, 3 sigma −0.077 to +0.073 % (typ) |
 | OV model against transistors, code 16, no mismatch | at most 3 mV | model, every corner | no figure yet |
 | OV divider ratio fitted for the model | 4/9 within 0.1 % | model, every corner | no figure yet |
 
