@@ -127,12 +127,11 @@ same way (``stat`` of the files in each testbench's ``typ`` folder). In that
 run signoff ran eight testbench runs at a time, which shared the eight cores
 with other work on the machine (load averages of 8 to 10 were read while it
 ran). Its wall times therefore include waits for a core and are not the CPU
-time of each run. A blank cell in that column is a testbench that had not
-finished when the times were taken. The first revision's column holds the
-earlier figures on its extracted comparator and trim DAC, with the decks and
-settings of commits 296aec1 and bc1f178 (910376b for the model, noise, logic
-and flow benches, the flow as the wall time of its two-core run). The budget
-is the plan's where it gives one.
+time of each run. The first revision's column holds the earlier figures on
+its extracted comparator and trim DAC, with the decks and settings of
+commits 296aec1 and bc1f178 (910376b for the model, noise, logic and flow
+benches, the flow as the wall time of its two-core run). The budget is the
+plan's where it gives one.
 
 Every figure of the table except the last CI column was measured on the
 one-channel decks, before the OV channel was added. ov_hysteresis and
@@ -195,7 +194,7 @@ time on a shared machine (testbench notes, section 10).
      - 51.3
      - 81.9
      - 72.8
-     -
+     - 334
      - 413
      -
    * - avdd_first
@@ -213,7 +212,7 @@ time on a shared machine (testbench notes, section 10).
      - 57.7
      - 87.3
      - 73.6
-     -
+     - 338
      - 146
      -
    * - collapse_both
@@ -222,7 +221,7 @@ time on a shared machine (testbench notes, section 10).
      - 66.9
      - 99.2
      - 84.2
-     -
+     - 371
      - 167
      -
    * - collapse_search
@@ -375,7 +374,7 @@ time on a shared machine (testbench notes, section 10).
      - 2.3
      - 3.4
      - 1.9
-     -
+     - 6
      - 3
      -
    * - logic

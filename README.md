@@ -124,15 +124,14 @@ of the two-channel monitor on a fresh clone on this machine (eight cores).
 The run was still going when these figures were taken. The comparator's
 configuration ended SIGNOFF PASS, and the monitor's configuration had not
 printed its verdict. The figures taken from the run are those of every
-testbench that had finished, which is all but the collapse, powerup_ramp,
-collapse_both, collapse_search, model, noise, logic and flow. A row whose
-testbench had not finished gives the figure of the one-channel CI run of
-commit 21e0d43 where it has one, marked (commit 21e0d43), or none. The
-comparator and the trim DAC are simulated as extracted (capacitance only),
-every other block as its schematic with estimated wire loads, and the logic
-as RTL. Each row was run at the typical, slow and fast corners, and the
-threshold rows over 20 mismatch samples at each corner. The datasheet gives
-every figure by corner.
+testbench that had finished, which is all but the collapse_search, model,
+logic and flow testbenches. A row whose testbench had not finished gives the
+figure of the one-channel CI run of commit 21e0d43 where it has one, marked
+(commit 21e0d43), or none. The comparator and the trim DAC are simulated as
+extracted (capacitance only), every other block as its schematic with
+estimated wire loads, and the logic as RTL. Each row was run at the typical,
+slow and fast corners, and the threshold rows over 20 mismatch samples at
+each corner. The datasheet gives every figure by corner.
 
 The UV rows are listed below.
 
@@ -162,14 +161,14 @@ datasheet (sections 4 and 5) gives their figures where the testbench had
 finished in this run, among them a differential non-linearity of −0.106 to
 +0.078, −0.114 to +0.083, −0.097 to +0.072 step (typ, slow and fast, 20
 samples each) and refin at the UV channel's first decision +0.015 to +0.042
-mV from its settled value (slow, 5 samples). The model, noise, logic and
-flow benches had not finished. In the one-channel CI run of commit 21e0d43
-all these rows were met, and all five planted faults of that run were
-caught: a wrong RS length, a comparator dummy on a signal net, a trim DAC
-group with one segment too many (caught on the differential non-linearity),
-the divider tap one unit off (caught on the model's fitted ratio) and the
-search bit set instead of cleared (caught by the logic bench). The trim DAC
-is drawn in 17,608 um² against the budget of 25,000 um².
+mV from its settled value (slow, 5 samples). The model, logic and flow
+benches had not finished. In the one-channel CI run of commit 21e0d43 all
+these rows were met, and all five planted faults of that run were caught: a
+wrong RS length, a comparator dummy on a signal net, a trim DAC group with
+one segment too many (caught on the differential non-linearity), the divider
+tap one unit off (caught on the model's fitted ratio) and the search bit set
+instead of cleared (caught by the logic bench). The trim DAC is drawn in
+17,608 um² against the budget of 25,000 um².
 
 The rows of the OV channel and of the two channels together are the
 project's own. They are listed below with the testbench that judges each.
