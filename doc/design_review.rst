@@ -369,8 +369,8 @@ that cover it.
        moves slowly only within 15 mV of the trip.
      - The CPU time that ``.ci/run`` prints, and the table of each
        testbench's CPU time in the verification document, section 2.
-       Not met with the OV channel: the CI run of commit 40e7197 took
-       552 CPU-minutes on this machine, which runs the one-channel
+       Not met with the OV channel: the CI run of commit 6ae6903 took
+       437.9 CPU-minutes on this machine, which runs the one-channel
        monitor deck 2.2 times slower than the machine of the earlier CI
        runs. It stands in ``signoff/pending`` as ci_time, with its
        attempts in the testbench notes, section 10.

@@ -121,13 +121,15 @@ The IP's pins are listed below. Core-domain pins swing between 0 and vcore.
 
 The figures below come from the CI run of commit 6ae6903, a whole `.ci/run`
 of the two-channel monitor on a fresh clone on this machine (eight cores).
-The run was still going when these figures were taken. The comparator's
-configuration ended SIGNOFF PASS, and the monitor's configuration had not
-printed its verdict. The figures taken from the run are those of every
-testbench that had finished, which is all but the collapse_search, model,
-logic and flow testbenches. A row whose testbench had not finished gives the
-figure of the one-channel CI run of commit 21e0d43 where it has one, marked
-(commit 21e0d43), or none. The comparator and the trim DAC are simulated as
+The run ended with exit 0 after 65 minutes of wall time and printed a CPU
+time of 437.9 CPU-minutes, over the budget of 200 (``signoff/pending``, row
+ci_time). All three configurations ended SIGNOFF PASS: the monitor's with all
+70 items of its specification check met and all 5 planted faults caught, and
+the comparator's and the trim DAC's. The figures were taken while the run was
+still going, from every testbench that had finished, which is all but the
+collapse_search, model, logic and flow testbenches. Their rows passed in the
+same run, but the table still gives the figure of the one-channel CI run of
+commit 21e0d43 for them, marked (commit 21e0d43), or none. The comparator and the trim DAC are simulated as
 extracted (capacitance only), every other block as its schematic with
 estimated wire loads, and the logic as RTL. Each row was run at the typical,
 slow and fast corners, and the threshold rows over 20 mismatch samples at
