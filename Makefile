@@ -14,7 +14,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STAMP     := $(BUILD)/requirements.stamp
 
-.PHONY: all requirements rtl layout kit-rules monitor monitor-mismatch crossings test clean model model-fit model-dac model-cal \
+.PHONY: all requirements rtl layout extracted kit-rules monitor monitor-mismatch crossings test clean model model-fit model-dac model-cal \
         drift plots
 
 all: rtl layout
@@ -49,7 +49,7 @@ $(BUILD)/rtl/fustrim_ctrl_collapse.vvp: $(RTL) $(COSIM_TOP) $(COLLAPSE)
 # Layout, Magic Tcl from the kit's device generators
 # ----------------------------------------------------------------------------
 
-layout: $(BUILD)/layout/comparator.gds $(BUILD)/layout/trim_dac.gds
+layout: $(BUILD)/layout/comparator.gds $(BUILD)/layout/trim_dac.gds extracted
 
 $(BUILD)/layout/comparator.gds: layout/comparator.tcl
 	mkdir -p $(dir $@)
@@ -58,6 +58,15 @@ $(BUILD)/layout/comparator.gds: layout/comparator.tcl
 $(BUILD)/layout/trim_dac.gds: layout/trim_dac.tcl layout/extblock.py
 	mkdir -p $(dir $@)
 	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/trim_dac.tcl
+
+# Magic's netlist of each drawn block, extracted under the block's own
+# configuration, with its parallel fingers merged; the whole-circuit
+# configuration simulates the merged netlist
+extracted: $(BUILD)/extracted/comparator.reduced.spice $(BUILD)/extracted/trim_dac.reduced.spice
+
+$(BUILD)/extracted/%.reduced.spice: $(BUILD)/layout/%.gds layout/reduce.py signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/reduce.py $(BUILD)/extracted/$*.spice $@
 
 # own measure of LU.b and wide-metal spacing; the kit's DRC deck is the gate
 kit-rules: requirements layout

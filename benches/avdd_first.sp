@@ -25,7 +25,8 @@ save v(vcore) v(low) v(high_b) v(clk) v(por_n) v(ready) v(rst_n) v(ov) v(cal_fai
 
 * ends 1 us after low trips on the UV ramp, as the monitor testbench
 stop when v(low) > 0.6 when v(vcore) < 1.0951 when time > 78u
-tran 5n 109.5u 0 20n
+* the step may reach 50 ns, as in the monitor deck (testbench notes, section 12)
+tran 5n 109.5u 0 50n
 let trip_end = time[length(time) - 1] + 1u
 let low_end = v(low)[length(time) - 1]
 if trip_end < 109.5u and trip_end > 79u and low_end > 0.6

@@ -21,7 +21,8 @@ Vscramble  scramble  0  PWL(0 0  37u 0  37.01u 1)
 set num_threads=1
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 +    v(c_uv4) v(c_uv3) v(c_uv2) v(c_uv1) v(c_uv0) v(avdd) v(xdut.sel_div_h) v(xdut.sel_ref_h)
-tran 5n 99u 0 20n
+* the step may reach 50 ns, as in the monitor deck (testbench notes, section 12)
+tran 5n 99u 0 50n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

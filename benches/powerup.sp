@@ -22,7 +22,8 @@ set num_threads=1
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail) v(c_search)
 +    v(c_uv4) v(c_uv3) v(c_uv2) v(c_uv1) v(c_uv0) v(c_ov4) v(c_ov3) v(c_ov2) v(c_ov1) v(c_ov0)
 +    v(xdut.refin_uv) v(xdut.refin_ov) v(vref)
-tran 5n 91u 0 20n
+* the step may reach 50 ns, as in the monitor deck (testbench notes, section 12)
+tran 5n 91u 0 50n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

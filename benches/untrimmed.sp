@@ -12,6 +12,12 @@ Vvcore     vcore_src 0  {vcore}
 .param code=16
 .include static_code.inc
 
+* The trim shifters start in code 16's states, which this deck drives. Typical
+* mismatch sample 15 of the merged extraction failed every gmin and source
+* stepping without them, at the OV DAC's reference chain as in section 11 of
+* the testbench notes.
+.include settled_start.inc
+
 .option rshunt=1e12
 
 * The sweep stops above core_ok's fall near 1.01 V. Below it the supply
