@@ -32,7 +32,7 @@ set layout_dir [file dirname [file normalize [info script]]]
 #   | n|                                                         | n|
 #   | e|  tie  row C: 32 NMOS units, flipped, terminals down     | e|
 #   | s|  C3   NMOS and switch nets                              | s|
-#   |  |       row D: 15 switches, balancing sink of 20 fingers  |  |
+#   |  |       row D: 15 switches, vgp pull-up, balancing sink   |  |
 #   |  |  tie  control ports on the bottom edge                  |  |
 #   +--+---------------------------------------------------------+--+
 #
@@ -57,6 +57,7 @@ set segment_pitch   0.98
 set finger_pitch    2.04
 set nmos_pitch      3.22
 set switch_pitch    2.0
+set pullup_width    11.2
 set track_pitch     0.7
 set strap_width     0.4
 set wire_width      0.28
@@ -233,6 +234,8 @@ set n_segments [bank_size $n_chains]
 device pmos_finger  sg13_hv_pmos [dict merge $mos_common {w 10 l 1 nf 1}]
 device nmos_unit    sg13_hv_nmos [dict merge $mos_common {w 8 l 2 nf 1}]
 device switch_nmos  sg13_hv_nmos [dict merge $mos_common {w 1 l 0.5 nf 1}]
+device invert_pmos  sg13_hv_pmos [dict merge $mos_common {w 1 l 0.5 nf 1}]
+device pullup_pmos  sg13_hv_pmos [dict merge $mos_common {w 1 l 2 nf 1}]
 device sink_nmos    sg13_hv_nmos [dict merge $mos_common {w 8.2 l 2 nf 20}]
 device p_bank       rppd [dict merge $rppd_common [list l $segment_length nx $p_segments]]
 device n_bank       rppd [dict merge $rppd_common [list l $segment_length nx $n_segments]]
@@ -342,11 +345,11 @@ proc nmos_x {site} {
     return [+ $::nmos_first [* $::nmos_pitch $site]]
 }
 
-# row D: switches, a gap for the tie, then the sink
+# row D: switches, the vgp pull-up, a gap for the tie, then the sink
 set switch_count [/ [llength $switches] 3]
-set row_d_width [+ [* $switch_pitch [- $switch_count 1]] 3.2 47.6]
+set row_d_width [+ [* $switch_pitch [- $switch_count 1]] $pullup_width 3.2 47.6]
 set switch_first [- $core_centre [/ $row_d_width 2.0]]
-set tie_gap_x [+ $switch_first [* $switch_pitch [- $switch_count 1]] 1.6]
+set tie_gap_x [+ $switch_first [* $switch_pitch [- $switch_count 1]] $pullup_width 1.6]
 set sink_x [+ $tie_gap_x 1.6 23.8]
 
 # ============================================================================
@@ -355,6 +358,41 @@ set sink_x [+ $tie_gap_x 1.6 23.8]
 
 # Each row proc takes the centre y of its devices and names the channels
 # above and below it.
+
+# off_h inverter and vgp pull-up, right of the off_h switch at x. The
+# inverter is upside down, and its gates join the switch's gate pad on
+# Metal1. The pull-up faces up, so its gate rises to the channel between
+# the stripes of its long channel. All of it but the NMOS sits in an n-well
+# of its own with a tie on the right.
+proc pullup {x y above} {
+    set n_x [+ $x 2.0]
+    set p_x [+ $x 5.0]
+    set up_x [+ $x 8.2]
+    set tie_x [+ $x 10.2]
+
+    # inverter
+    place switch_nmos $n_x $y v
+    term $above [- $n_x 0.44] [+ $y 0.325] off_b_h up
+    term $above [+ $n_x 0.44] [+ $y 0.325] avss up
+    place invert_pmos $p_x $y v
+    term $above [- $p_x 0.44] [+ $y 0.325] off_b_h up
+    term $above [+ $p_x 0.44] [+ $y 0.325] avdd up
+    foreach gate_x [list $n_x $p_x] {
+        draw m1 [- $gate_x 0.23] [- $y 1.2] [+ $gate_x 0.23] [- $y 0.545]
+    }
+    draw m1 [- $x 0.2] [- $y 1.2] [+ $p_x 0.23] [- $y 0.8]
+
+    # pull-up
+    place pullup_pmos $up_x $y
+    term $above [- $up_x 1.19] [- $y 0.095] vgp up
+    term $above $up_x [+ $y 0.625] off_b_h up
+    term $above [+ $up_x 1.19] [- $y 0.095] avdd up
+
+    # well and tie
+    draw nwell [- $p_x 1.21] [- $y 1.25] [+ $tie_x 1.22] [+ $y 1.25]
+    well_tie $tie_x [- $y 0.6] [+ $tie_x 0.6] [+ $y 0.6]
+    term $above [+ $tie_x 0.3] $y avdd up
+}
 
 # Row D, switches and balancing sink upside down, gates at the bottom
 proc row_d {y above} {
@@ -378,6 +416,7 @@ proc row_d {y above} {
         }
         set x [+ $x $switch_pitch]
     }
+    pullup [- $x $switch_pitch] $y $above
     term $above $tie_gap_x 0.6 avss up
 
     # sink: even stripes to its resistor, odd ones to vref

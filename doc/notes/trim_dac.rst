@@ -13,7 +13,10 @@ the same current, so the vref pin carries no net current. A group of k units
 is k unit transistors over one rppd resistor of 16/k identical segments, so
 every binary weight is a ratio of identical segments and unit transistors.
 off_h pulls vgn to avss, which turns every sink off in a DAC that is not
-used.
+used. Through a small inverter it also turns on a PMOS from avdd to vgp
+(XPOFF), which turns every source off at once. Without it, vgp would rise
+only on the diodes' own weak-inversion current once the feed is cut, and the
+sources would go on feeding vref and refin for milliseconds.
 
 The references are copies of the units themselves. bias_tree copies
 2 uA/4.25 into four NMOS diodes (NR) on dac_vbn. Two NMOS units (NP) feed two
@@ -52,6 +55,14 @@ The sizes and their reasons are listed below.
    * - Steering switches, off_h switch
      - sg13_hv_nmos w=1u l=0.5u
      - At most 5.1 mV across the switches of b4 (16 units)
+   * - off_h inverter (XNINV, XPINV)
+     - sg13_hv_nmos w=1u l=0.5u and sg13_hv_pmos w=1u l=0.5u
+     - Static, drives only the gate of XPOFF
+   * - vgp pull-up (XPOFF)
+     - sg13_hv_pmos w=1u l=2u
+     - Off leakage onto vgp under 5 pA at the fast corner (7 fA at typical),
+       against 0.25 uA in the PMOS diodes. The long channel leaves room for
+       its gate contact to rise between the stripes
    * - Half-unit stack
      - two NMOS units in series over 32 segments
      - Half the W/L and twice the degeneration of a unit
@@ -381,7 +392,7 @@ resistor banks sit side by side on top, as in the map below.
    | n|                                                         | n|
    | e| substrate tie, row C: 32 NMOS units, flipped            | e|
    | s| C3: NMOS and switch nets                                | s|
-   |  | row D: 15 switches, balancing sink of 20 fingers        |  |
+   |  | row D: 15 switches, vgp pull-up, balancing sink         |  |
    |  | substrate tie, control ports on the bottom edge         |  |
    +--+---------------------------------------------------------+--+
 
@@ -399,24 +410,25 @@ own coordinates.
      - Metal2 stubs of the 15 control ports, hv P+ tie on avss
    * - Row D
      - 1.2 to 10.0
-     - 14 switches of w = 1 um, XNOFF, a gap for the tie's riser and the
-       balancing sink (20 fingers of 8.2 um by 2 um), all upside down
+     - 14 switches of w = 1 um, XNOFF, the off_h inverter and XPOFF, a gap
+       for the tie's riser and the balancing sink (20 fingers of 8.2 um by
+       2 um). All but XPOFF are upside down
    * - C3
-     - 10.2 to 20.0
-     - 15 tracks
+     - 10.2 to 19.3
+     - 14 tracks
    * - Row C
-     - 20.5 to 30.1
+     - 19.8 to 29.4
      - 28 NMOS units of 8 um by 2 um and 4 dummies, upside down, with their
        substrate tie above
    * - NWell
-     - 31.0 to 67.8
+     - 30.3 to 67.1
      - Rows A and B of PMOS fingers (10 um by 1 um), C2 between them with
        17 tracks, and an N+ tie ring around all of it
    * - C1
-     - 67.6 to 73.9
+     - 66.9 to 73.2
      - 10 tracks
    * - Banks
-     - 74.2 to 155.2
+     - 73.5 to 154.5
      - rppd segments of 0.5 um by 78.73 um at a pitch of 0.98 um, Metal2
        shields
 
@@ -440,7 +452,10 @@ width.
 
 The flipped rows (B, C and D) face their channel with the gate contacts. In
 row D the switch gates instead drop on Metal2 to the bottom edge, where the
-control ports are labelled. avdd, avss, vref, refin and dac_vbn are labelled
+control ports are labelled. The gates of the off_h inverter join the gate
+pad of XNOFF on Metal1, right of it. XPOFF faces up, so its gate contact
+rises to C3 between the stripes of its 2 um channel, and its drain joins the
+vgp strap there. avdd, avss, vref, refin and dac_vbn are labelled
 on their Metal3 straps.
 
 3.2 Transistor order
@@ -473,8 +488,8 @@ the unit count of every group before it draws anything.
 
 A PMOS dummy has its gate, drain and source on the ring tie (avdd), and an
 NMOS dummy has them on the substrate tie (avss). LVS drops both as shorted
-devices. The switches, XNOFF and the balancing sink need no matching and are
-not dummied.
+devices. The switches, XNOFF, the off_h inverter, XPOFF and the balancing
+sink need no matching and are not dummied.
 
 3.3 Resistor banks
 ~~~~~~~~~~~~~~~~~~
@@ -537,14 +552,16 @@ NWell lies 8.8 um from a substrate tie, against the 20 um of rule LU.b, as
 measured by ``layout/kit_rules.py`` (``make kit-rules``). The n-well holds
 both PMOS rows and C2, and its N+ tie ring is joined to the avdd strap of C1
 at three points along row B. No PMOS finger is more than 11 um from the ring.
+XPINV and XPOFF sit in a second, small n-well in row D with an N+ tie of its
+own, joined to an avdd strap in C3 that reaches the avdd spine.
 
 3.5 Area
 ~~~~~~~~
 
-The block is 113.4 um by 155.2 um, which is 17,608 um² against the budget of
-25,000 um² (the sign-off figure trim_dac.area_um2 is the same). The banks
+The block is 113.4 um by 154.5 um. The sign-off figure trim_dac.area_um2 is
+17,529 um² against the budget of 25,000 um². The banks
 take 113.4 um by 81 um, 52 % of the block, and set its width. The device rows
-and their channels take the other 74 um of the height.
+and their channels take the other 73.5 um of the height.
 
 3.6 Results on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -581,7 +598,7 @@ column is ``signoff sim signoff/trim_dac.toml trim_dac --corner CORNER
      - −0.009 / −0.009 / −0.008
      - −0.014 / −0.014 / −0.014
 
-The extracted netlist (``build/extracted/trim_dac.spice``) holds 274 devices
+The extracted netlist (``build/extracted/trim_dac.spice``) held 274 devices
 and 1,294 capacitors, against about 7,400 capacitors in the first revision.
 The devices are 94 PMOS fingers (8 of them dummies), 67 NMOS devices (the 20
 fingers of the balancing sink and 4 dummies among them) and 113 rppd
@@ -589,6 +606,12 @@ segments (8 dummies and RB among them). Magic extracts 2.44 pF of wiring in
 all, 256 fF of it on vgp, 213 fF on vgn, 70 fF on refin and 45 fF on vref.
 No control line couples more than 0.02 fF to vgp, vgn, refin or vref,
 because the switch gates leave row D downwards on Metal2.
+
+The off_h inverter and XPOFF bring the netlist to 277 devices (96 PMOS
+fingers, 68 NMOS devices) and 1,292 capacitors. off_h itself still couples
+0.02 fF to vgn at most. The inverter output couples 0.43 fF to vgp and
+0.19 fF to refin, which matters only when off_h changes, and only in the OV
+copy.
 
 The block bench of the monitor's configuration on the extracted DAC,
 ``signoff sim signoff/fustrim.toml trim_dac --corner typ --samples 0 -j 1``,
