@@ -39,9 +39,8 @@ meas tran low_on find v(low) at=30u
 meas tran high_on find v(high_b) at=30u
 meas tran rail_on find v(vcore) at=30u
 
-* OV channel off. Its DAC's PMOS gate line is left to rise on the diode's
-* own current, which takes milliseconds, so its sources still feed some tens
-* of nA into vref here; the static pin current is read in monitor_ov_off.
+* OV channel off, 20 us after ov_off rose. The static pin current is read
+* in monitor_ov_off.
 meas tran iavg_off avg i(Vavdd) from=50u to=60u
 meas tran ivref_off avg i(Vref_pin) from=50u to=60u
 meas tran ivref_on avg i(Vref_pin) from=20u to=30u

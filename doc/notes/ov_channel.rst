@@ -25,20 +25,47 @@ comparator and trim DAC) read 21.18 uA from avdd with both channels at code
 2. OV DAC sources after ov_off rises
 ------------------------------------
 
-ov_off_h cuts the current into the OV DAC's PMOS diodes, but nothing pulls
-their gate line vgp up: it rises only on the diodes' own weak-inversion
-current into the gate capacitance of 43 PMOS units. In the supply testbench,
-20 to 30 us after ov_off rose, vgp had reached 2.94 V (0.36 V under avdd),
-33 nA flowed from refin_ov through the OV channel's RS, and the vref pin
-carried -55 nA, against 0.9 nA with both channels running. The tail decays
-over milliseconds. In the application ov_en is static, so the
-channel is either running or has been off for far longer. The vref pin
-current with ov_en low is therefore read at the operating point of the
-monitor_ov_off testbench, with both supplies settled. A PMOS on vgp in the
-trim DAC, driven by the complement of off_h, would end the tail at once. It
-was left out because it changes the drawn cell for a current that exists
-only after ov_en changes, and 55 nA through the 1 kohm reference source is
-55 uV at vref, about 0.1 mV at the rail.
+ov_off_h cuts the current into the OV DAC's PMOS diodes, and the DAC's own
+off_h input turns on XPOFF, a PMOS from avdd to the gate line vgp of its 43
+PMOS units. vgp reaches avdd within 0.2 us, so the sources stop feeding refin
+and vref at once. Before XPOFF was drawn, vgp rose only on the diodes' own
+weak-inversion current into the gate capacitance, and the tail lasted
+milliseconds.
+
+The table below compares the supply testbench 20 to 30 us after ov_off rose.
+The earlier figures are those that this section recorded in commit 1901275,
+from the same testbench at the typical corner. The commit of that run was
+not recorded. The new ones come from ``signoff sim
+signoff/fustrim.toml supply --corner typ --samples 0 -j 1`` on commit
+5c60603, whose ivref_ov_off_na is the vref figure. The RS current and vgp
+were read from an ngspice rerun of the same run folder, with a 0 V source in
+series with each RS and the trace averaged over the same window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before XPOFF
+     - With XPOFF
+   * - vgp under avdd
+     - 0.36 V
+     - under 1 mV
+   * - Current through the OV channel's RS
+     - 33 nA
+     - 0.007 nA
+   * - vref pin current
+     - −55 nA
+     - 0.14 nA
+   * - vref pin current, both channels running
+     - 0.9 nA
+     - 0.93 nA
+
+The vref pin still carries a short transient as the OV channel's sinks and
+its bias copy switch off. It averages −102 nA over the first 2 us after
+ov_off rises and stays under 1 nA in magnitude from 6.4 us on. The static
+vref pin current with ov_en low is read in the monitor_ov_off testbench,
+which gave −2.24 nA at the typical corner on commit 5c60603 against the
+limit of 10 nA.
 
 3. OV comparator with its bias cut
 ----------------------------------
