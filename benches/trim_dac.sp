@@ -5,6 +5,12 @@ trim_dac testbench: code sweep, hysteresis, search, vref pin current and settlin
 
 .include trim_dac_circuit.inc
 
+* Run under SPARSE 1.3, not KLU. ngspice refactors a KLU matrix with the
+* pivot order of its first factorization and ignores the pivot threshold, and
+* with the off_h inverter in the extracted netlist that order left Newton
+* unable to converge on the first step of the code change at 1 us.
+.option sparse
+
 * sweep marker
 Vmark    mark 0 DC 0
 Rmark    mark 0 1k

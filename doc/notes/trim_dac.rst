@@ -358,6 +358,52 @@ ground (rshunt) brings that to about five. 1 TΩ did better still, but its
 leakage from the segment nodes near avdd moved the step by 0.1 % and made
 the sweep and the transient disagree by 0.015 of a step at code 0.
 
+2.6 Transient stop after the vgp pull-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the off_h inverter and XPOFF drawn, the block testbench on the
+extracted DAC stopped at 1 us, the first code change, with "timestep too
+small" at the typical and slow corners, and gave no step. The circuit was
+not at fault. off_h is tied low in the testbench, off_b_h sat at avdd,
+vgp was 2.194 V at 1.19 us with and without the three devices at the slow
+corner, and every bias net kept its value. The stop followed the matrix
+rather than the circuit. Electrically equivalent netlists ran or stopped
+under KLU as listed below, each a rerun of the slow run folder cut to
+1.2 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist at the slow corner, KLU
+     - Transient to 1.2 us
+   * - As extracted
+     - Stops at 1 us
+   * - XPINV's gate on a 0 V source in place of the ground node
+     - Runs
+   * - XPINV replaced by 10 kΩ from off_b_h to avdd
+     - Runs
+   * - off_b_h held by a 3 V source, XPOFF and one coupling capacitor of
+       off_b_h kept (any of those to mh, dac_vbn, refin or vgp)
+     - Stops at 1 us
+   * - The same with none of its coupling capacitors
+     - Runs
+   * - As extracted, under SPARSE 1.3
+     - Runs
+
+With ngspice's debug messages on, the first step after 1 us finds the KLU
+matrix singular when it is factored again with the pivot order of the last
+step (rank 1,560). The matrix is factored afresh, Newton does not converge
+from that point, and the step falls to 6e-20 s. ngspice passes no pivot
+threshold to KLU when it factors again, while SPARSE 1.3 orders the matrix
+afresh when a pivot becomes too small. abstol 1e-12 or 1e-13, itl4 100, a
+1 nA load on off_b_h and a maximum step of 40 ns all left the stop in place.
+
+The block testbench (``benches/trim_dac.sp``) now selects SPARSE 1.3, and
+``signoff/trim_dac.toml`` no longer asks for KLU. The other testbenches on
+the same circuit file run only operating points and keep KLU. Under SPARSE
+the slow corner gave a step of 1.826 mV, as the netlist without the three
+devices did under KLU, and the sign-off time is given in section 3.6.
+
 3. Layout
 ---------
 
@@ -617,8 +663,9 @@ The block bench of the monitor's configuration on the extracted DAC,
 ``signoff sim signoff/fustrim.toml trim_dac --corner typ --samples 0 -j 1``,
 took 9.4 s of wall time and 9.8 s of CPU time, against 5.6 s and 6.1 s on
 the schematic. Its ngspice run alone took 7.6 s under KLU and 14.1 s under
-SPARSE 1.3, so ``signoff/trim_dac.toml`` keeps ``klu`` in the simulator
-options.
+SPARSE 1.3. The testbench runs under SPARSE 1.3 all the same since the vgp
+pull-up was drawn (section 2.6). The spec stage of ``signoff run -j 1
+signoff/trim_dac.toml`` then took 173 s for the three corners.
 
 Magic extracts the body of every rppd segment as a node of its own, which
 carries the body's capacitance to the shield, to the substrate and to the
