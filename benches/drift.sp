@@ -13,7 +13,7 @@ Vvcore     vcore_src 0  {vcore}
 .param code=14
 .include static_code.inc
 
-* same shunt and sweep floor as the untrimmed testbench
+* same shunt as the untrimmed testbench
 .option rshunt=1e12
 
 .control

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* settled_start.inc    Trim code states of the reset, for the operating point
+* settled_start.inc    Operating point guesses of the settled decks
 * ----------------------------------------------------------------------------
 
 * A deck that starts with both supplies up solves its operating point with
@@ -14,3 +14,10 @@
 +        v(xdut.u1_h)=0      v(xdut.u1_b_h)={vdd}    v(xdut.o1_h)=0      v(xdut.o1_b_h)={vdd}
 +        v(xdut.u2_h)=0      v(xdut.u2_b_h)={vdd}    v(xdut.o2_h)=0      v(xdut.o2_b_h)={vdd}
 +        v(xdut.u3_h)=0      v(xdut.u3_b_h)={vdd}    v(xdut.o3_h)=0      v(xdut.o3_b_h)={vdd}
+
+* Both DACs' bias lines start at their typical levels. With the merged
+* extraction, typical sample 3 and slow sample 16 of the monitor again failed
+* every stepping at the OV DAC's reference chain without them (section 12).
+.nodeset v(xdut.xdac_uv.vgp)=2.64  v(xdut.xdac_uv.vgn)=0.633  v(xdut.xdac_uv.snp)=0.079
++        v(xdut.xdac_ov.vgp)=2.64  v(xdut.xdac_ov.vgn)=0.633  v(xdut.xdac_ov.snp)=0.079
++        v(xdut.dac_vbn_uv)=0.627  v(xdut.dac_vbn_ov)=0.627

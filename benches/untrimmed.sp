@@ -20,16 +20,18 @@ Vvcore     vcore_src 0  {vcore}
 
 .option rshunt=1e12
 
-* The sweep stops above core_ok's fall near 1.01 V. Below it the supply
-* check's latch has no solution on its former branch, and the sweep point
-* there fell back to ngspice's transient start. The measurement checks that
-* every avdd latch sits at a rail at every point.
+* The sweep spans 1.14 V to 1.04 V, about 45 mV beyond the trips of every
+* corner and sample so far (1.083 V to 1.096 V), and stops above core_ok's
+* fall near 1.01 V. Below that the supply check's latch has no solution on
+* its former branch, and the sweep point there fell back to ngspice's
+* transient start. The measurement checks that every avdd latch sits at a
+* rail at every point.
 .control
 set num_threads=1
 save v(vcore) v(low)
 +    v(avdd) v(xdut.u0_h) v(xdut.u1_h) v(xdut.u2_h) v(xdut.u3_h) v(xdut.u4_h)
 +    v(xdut.sel_div_h) v(xdut.sel_ref_h) v(xdut.hyst_en_h) v(xdut.search_h) v(xdut.avdd_ok_h)
-dc Vvcore 1.2 1.03 -0.2m
+dc Vvcore 1.14 1.04 -0.2m
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
