@@ -14,7 +14,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STAMP     := $(BUILD)/requirements.stamp
 
-.PHONY: all requirements rtl layout extracted kit-rules monitor monitor-mismatch crossings test clean model model-fit model-dac model-cal \
+.PHONY: all requirements rtl layout extracted nodesets kit-rules monitor monitor-mismatch crossings test clean model model-fit model-dac model-cal \
         drift plots
 
 all: rtl layout
@@ -96,6 +96,13 @@ test: requirements rtl layout model
 
 clean:
 	rm -rf $(BUILD)
+
+# Nodesets of the settled and untrimmed decks, from their operating points at
+# the typical corner; run again after a change of the analog part
+nodesets: requirements rtl layout
+	signoff sim $(CONFIG) monitor untrimmed --corner typ --samples 0 --out $(BUILD)/nodesets
+	$(PYTHON) benches/settled_nodes.py $(BUILD)/nodesets/spec/monitor/typ benches/settled_nodes.inc
+	$(PYTHON) benches/settled_nodes.py $(BUILD)/nodesets/spec/untrimmed/typ benches/untrimmed_nodes.inc
 
 # ----------------------------------------------------------------------------
 # Model

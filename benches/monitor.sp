@@ -32,7 +32,7 @@ save v(vcore) v(low) v(high_b) v(clk) v(por_n) v(ready) v(rst_n) v(ov) v(cal_fai
 * CPU time and moved neither threshold by 0.01 mV. ngspice's analog
 * truncation tolerance of 7 took a further third off, but stopped one run of
 * 13 with "timestep too small" at the OV comparator's decision (testbench
-* notes, section 10); the harness sets 3.
+* notes, section 10), and trtol 3 two of 60 (section 12).
 
 stop when v(low) > 0.6 when v(vcore) < 1.0951
 tran 5n 87u 0 50n

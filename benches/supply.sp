@@ -46,7 +46,6 @@ meas tran ivref_off avg i(Vref_pin) from=50u to=60u
 meas tran ivref_on avg i(Vref_pin) from=20u to=30u
 meas tran low_off find v(low) at=60u
 
-
 if low_on < 0.1 and high_on > 0.9 * rail_on and low_off < 0.1
   let idd = -iavg * 1e6
   let idd_off = -iavg_off * 1e6

@@ -12,11 +12,9 @@ Vvcore     vcore_src 0  {vcore}
 .param code=16
 .include static_code.inc
 
-* The trim shifters start in code 16's states, which this deck drives. Typical
-* mismatch sample 15 of the merged extraction failed every gmin and source
-* stepping without them, at the OV DAC's reference chain as in section 11 of
-* the testbench notes.
-.include settled_start.inc
+* Every named net of the analog part starts at the typical operating point of
+* this deck, as in the settled decks (testbench notes, section 12).
+.include untrimmed_nodes.inc
 
 .option rshunt=1e12
 

@@ -10,13 +10,10 @@
 * "timestep too small" (testbench notes, sections 3 and 9). Decks that start
 * settled keep 1e-4 too, because under 1e-3 the comparator's decision at the
 * trip stopped one of 60 monitor runs the same way (section 8).
-* They take a truncation tolerance of 3, where ngspice cuts its own 7 to 1
-* once an XSPICE device is present, for about a sixth fewer Newton
-* iterations with the same codes and thresholds to 0.01 mV at the typical
-* corner. trtol 7 stopped a mismatch run at the OV comparator's decision, as
-* did trtol 3 with the trapezoidal rule at a UV trip (testbench notes,
-* sections 10 and 12).
-.option xtrtol=3
+* They keep ngspice's truncation tolerance of 1 with an XSPICE device
+* present. trtol 3 took a sixth off the Newton iterations but stopped two of
+* 60 monitor runs at a comparator's decision, as trtol 7 had stopped one
+* (testbench notes, sections 10 and 12).
 * Every node also has 1 Tohm to ground (rshunt), 1 pA a volt, far below any
 * bias current of the monitor (the smallest is the detector's 0.4 nA bleed
 * at the slow corner).

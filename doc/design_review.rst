@@ -269,10 +269,11 @@ or row that covers it.
      - Whole-circuit decks end at their measurement. The comparator and
        other block testbenches leave KLU to the decks that hold the
        extracted trim DAC, and the trim DAC's 20 mismatch samples run a deck
-       of the first two codes only. The analog truncation tolerance
+       of the first two codes only. The analog truncation tolerance of 7
        (xtrtol) that had cut the whole-circuit CPU time by about a third was
        given up with D1's settings, which cost 1.9 times the CPU time of a
-       run. The CPU time of each testbench and the wall time of the CI run
+       run. The whole-circuit decks now take trtol 3 (testbench notes,
+       section 12). The CPU time of each testbench and the wall time of the CI run
        are recorded in the verification document; the aim is not met
        (pending row ci_time).
      - Verification document, section 2.

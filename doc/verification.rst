@@ -417,10 +417,13 @@ about 7,400, cost the whole-circuit decks about half again of their
 schematic time, where the first revision's cost four to five times.
 
 The decks that hold the extracted trim DAC choose KLU (``.option klu`` in
-the analog harness and the trim DAC deck), because its coupling capacitors
-fill in the default solver's matrix. The block testbenches keep the default
-solver, under which the comparator testbench took 6 s against 497 s under
-KLU. The CI run and its wall time are given in section 6.
+the analog harness and the trim DAC circuit), because its coupling
+capacitors fill in the default solver's matrix. The trim DAC testbench
+itself runs under SPARSE 1.3, because with the off_h inverter in the drawn
+cell KLU's refactorization left Newton unable to converge at its first code
+change (trim DAC notes, section 2.6). The other block testbenches keep the
+default solver, under which the comparator testbench took 6 s against 497 s
+under KLU. The CI run and its wall time are given in section 6.
 
 Three earlier attempts on the first revision's CI time are kept here. KLU in
 the decks that hold the extracted DAC took the CI run from 67 to 53 minutes

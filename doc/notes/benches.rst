@@ -556,3 +556,91 @@ stepping.
 The settled decks now set the ten trim shifters (``settled_start.inc``).
 The CI run of commit eac8f2e still had the nodesets of all fifteen shifters,
 and its typical sample 11 gave no value.
+
+
+12. CPU time of the two-channel decks
+=====================================
+
+The CI run of commit 6ae6903 took 437.9 CPU-minutes against a budget of 200,
+and the 63 monitor runs were about half of it. A profile of the typical
+monitor run showed about half of its time in the kit's PSP model and 4 % in
+the rppd model. Magic writes every finger of the drawn trim DAC and comparator
+as a transistor of its own, 197 in all with 16 shorted dummies, and both
+cells are placed twice. ``layout/reduce.py`` now merges the parallel fingers
+of each Magic netlist into one instance with m set to their count, and drops
+the dummies, as the LVS match does, which leaves 51 instances. The fustrim
+configuration simulates that netlist (``extracted`` of each drawn cell), and
+signoff matches it to the schematic. The block configurations still simulate
+Magic's own.
+
+The kit scales threshold and mobility mismatch with 1/sqrt(m w l), so a
+merged group keeps the spread of its fingers' sum. Its 3 nm width and length
+mismatch is drawn once a group rather than once a finger, which overstates
+those two terms by up to sqrt(32) for the largest group. For the 1 um long
+DAC sources that is 0.3 % of a group's current, about 0.05 LSB at the top
+bit, so the mismatch rows are slightly pessimistic on this netlist.
+
+The typical monitor deck was run on both netlists, two at a time, with
+``rusage all``. The table below gives the figures.
+
+=========================  ==========  ===========  ========  ==============
+Netlist                    Iterations  Accepted     CPU (s)   UV, OV (V)
+                                       points
+=========================  ==========  ===========  ========  ==============
+Magic's                    20,212      4,251        171       1.08131, 1.3517
+DAC merged                 20,404      4,280        110       1.08132, 1.3517
+=========================  ==========  ===========  ========  ==============
+
+The truncation tolerance and integration method were then tried on the
+merged netlist, three or four decks at a time. The CPU times of those runs
+varied by a fifth with the load, so the iteration counts are the figure to
+compare. Every variant gave code 14 on both channels and the same thresholds
+to 0.01 mV.
+
+=============================  ==========  ===========
+Variant                        Iterations  Accepted
+                                           points
+=============================  ==========  ===========
+gear, trtol 1                  20,404      4,280
+trapezoidal, trtol 1           17,675      3,513
+gear, trtol 3                  17,239      3,432
+trapezoidal, trtol 3           15,375      2,923
+=============================  ==========  ===========
+
+The trapezoidal rule at trtol 3 went into a screen of the whole
+configuration. It stopped slow mismatch sample 12 of the monitor with
+"timestep too small" at 70.1 us, at its UV decision. The same run folder ran
+to the end under gear at trtol 3 and under the trapezoidal rule at trtol 1
+(1.08087 V and 1.35099 V both times). The whole-circuit decks now take gear
+at trtol 3 (``option xtrtol=3`` in the harness). The powerup and collapse
+decks also take the monitor's 50 ns maximum step. On the merged netlist the
+typical powerup deck took 34,003 iterations at 20 ns and 29,333 at 50 ns,
+with the same figures.
+
+The same screen met the operating point of section 11 again: the merged
+netlist draws other mismatch values, and typical sample 3 and slow sample 16
+failed every stepping at the OV DAC's reference chain, as did typical sample
+15 of the untrimmed deck. Every settled run folder of the screen was then
+solved as an operating point alone. With the shifter nodesets only, 77 of 79
+converged. With both DACs' vgp, vgn and snp and the two dac_vbn lines also
+set to their typical levels (2.64 V, 0.633 V, 0.079 V and 0.627 V), all 78
+that finished converged. ``settled_start.inc`` now holds both, and the
+untrimmed deck includes it. In the same screen, fast sample 5 of the monitor
+wrote its data, its log ended normally, and yet it gave no value. Its cause
+was not found.
+
+A few more variants were tried and left:
+
+* A 100 ns maximum step took the typical monitor deck from 15,286 to 14,111
+  iterations, and 200 ns stopped converging at 46 us.
+* Behavioural drivers in place of the 15 kit buffers on the control lines
+  took a 30 us cut of the monitor deck from 59.9 s to 56.3 s of CPU.
+* A coarse untrimmed sweep in 1 mV steps, then 0.2 mV steps within 1 mV of
+  its trip, took 386 s of CPU for the 20 typical samples against 312 s for
+  the single sweep, because of the second operating point. The single sweep
+  now spans 1.14 V to 1.04 V in place of 1.2 V to 1.03 V.
+
+CPU time rises with the number of decks that run at once on this machine.
+The 30 us cut of the typical monitor deck took 59.9 s alone and 72 to 80 s
+(75.8 s on average) with eight copies at once, which is how signoff runs
+them on eight cores.
