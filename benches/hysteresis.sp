@@ -20,19 +20,11 @@ Vpor       por_src   0  PWL(0 0  1u 0  1.01u {vcore})
 set num_threads=1
 save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(cal_fail)
 
-* The run ends 1 us after low clears on the rising ramp, or at 84 us. The
-* analysis is resumed only when the trip stopped it, because resume after an
-* analysis that ended or failed starts it again.
-stop when v(low) < 0.6 when time > 50u
+* The run goes on to 84 us, past the reset's release, for the window figure
+* of the datasheet. A stop at the trip and a resume past it broke the fast
+* corner with the nodesets of the settled start (testbench notes, section 12).
 * the step may reach 50 ns on the ramps, as in the monitor testbench
 tran 5n 84u 0 50n
-let trip_end = time[length(time) - 1] + 1u
-let low_end = v(low)[length(time) - 1]
-if trip_end > 51u and trip_end < 84u and low_end < 0.6
-  delete all
-  stop when time > $&trip_end
-  resume
-end
 
 set wr_singlescale
 set wr_vecnames

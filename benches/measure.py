@@ -140,8 +140,10 @@ def ov_release(waves, after):
 
 
 def ramp_rate(waves, time, span=1e-6):
-    """Rail slope around a trip, in mV/us."""
-    rise = level_at(waves, "vcore", time + span / 2) - level_at(waves, "vcore", time - span / 2)
+    """Rail slope over a span that ends half a span before a trip, in mV/us.
+    The monitor runs end at their UV trip, and the decision itself pulls the
+    rail by some tens of microvolts through its source resistance."""
+    rise = level_at(waves, "vcore", time - span / 2) - level_at(waves, "vcore", time - 1.5 * span)
     return rise / span * 1e-3
 
 

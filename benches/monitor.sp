@@ -34,21 +34,12 @@ save v(vcore) v(low) v(high_b) v(clk) v(por_n) v(ready) v(rst_n) v(ov) v(cal_fai
 * 13 with "timestep too small" at the OV comparator's decision (testbench
 * notes, section 10), and trtol 3 two of 60 (section 12).
 
+* The run ends where low trips on the UV ramp, past half the rail. It is not
+* resumed: with the nodesets of the settled start, every fast-corner run
+* stopped with "timestep too small" at the first step after a resume
+* (testbench notes, section 12).
 stop when v(low) > 0.6 when v(vcore) < 1.0951
 tran 5n 87u 0 50n
-
-* The run ends 1 us after low trips on the UV ramp, or 1 us after the ramp
-* ends with the rail held at 1.065 V. The analysis is resumed only when the
-* trip stopped it, because resume after an analysis that ended or failed
-* starts it again.
-let trip_end = time[length(time) - 1] + 1u
-let low_end = v(low)[length(time) - 1]
-let rail_end = v(vcore)[length(time) - 1]
-if trip_end < 87u and low_end > 0.6 and rail_end < 1.0951
-  delete all
-  stop when time > $&trip_end
-  resume
-end
 
 set wr_singlescale
 set wr_vecnames

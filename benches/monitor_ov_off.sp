@@ -22,17 +22,10 @@ save v(vcore) v(low) v(clk) v(por_n) v(ready) v(rst_n) v(ov) v(cal_fail)
 +    v(c_uv4) v(c_uv3) v(c_uv2) v(c_uv1) v(c_uv0) v(c_ov4) v(c_ov3) v(c_ov2) v(c_ov1) v(c_ov0)
 +    v(avdd) v(core_ok) v(xdut.avdd_ok_h) v(xdut.ov_off_h) i(Vref_pin)
 
+* ends at the trip, as the monitor testbench
 stop when v(low) > 0.6 when v(vcore) < 1.0951
 * the step may reach 50 ns on the ramps, as in the monitor testbench
 tran 5n 50u 0 50n
-let trip_end = time[length(time) - 1] + 1u
-let low_end = v(low)[length(time) - 1]
-let rail_end = v(vcore)[length(time) - 1]
-if trip_end < 50u and low_end > 0.6 and rail_end < 1.0951
-  delete all
-  stop when time > $&trip_end
-  resume
-end
 
 set wr_singlescale
 set wr_vecnames

@@ -20,16 +20,9 @@ Vpor       por_src   0  PWL(0 0  1u 0  1.01u {vcore})
 set num_threads=1
 save v(vcore) v(high_b) v(clk) v(por_n) v(ready) v(rst_n) v(ov) v(cal_fail)
 
-stop when v(high_b) > 0.6 when time > 50u
+* goes on to 81 us, past the flag's release, as the hysteresis testbench
 * the step may reach 50 ns on the ramps, as in the monitor testbench
 tran 5n 81u 0 50n
-let trip_end = time[length(time) - 1] + 1u
-let high_end = v(high_b)[length(time) - 1]
-if trip_end > 51u and trip_end < 81u and high_end > 0.6
-  delete all
-  stop when time > $&trip_end
-  resume
-end
 
 set wr_singlescale
 set wr_vecnames

@@ -350,15 +350,17 @@ that cover it.
      - Major
      - ov_en crosses inverted, as ov_off, so the shifter's power-up state
        runs the OV bias from the moment avdd rises. ov_off_h also cuts the
-       OV comparator's bias and DAC reference copy in bias_tree and holds
-       the OV DAC's sink gate line at avss.
+       OV comparator's bias and DAC reference copy in bias_tree, holds
+       the OV DAC's sink gate line at avss and pulls its source gate line
+       to avdd.
      - Row ov_avdd_first_threshold (bench avdd_first, the OV release
        threshold after the avdd-first power-up, every corner, 1.338 to
        1.362 V). Rows ov_off_vref_current (vref pin current with ov_en
        low, within 10 nA), ov_off_threshold, ov_off_code, ov_off_flag and
        ov_off_supply_current (benches monitor_ov_off and supply, typical
-       corner). The tail of the OV sources after ov_off rises is in the OV
-       channel notes, section 2.
+       corner). Row ov_off_vref_after (vref pin current 20 to 30 us after
+       ov_en falls, within 10 nA, bench supply), which guards the pull-up
+       on the OV DAC's vgp (OV channel notes, section 2).
    * - R10
      - The first revision's CI took about 380 CPU-minutes, 300 of them in
        whole-circuit runs on the extracted DAC, past the 120 minutes that a

@@ -553,7 +553,8 @@ The Runs column counts the runs that had finished when each screen was
 stopped or ended, and every run that converged did so by dynamic gmin
 stepping.
 
-The settled decks now set the ten trim shifters (``settled_start.inc``).
+The settled decks then set the ten trim shifters (``settled_start.inc``),
+until the nodesets of section 12 replaced them.
 The CI run of commit eac8f2e still had the nodesets of all fifteen shifters,
 and its typical sample 11 gave no value.
 
@@ -611,23 +612,64 @@ The trapezoidal rule at trtol 3 went into a screen of the whole
 configuration. It stopped slow mismatch sample 12 of the monitor with
 "timestep too small" at 70.1 us, at its UV decision. The same run folder ran
 to the end under gear at trtol 3 and under the trapezoidal rule at trtol 1
-(1.08087 V and 1.35099 V both times). The whole-circuit decks now take gear
-at trtol 3 (``option xtrtol=3`` in the harness). The powerup and collapse
-decks also take the monitor's 50 ns maximum step. On the merged netlist the
-typical powerup deck took 34,003 iterations at 20 ns and 29,333 at 50 ns,
-with the same figures.
+(1.08087 V and 1.35099 V both times). Gear at trtol 3 then went into the CI
+run of commit 1b0cdd9 and stopped four runs the same way: typical samples 10
+and 15 of the monitor at 70.3 us and 37.4 us (the UV and OV decisions), the
+OV hysteresis deck at the slow corner at 34.9 us, and the collapse_both deck
+at the fast corner at 22.3 us. Each ran to the end from the same folder at
+trtol 1, so the whole-circuit decks keep ngspice's trtol of 1, as before.
+The powerup and collapse decks take the monitor's 50 ns maximum step. On the
+merged netlist the typical powerup deck took 34,003 iterations at 20 ns and
+29,333 at 50 ns, with the same figures.
 
-The same screen met the operating point of section 11 again: the merged
-netlist draws other mismatch values, and typical sample 3 and slow sample 16
-failed every stepping at the OV DAC's reference chain, as did typical sample
-15 of the untrimmed deck. Every settled run folder of the screen was then
-solved as an operating point alone. With the shifter nodesets only, 77 of 79
-converged. With both DACs' vgp, vgn and snp and the two dac_vbn lines also
-set to their typical levels (2.64 V, 0.633 V, 0.079 V and 0.627 V), all 78
-that finished converged. ``settled_start.inc`` now holds both, and the
-untrimmed deck includes it. In the same screen, fast sample 5 of the monitor
-wrote its data, its log ended normally, and yet it gave no value. Its cause
-was not found.
+The operating point of section 11 failed again. The merged netlist, and
+then the vgp pull-up of the trim DAC, each changed the order of the
+mismatch draws, and with it the samples whose operating point failed every
+gmin and source stepping: typical sample 3 and slow sample 16 of the monitor
+and typical sample 15 of the untrimmed deck in the screen, then typical
+samples 8 and 11 of the monitor and typical sample 16 of the untrimmed deck
+in the CI run of commit 1b0cdd9, with nodesets on both DACs' bias lines
+added by then. Hand-picked nodesets had fixed one set of samples and broken
+another before, so every named net of the analog part now starts at its
+typical operating point. ``benches/settled_nodes.py`` solves the operating
+point of a typical run folder and writes its 182 named nets as nodesets
+(``make nodesets``), leaving out Magic's place-named nets and the kit
+devices' inner nodes. The settled decks include the monitor's
+(``settled_nodes.inc``) and the untrimmed deck its own
+(``untrimmed_nodes.inc``). Every settled run folder of that CI run was
+solved again as an operating point alone. The table below gives the
+result.
+
+=====================================  ========  ===========  ==============
+Nodesets                               Runs      Converged    Failed every
+                                                 at once      stepping
+=====================================  ========  ===========  ==============
+shifters and DAC bias lines (monitor   77        none         3
+and other settled decks)
+every named net (monitor and other     79        26           none
+settled decks)
+every named net (untrimmed deck)       60        43           none
+=====================================  ========  ===========  ==============
+
+The runs that did not converge at once converged by dynamic gmin stepping,
+but for typical sample 17 of the monitor, which took true gmin stepping.
+The four monitor samples of that CI run that gave no value (8, 10, 11 and
+15) then ran to the end at trtol 1 with the new nodesets.
+
+The next CI run, of commit 2479149, was stopped once every fast-corner run
+of the monitor had stopped with "timestep too small" at 69.7 us to 71.3 us,
+at the first step after the resume that carried each run 1 us past its UV
+trip. Fast sample 1 ran to the end from its run folder without the
+nodesets, and stopped again with them. That points at ngspice applying the
+nodesets again when an analysis is resumed, where the typical corner's
+levels are too far from the fast corner's (3.6 V). The source of ngspice
+was not read to confirm it. The typical and slow runs had met no trouble. The monitor and monitor_ov_off decks now end where the UV trip
+stops them, without a resume, and the two hysteresis decks run to the end
+of their stimulus. The rail's slope at a trip is read over the microsecond
+that ends 0.5 us before it, because the decision itself pulls the rail by
+about 50 uV through its 1 ohm source. In the screen
+before it, fast sample 5 of the monitor wrote its data, its log ended
+normally, and yet it gave no value. Its cause was not found.
 
 A few more variants were tried and left:
 

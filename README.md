@@ -52,12 +52,14 @@ left its flip-flops in an unknown state.
 The comparator and the trim DAC are drawn in Magic Tcl from the kit's device
 generators (`layout/`), and each drawn cell serves both channels. Every
 figure of the monitor is simulated on their extracted netlists, with
-capacitance only. The comparator's input pair and mirror are placed in
+capacitance only, and in the monitor's configuration with their parallel
+fingers merged into one instance each (`layout/reduce.py`), which takes a
+third off every whole-circuit run. The comparator's input pair and mirror are placed in
 common centroid with dummies, in 1,789 um². The DAC's PMOS units share one
 n-well in two rows of fingers that are point-symmetric about the array
 centre, so every binary group has its centroid there, and its resistor
 segments stand in two banks, each chain split into halves mirrored about
-the bank centre. The DAC takes 17,608 um², against 93,993 um² for the
+the bank centre. The DAC takes 17,529 um², against 93,993 um² for the
 first revision's array of one column a unit. Pictures of both layouts are
 in `doc/`.
 
