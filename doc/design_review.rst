@@ -373,10 +373,10 @@ that cover it.
      - The CPU time that ``.ci/run`` prints, and the table of each
        testbench's CPU time in the verification document, section 2.
        Not met with the OV channel: the CI run of commit 6ae6903 took
-       437.9 CPU-minutes on this machine, which runs the one-channel
-       monitor deck 2.2 times slower than the machine of the earlier CI
-       runs. It stands in ``signoff/pending`` as ci_time, with its
-       attempts in the testbench notes, section 10.
+       437.9 CPU-minutes on this machine, and that of commit b079ee3,
+       with the drawn cells' parallel fingers merged for simulation,
+       288.4. It stands in ``signoff/pending`` as ci_time, with its
+       attempts in the testbench notes, sections 10 and 12.
    * - R11
      - The plan's area budget counted only the resistors and its 0.05 V of
        degeneration left gm·Rdeg under its own bound.

@@ -105,40 +105,21 @@ ramps vcore over 1 ms with avdd present.
 2. CPU time
 ===========
 
-The table below gives the CPU time of one run of each testbench at the
-typical corner, as the user time of ``signoff sim signoff/fustrim.toml BENCH
---corner typ --schematic --samples 0 -j 1``, which includes the measurement
-script. Three such commands ran at a time on the eight-core machine, with
-other work on it, on the schematics of the compact trim DAC before its
-layout. The whole-circuit decks run with the smooth clock and the 1 ps
-bridges of the testbench notes (sections 5 and 7), all at the
-configuration's reltol of 1e-4 and with ngspice's trtol of 1. The flow was
-not run again. Runs in CI counts the corners and mismatch samples that the
-rows of the configuration call for, with the fall testbenches added. The
-extracted column is the user and system time of the same command without
-``--schematic``, on the drawn compact DAC of this version, three at a time
-while four more cores ran the model records and the drift grid. The column
-of the CI run of commit 21e0d43 is the wall time of the typical run of each
-testbench in the CI run of section 6, from the times of its run folder's
-first and last files. Each run was one ngspice thread on a core of its own
-there, so its wall time is its CPU time to within a few per cent. The column
-of the CI run of commit 6ae6903, on the two-channel monitor, is read in the
-same way (``stat`` of the files in each testbench's ``typ`` folder). In that
-run signoff ran eight testbench runs at a time, which shared the eight cores
-with other work on the machine (load averages of 8 to 10 were read while it
-ran). Its wall times therefore include waits for a core and are not the CPU
-time of each run. The first revision's column holds the earlier figures on
-its extracted comparator and trim DAC, with the decks and settings of
-commits 296aec1 and bc1f178 (910376b for the model, noise, logic and flow
-benches, the flow as the wall time of its two-core run). The budget is the
-plan's where it gives one.
-
-Every figure of the table except the last CI column was measured on the
-one-channel decks, before the OV channel was added. ov_hysteresis and
-monitor_ov_off came with the OV channel and have figures in that column
-only. The monitor deck with both channels and the OV crossing took 206 s of
-CPU at the typical corner on the extracted blocks, two or three decks at a
-time on a shared machine (testbench notes, section 10).
+The table below gives the wall time of the typical run of each testbench
+in two CI runs of the two-channel monitor on this eight-core machine, read
+from the times of the first and last files of each testbench's ``typ``
+folder. In both runs signoff ran eight testbench runs at a time, one
+ngspice thread each, so a run's wall time is close to its CPU time, which
+eight runs at once raise by about a quarter against a run alone (testbench
+notes, section 12). The run of commit 6ae6903 simulated Magic's netlists of
+the comparator and trim DAC, and that of commit b079ee3 the same netlists
+with their parallel fingers merged, the trim DAC with its vgp pull-up. Runs
+in CI counts the corners and mismatch samples that the rows of the
+configuration call for. The first revision's column holds the earlier
+figures on its extracted comparator and trim DAC, with the decks and
+settings of commits 296aec1 and bc1f178 (910376b for the model, noise,
+logic and flow benches, the flow as the wall time of its two-core run). The
+budget is the plan's where it gives one.
 
 .. list-table::
    :header-rows: 1
@@ -146,259 +127,213 @@ time on a shared machine (testbench notes, section 10).
    * - Testbench
      - Circuit
      - Runs in CI
-     - Schematic (s)
-     - Extracted (s)
-     - CI run of commit 21e0d43 (s)
      - CI run of commit 6ae6903, wall (s)
+     - CI run of commit b079ee3, wall (s)
      - First revision, extracted (s)
      - Budget (s)
    * - monitor
      - whole circuit
      - 63
-     - 27.1
-     - 41.5
-     - 39.6
      - 179
+     - 143
      - 203
      - 60
    * - hysteresis
      - whole circuit
      - 3
-     - 35.7
-     - 57.4
-     - 51.8
      - 174
+     - 146
      - 282
      - 100
    * - disturb
      - whole circuit
      - 3
-     - 34.6
-     - 49.7
-     - 49.0
      - 246
+     - 178
      - 211
      - 60
    * - powerup
      - whole circuit
      - 8
-     - 48.1
-     - 72.1
-     - 66.6
      - 325
+     - 180
      - 255
      - 100
    * - powerup_ramp
      - whole circuit
      - 3
-     - 51.3
-     - 81.9
-     - 72.8
      - 334
+     - 168
      - 413
      -
    * - avdd_first
      - whole circuit
      - 3
-     - 40.5
-     - 60.0
-     - 49.2
      - 269
+     - 161
      - 255
      -
    * - collapse
      - whole circuit
      - 3
-     - 57.7
-     - 87.3
-     - 73.6
      - 338
+     - 196
      - 146
      -
    * - collapse_both
      - whole circuit
      - 3
-     - 66.9
-     - 99.2
-     - 84.2
      - 371
+     - 223
      - 167
      -
    * - collapse_search
      - whole circuit
      - 3
-     - 56.8
-     - 85.7
-     - 74.9
      -
+     - 173
      - 176
      -
    * - fall
      - whole circuit
      - 3
-     - 25.4
-     - 42.2
-     - 34.5
      -
+     - 102
      -
      - 168
    * - fall_stopped
      - whole circuit
      - 3
-     - 25.7
-     - 41.6
-     - 33.3
      -
+     - 104
      -
      - 160
    * - ov_hysteresis
      - whole circuit
      - 3
      -
-     -
-     -
-     -
+     - 136
      -
      - 179
    * - monitor_ov_off
      - whole circuit
      - 1
      -
-     -
-     -
-     -
+     - 109
      -
      - 135
    * - untrimmed
      - analog part
      - 60
-     - 4.8
-     - 9.1
-     - 6.7
+     -
      -
      - 15
      - 10
    * - supply
      - analog part
      - 1
-     - 6.0
-     - 10.1
-     - 7.1
      - 56
+     - 38
      - 19
      - 30
    * - trim_dac
      - bias tree, trim DAC, RS
      - 3
-     - 5.5
-     - 9.4
-     - 6.4
      - 15
+     - 29
      - 148
      -
    * - trim_dac_unit
      - bias tree, trim DAC, RS
      - 60
-     - 1.6
-     - 3.3
-     - 1.1
+     -
      -
      - 10
      -
    * - supply_check
      - supply check
      - 3
-     - 11.4
-     - 12.3
-     - 9.7
      - 25
+     - 26
      - 10
      -
    * - comparator
      - comparator, down shifter
      - 23
-     - 4.4
-     - 7.8
-     - 4.6
      - 12
+     - 7
      - 6
      -
    * - level_shifter
      - level shifter
      - 3
-     - 3.5
-     - 3.7
-     - 2.3
      - 5
+     - 6
      - 3
      -
    * - sense_mux
      - sense switches
      - 3
-     - 2.2
-     - 2.2
-     - 1.2
      - 3
+     - 4
      - 3
      -
    * - divider
      - divider
      - 20
-     - 1.1
-     - 1.1
-     - 0.2
+     - 0
      - 0
      - 1
      -
    * - down_shifter
      - down shifter
      - 3
-     - 1.7
-     - 1.7
-     - 0.7
      - 1
+     - 2
      - 2
      -
    * - model
      - blocks, analog part, Verilog-A model
      - 3
-     - 16.8
-     - 25.5
-     - 20.0
      -
+     - 84
      - 41
      - 60
    * - noise
      - comparator, divider, RS
      - 3
-     - 2.3
-     - 3.4
-     - 1.9
      - 6
+     - 3
      - 3
      -
    * - logic
      - RTL in Icarus
      - 1
-     - 4.4
-     - 4.7
-     - 3.5
      -
+     - 63
      - 3
      - 60
    * - flow
      - logic, stock flow and STA
      - 1
-     -
-     -
-     - 67.2 (wall, 2 cores)
      - 75 (wall, 2 cores)
+     - 184
      - 360
      -
 
-The whole CI run of section 6 took 99.0 CPU-minutes, as ``.ci/run`` prints
-it, against the budget of 200, and 13.7 minutes of wall time on eight
-cores. Its monitor configuration's specification check took 744 s of wall
+
+The CI run of commit b079ee3 took 288.4 CPU-minutes, as ``.ci/run`` prints
+it, and 42 minutes of wall time (section 6). The 63 monitor runs took 133 s
+of wall time each on average, some 140 minutes of the whole, so the budget
+of 200 CPU-minutes is not met (``signoff/pending``, row ci_time). The CI run
+of commit 6ae6903 took 437.9 CPU-minutes. The merged netlists of the drawn
+cells, the 50 ns maximum step of the power-up and collapse decks, the
+shorter untrimmed sweep and the end of the monitor runs at their UV trip
+account for the difference (testbench notes, section 12).
+
+The one-channel CI run of commit 21e0d43 (section 6) took 99.0
+CPU-minutes, as ``.ci/run`` prints it, against the budget of 200, and 13.7
+minutes of wall time on eight cores. Its monitor configuration's specification check took 744 s of wall
 time, and the 63 monitor runs at about 40 s each are some 42 CPU-minutes of
 it. Runs that share the machine vary by about 15 % (the collapse_search deck
 took 66.7 s and 56.8 s in two rounds on the schematics). Four changes set
@@ -452,7 +387,7 @@ the rail to the plan's budget of 0.5 mV (comparator design notes, section
 The OV channel added the rows in the table below, all of them the project's
 own. The supply testbench's locked row supply_current now holds the current
 of both channels at code 16. The results are those of the CI run of commit
-6ae6903, over every corner and sample that the row calls for. The design
+b079ee3, over every corner and sample that the row calls for. The design
 review (R9) and the OV channel design notes give the reasons for the ov_en
 rows.
 
@@ -468,7 +403,7 @@ rows.
      - monitor.ov_release_v
      - 1.338 to 1.362 V
      - every corner, 20 samples
-     - 1.3474 to 1.3518 V
+     - 1.3472 to 1.3520 V
    * - ov_threshold_stretch
      - monitor.ov_release_v
      - 1.344 to 1.356 V, printed
@@ -493,7 +428,7 @@ rows.
      - ov_hysteresis.ov_hysteresis_v
      - 17 to 33 mV
      - every corner
-     - 25.47 to 26.11 mV
+     - 25.45 to 26.09 mV
    * - ov_response
      - disturb.ov_delay_us
      - at most 2 us
@@ -513,17 +448,17 @@ rows.
      - powerup.ov_refin_first_error_mv
      - −0.2 to 0.2 mV
      - slow, 5 samples
-     - +0.013 to +0.043 mV (slow, 5 samples)
+     - +0.029 to +0.041 mV (slow, 5 samples)
    * - ov_off_supply_current
      - supply.idd_ov_off_ua
      - reported
      - typ
-     - 13.40 uA
+     - 13.34 uA
    * - ov_off_threshold
      - monitor_ov_off.threshold_fall_v
      - 1.068 to 1.092 V
      - typ
-     - 1.0814 V
+     - 1.0813 V
    * - ov_off_code
      - monitor_ov_off.code_ov
      - 16
@@ -538,7 +473,12 @@ rows.
      - monitor_ov_off.ivref_op_na
      - −10 to 10 nA
      - typ
-     - −2.69 nA
+     - −2.24 nA
+   * - ov_off_vref_after
+     - supply.ivref_ov_off_na
+     - −10 to 10 nA
+     - typ
+     - 0.14 nA
    * - ov_divider_ratio
      - divider.ov_ratio_error_pct
      - −0.1 to 0.1 %
@@ -553,12 +493,12 @@ rows.
      - model.ov_threshold_error_mv
      - at most 3 mV
      - every corner
-     - no figure yet
+     - 0.017 / 0.076 / 0.060 mV
    * - ov_model_divider_ratio
      - model.divider_ratio_ov
      - 0.443999 to 0.444889
      - every corner
-     - no figure yet
+     - 0.444444 at every corner
 
 The planted faults of the monitor's configuration are listed below, with
 the row that each must fail.
@@ -599,8 +539,8 @@ the crossings of the specification's supply, temperature and process ranges
 listed below. vcore is 1.14 V at 3.0 V, 1.2 V at 3.3 V and 1.32 V at 3.6 V.
 The comparator and the trim DAC are simulated as schematics. The runs are made
 outside CI by ``make crossings``, which calls ``python3 benches/crossings.py``
-and rewrites this section. This table was written on 2026-12-26 09:55 UTC from
-commit 6e69f3a with 14 files changed locally.
+and rewrites this section. This table was written on 2026-12-26 20:21 UTC from
+commit b079ee3 with 13 files changed locally.
 
 .. list-table::
    :header-rows: 1
@@ -642,16 +582,27 @@ their figures are given without a row.
      - slow_bcs
      - fast_wcs
    * - divider
+     - ov_ratio_error_pct
+     - ov_divider_ratio
+     - -0.1 to 0.1 %
+     - -0.00010124
+     - -0.00011618
+     - -0.00010109
+     - -0.00010558
+     - -0.00010569
+     - -0.00010035
+     - -0.00011698
+   * - divider
      - ratio_error_pct
      -
      - no row at one run
-     - -8.0696e-05
-     - -9.2923e-05
-     - -8.0562e-05
-     - -8.447e-05
+     - -8.1014e-05
+     - -9.2936e-05
+     - -8.0881e-05
      - -8.4466e-05
-     - -8.0277e-05
-     - -9.3309e-05
+     - -8.4547e-05
+     - -8.027e-05
+     - -9.3592e-05
    * - sense_mux
      - ron_kohm
      - mux_on_resistance
@@ -816,18 +767,18 @@ their figures are given without a row.
      - 1.8488
      - 1.847
      - 1.8265
-     - 1.8821
+     - 1.882
    * - trim_dac
      - half_unit_mv
      - dac_half_unit
      - -1.2 to -0.7 mV
-     - -0.91572
+     - -0.91571
      - -0.92853
-     - -0.92244
+     - -0.92241
      - -0.91957
      - -0.91979
      - -0.90326
-     - -0.9419
+     - -0.94187
    * - trim_dac
      - ivref_max_na
      - dac_vref_current
@@ -838,18 +789,18 @@ their figures are given without a row.
      - 3.7549
      - 5.4616
      - 20.09
-     - 17.994
+     - 17.995
    * - trim_dac
      - settle_lsb
      - dac_settle
      - -0.1 to 0.1 steps
-     - -0.018936
-     - -0.0097611
-     - -0.013939
-     - -0.01444
-     - -0.013516
-     - -0.0089897
-     - -0.020396
+     - -0.018944
+     - -0.0097694
+     - -0.013949
+     - -0.014449
+     - -0.013525
+     - -0.0089993
+     - -0.020404
    * - trim_dac
      - unit_ua
      -
@@ -862,21 +813,54 @@ their figures are given without a row.
      - 0.12344
      - 0.12721
    * - monitor
+     - ov_release_v
+     - ov_function
+     - 1.338 to 1.362 V
+     - 1.3514
+     - 1.3494
+     - 1.3503
+     - 1.3477
+     - 1.3477
+     - 1.3509
+     - 1.3496
+   * - monitor
+     - ov_before_ready
+     - ov_flag_before_ready
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - monitor
+     - cal_cycles
+     - ov_calibration_time
+     - at most 64 cycles
+     - 62
+     - 61
+     - 61
+     - 61
+     - 61
+     - 61
+     - 61
+   * - monitor
      - threshold_fall_v
      - function
      - 1.068 to 1.092 V
-     - 1.0811
-     - 1.0796
-     - 1.0803
-     - 1.0782
-     - 1.0782
+     - 1.081
+     - 1.0795
+     - 1.0802
+     - 1.0781
+     - 1.0781
      - 1.0807
-     - 1.0797
+     - 1.0796
    * - monitor
      - cal_cycles
      - calibration_time
      - at most 64 cycles
-     - 61
+     - 62
      - 61
      - 61
      - 61
@@ -894,11 +878,19 @@ their figures are given without a row.
      - 13
      - 14
      - 13
+   * - monitor
+     - code_ov
+     -
+     - no row at one run
+     - 13
+     - 14
+     - 13
+     - 13
+     - 13
+     - 14
+     - 13
 
 Every row held at every crossing.
-
-These runs were made on the one-channel monitor and have not been made
-again with the OV channel.
 
 5. Kit-rule margins of the drawn cells
 ======================================
@@ -970,6 +962,29 @@ M5.f), or any TopMetal2 (rule TM2.bR).
 
 6. CI run
 =========
+
+The whole ``.ci/run`` of commit b079ee3, the two-channel monitor with the
+merged netlists of the drawn cells and the vgp pull-up of the trim DAC, ran
+once on a fresh clone beside the project on this machine (8 cores), with an
+empty HOME and nothing else running. It ended with exit 0 after 42.1
+minutes of wall time. It printed a CPU time of 288.4 CPU-minutes, and
+``/usr/bin/time`` around it gave 17,171 s of user and 136 s of system time,
+the same figure. All three configurations ended SIGNOFF PASS. The monitor's
+specification check met all 71 of its items in 2,164 s, and its fault check
+caught its five planted faults in 210 s. The trim DAC's configuration met
+its step and area rows (17,529 um²) with zero DRC errors and an LVS match.
+Every whole-circuit run finished, the 60 monitor samples among them.
+
+Three whole runs of the two-channel monitor came before it on this machine.
+That of commit 6ae6903 ended with exit 0 and all three configurations
+SIGNOFF PASS, in 65 minutes and 437.9 CPU-minutes. That of commit 1b0cdd9
+took 39 minutes and 261.9 CPU-minutes and ended SIGNOFF FAIL for the
+monitor's configuration, because four whole-circuit runs stopped at trtol 3
+and the operating points of three runs failed. That of commit 2479149 was
+stopped once every fast-corner monitor run had stopped after its resume
+(testbench notes, section 12).
+
+The one-channel runs follow.
 
 The whole ``.ci/run`` of commit 21e0d43, the second revision's trim DAC,
 ran once on a fresh clone beside the project on this machine (8 cores), with

@@ -686,3 +686,12 @@ CPU time rises with the number of decks that run at once on this machine.
 The 30 us cut of the typical monitor deck took 59.9 s alone and 72 to 80 s
 (75.8 s on average) with eight copies at once, which is how signoff runs
 them on eight cores.
+The CI run of commit b079ee3 then ended with exit 0, every whole-circuit
+run giving its figures, in 42 minutes of wall time and 288.4 CPU-minutes,
+against 437.9 for commit 6ae6903 and the budget of 200. Its 63 monitor runs
+took 133 s each on average, eight at a time, about half of the whole. The
+budget stays unmet (``signoff/pending``, row ci_time). What is left is the
+kit's PSP model, evaluated for some 350 transistors at every Newton
+iteration, over about 20,000 iterations a monitor run. More than half of
+them fall in the first 20 us, in the 15 or so code changes of the
+calibration, where the level shifters and both DACs switch at once.

@@ -121,89 +121,82 @@ The IP's pins are listed below. Core-domain pins swing between 0 and vcore.
 
 ## 3. Results
 
-The figures below come from the CI run of commit 6ae6903, a whole `.ci/run`
+The figures below come from the CI run of commit b079ee3, a whole `.ci/run`
 of the two-channel monitor on a fresh clone on this machine (eight cores).
-The run ended with exit 0 after 65 minutes of wall time and printed a CPU
-time of 437.9 CPU-minutes, over the budget of 200 (``signoff/pending``, row
+The run ended with exit 0 after 42 minutes of wall time and printed a CPU
+time of 288.4 CPU-minutes, over the budget of 200 (`signoff/pending`, row
 ci_time). All three configurations ended SIGNOFF PASS: the monitor's with all
-70 items of its specification check met and all 5 planted faults caught, and
-the comparator's and the trim DAC's. The figures were taken while the run was
-still going, from every testbench that had finished, which is all but the
-collapse_search, model, logic and flow testbenches. Their rows passed in the
-same run, but the table still gives the figure of the one-channel CI run of
-commit 21e0d43 for them, marked (commit 21e0d43), or none. The comparator and the trim DAC are simulated as
-extracted (capacitance only), every other block as its schematic with
-estimated wire loads, and the logic as RTL. Each row was run at the typical,
-slow and fast corners, and the threshold rows over 20 mismatch samples at
-each corner. The datasheet gives every figure by corner.
+71 items of its specification check met and all 5 planted faults caught, and
+the comparator's and the trim DAC's. The comparator and the trim DAC are
+simulated as extracted (capacitance only, parallel fingers merged), every
+other block as its schematic with estimated wire loads, and the logic as
+RTL. Each row was run at the typical, slow and fast corners, and the
+threshold rows over 20 mismatch samples at each corner. The datasheet gives
+every figure by corner.
 
 The UV rows are listed below.
 
 | Row | Limit | Result over corners and samples |
 |---|---|---|
-| Falling threshold after calibration, under mismatch | 1.068 to 1.092 V | 1.0779 to 1.0814 V (60 samples) |
+| Falling threshold after calibration, under mismatch | 1.068 to 1.092 V | 1.0778 to 1.0815 V (60 samples) |
 | Falling threshold, stretch | 1.074 to 1.086 V | met in all 60 samples |
 | Falling threshold, no mismatch | 1.068 to 1.092 V | 1.0796 to 1.0813 V |
-| Hysteresis | 12 to 28 mV | 20.47 to 20.99 mV |
+| Hysteresis | 12 to 28 mV | 20.46 to 20.97 mV |
 | Calibration time | at most 64 cycles | 61 to 62 cycles |
 | Reset delay after a 1.2 V to 1.0 V step | at most 2 us | 0.217 to 0.232 us |
 | False trips, 30 mV 10 MHz ripple on 1.15 V | 0 | 0 |
 | Early releases, avdd 20 us after vcore | 0 | 0 |
 | Falling threshold after that power-up | 1.068 to 1.092 V | 1.0796 to 1.0813 V |
 | avdd supply current, both channels, codes 16, typical | at most 24 uA | 21.18 uA |
-| Threshold before trim, mean ± 3 sigma of 20 samples | reported | 1.0797 to 1.0973 V, the bands at the three corners |
-| Model against transistors, code 16, no mismatch | at most 3 mV | 0.004 to 0.041 mV (commit 21e0d43) |
-| Logic bench and reset test | 0 failures, 0 unknowns | 0 failures in 56 cases, 0 unknown outputs (commit 21e0d43) |
-| Flow routing and slack, slow and fast, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 96.141 ns, hold 0.134 ns (commit 21e0d43) |
+| Threshold before trim, mean ± 3 sigma of 20 samples | reported | 1.0780 to 1.0971 V, the bands at the three corners |
+| Model against transistors, code 16, no mismatch | at most 3 mV | 0.00002 to 0.075 mV |
+| Logic bench and reset test | 0 failures, 0 unknowns | 0 failures, 0 unknown outputs |
+| Flow routing and slack, slow and fast, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 95.667 ns, hold 0.118 ns |
 
 The project's own rows hold the block budgets, the review's findings, the
 supply faults, the trim DAC's differential non-linearity and settling, refin
 at the first decision after a power-up with avdd last, reset after a fast
 rail fall with the clock running and stopped, the model's fitted divider
-ratio and decision time, and the comparator noise estimate from .noise. The
-datasheet (sections 4 and 5) gives their figures where the testbench had
-finished in this run, among them a differential non-linearity of −0.106 to
-+0.078, −0.114 to +0.083, −0.097 to +0.072 step (typ, slow and fast, 20
-samples each) and refin at the UV channel's first decision +0.015 to +0.042
-mV from its settled value (slow, 5 samples). The model, logic and flow
-benches had not finished. In the one-channel CI run of commit 21e0d43 all
-these rows were met, and all five planted faults of that run were caught: a
-wrong RS length, a comparator dummy on a signal net, a trim DAC group with
-one segment too many (caught on the differential non-linearity), the divider
-tap one unit off (caught on the model's fitted ratio) and the search bit set
-instead of cleared (caught by the logic bench). The trim DAC is drawn in
-17,608 um² against the budget of 25,000 um².
+ratios and decision time, and the comparator noise estimate from .noise. The
+datasheet (sections 4 and 5) gives their figures, among them a differential
+non-linearity of −0.082 to +0.136, −0.088 to +0.143, −0.077 to +0.128 step
+(typ, slow and fast, 20 samples each) and refin at the UV channel's first
+decision +0.031 to +0.044 mV from its settled value (slow, 5 samples). The
+five planted faults were caught: a wrong RS length, a trim DAC group with
+one segment too many (caught on the differential non-linearity), the UV
+divider tap one unit off (caught on the model's fitted ratio), the OV tap
+one unit off (caught on the OV tap ratio) and the search bit set instead of
+cleared (caught by the logic bench). The comparator's own configuration
+catches a dummy on a signal net. The trim DAC is drawn in 17,529 um² against
+the budget of 25,000 um².
 
 The rows of the OV channel and of the two channels together are the
 project's own. They are listed below with the testbench that judges each.
 
 | Row | Limit | Testbench, corners and samples | Result |
 |---|---|---|---|
-| OV release threshold after calibration, under mismatch | 1.338 to 1.362 V | monitor, every corner, 20 samples | 1.3474 to 1.3518 V (60 samples) |
+| OV release threshold after calibration, under mismatch | 1.338 to 1.362 V | monitor, every corner, 20 samples | 1.3472 to 1.3520 V (60 samples) |
 | OV release threshold, stretch | 1.344 to 1.356 V | the same, printed, gates nothing | met in all 60 samples |
 | OV release threshold, no mismatch | 1.338 to 1.362 V | monitor, every corner | 1.3495 to 1.3517 V |
 | ov raised before ready | 0 | monitor, every corner | 0 |
 | Calibration time of both channels | at most 64 cycles | monitor, every corner | 61 to 62 cycles |
-| OV hysteresis | 17 to 33 mV | ov_hysteresis, every corner | 25.47 to 26.11 mV |
+| OV hysteresis | 17 to 33 mV | ov_hysteresis, every corner | 25.45 to 26.09 mV |
 | ov delay after a 1.30 V to 1.45 V step | at most 2 us | disturb, every corner | 0.208 to 0.251 us |
 | False OV flags, 30 mV 10 MHz ripple on 1.30 V | 0 | disturb, every corner | 0 |
 | OV release threshold after a power-up with avdd first | 1.338 to 1.362 V | avdd_first, every corner | 1.3495 to 1.3517 V |
-| OV refin at the first decision, avdd last | within ±0.2 mV of its settled value | powerup, slow, 5 samples | +0.013 to +0.043 mV (slow, 5 samples) |
+| OV refin at the first decision, avdd last | within ±0.2 mV of its settled value | powerup, slow, 5 samples | +0.029 to +0.041 mV |
 | avdd supply current, both channels, both codes 16 | at most 24 uA | supply, typical | 21.18 uA |
-| avdd supply current, ov_en low | reported | supply, typical | 13.40 uA |
-| UV falling threshold, ov_en low | 1.068 to 1.092 V | monitor_ov_off, typical | 1.0814 V |
+| avdd supply current, ov_en low | reported | supply, typical | 13.34 uA |
+| UV falling threshold, ov_en low | 1.068 to 1.092 V | monitor_ov_off, typical | 1.0813 V |
 | code_ov and time with ov raised, ov_en low | 16, and 0 us | monitor_ov_off, typical | 16, and 0 us |
-| vref pin current, ov_en low, supplies settled | within 10 nA | monitor_ov_off, typical | −2.69 nA |
+| vref pin current, ov_en low, supplies settled | within 10 nA | monitor_ov_off, typical | −2.24 nA |
+| vref pin current 20 to 30 us after ov_en falls | within 10 nA | supply, typical | 0.14 nA |
 | OV tap ratio against 4/9, and its 3 sigma over 20 samples | within 0.1 % | divider, every corner | −0.00011 / −0.00010 / −0.00012 %, 3 sigma −0.077 to +0.073 % (typ) |
-| OV model against transistors, code 16, no mismatch | at most 3 mV | model, every corner | no figure yet |
-| OV divider ratio fitted for the model | 4/9 within 0.1 % | model, every corner | no figure yet |
+| OV model against transistors, code 16, no mismatch | at most 3 mV | model, every corner | 0.017 to 0.076 mV |
+| OV divider ratio fitted for the model | 4/9 within 0.1 % | model, every corner | 0.44444 at every corner |
 
-A planted fault that moves the OV tap one unit down is caught by the OV tap
-ratio row, and the divider-tap fault now moves the UV tap. Neither has been
-through a fault run yet, because the faults of this run come after its
-specification check. `signoff/pending` lists the open items: the cause of
-the simulator's NaN under the looser tolerance, the CI time and the corner
-crossings not run again with the OV channel. The design review names the row
+`signoff/pending` lists the open items: the cause of the simulator's NaN
+under the looser tolerance and the CI time. The design review names the row
 that covers each finding, and the verification document gives the CPU time
 of every testbench, the crossings of the specification's ranges and the
 kit-rule margins of the drawn cells.
@@ -257,11 +250,11 @@ ran, which must stay within 200 CPU-minutes.
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a block, and the analog top `fustrim_analog.sp` |
-| layout/ | Magic Tcl layouts of the comparator and trim DAC, and the kit-rule and picture scripts |
+| layout/ | Magic Tcl layouts of the comparator and trim DAC, the parallel-device reduction of their extracted netlists, and the kit-rule and picture scripts |
 | rtl/ | Control logic, its d_cosim wrappers, its testbenches with the behavioural analog model, and their runner `logic.py` |
 | model/ | Verilog-A model of the analog part, its fitting code, the model bench and the long records |
 | flow/ | Stock OpenROAD flow settings, constraints and STA of the logic |
-| benches/ | ngspice testbenches of the analog part and the whole circuit, their harnesses, `measure.py`, and the noise and crossings scripts |
+| benches/ | ngspice testbenches of the analog part and the whole circuit, their harnesses and generated nodesets, `measure.py`, and the noise, crossings and nodeset scripts |
 | signoff/ | Sign-off configurations (the monitor, and each drawn block alone), locked limits and the open items |
 | tests/ | Tests of the measurement, fitting, logic, noise and layout scripts, and the planted faults |
 | doc/ | Datasheet and its figures, design review table, verification and design notes |
