@@ -18,9 +18,9 @@ Vvcore     vcore_src 0  {vcore}
 
 .option rshunt=1e12
 
-* The sweep spans 1.14 V to 1.04 V, about 45 mV beyond the trips of every
-* corner and sample so far (1.083 V to 1.096 V), and stops above core_ok's
-* fall near 1.01 V. Below that the supply check's latch has no solution on
+* The sweep spans 1.14 V to 1.04 V, over 40 mV beyond the trips of every
+* corner and sample in the CI runs of commits 6ae6903 and b079ee3 (1.082 V to
+* 1.096 V), and stops above core_ok's fall near 1.01 V. Below that the supply check's latch has no solution on
 * its former branch, and the sweep point there fell back to ngspice's
 * transient start. The measurement checks that every avdd latch sits at a
 * rail at every point.

@@ -37,7 +37,9 @@ The earlier figures are those that this section recorded in commit 1901275,
 from the same testbench at the typical corner. The commit of that run was
 not recorded. The new ones come from ``signoff sim
 signoff/fustrim.toml supply --corner typ --samples 0 -j 1`` on commit
-5c60603, whose ivref_ov_off_na is the vref figure. The RS current and vgp
+5c60603, on the extracted comparator and trim DAC with their parallel
+fingers merged and every other block as its schematic, whose
+ivref_ov_off_na is the vref figure. The RS current and vgp
 were read from an ngspice rerun of the same run folder, with a 0 V source in
 series with each RS and the trace averaged over the same window.
 
