@@ -357,6 +357,9 @@ it again, as it did once after a stop on an error. The stop prints "Too many
 iterations without convergence" and "simulation interrupted", which is how
 ngspice reports a requested stop, and sign-off does not void the run. The
 hysteresis deck ends the same way, 1 us after low clears on the rising ramp.
+Section 12 later dropped the resume: the monitor and monitor_ov_off decks
+now end where the UV trip stops them, and the hysteresis decks run to the
+end of their stimulus.
 On the same netlist at the typical corner the settled monitor deck gave the
 code (14), cycle count (61) and threshold (1.08109 V) of the former 55 us
 deck.
